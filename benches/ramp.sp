@@ -1,0 +1,47 @@
+* risa full-scale ramp, 5 conversions a code
+.include ../cells/risa_adc.spice
+
+.param lsb={(vrefh-vrefl)/32}
+.param tfirst=3u
+
+* supply and references behind 100 ohm
+vsupply vdd 0 {vdd}
+vrh vrefh_src 0 {vrefh}
+rrh vrefh_src vrefh 100
+vrl vrefl_src 0 {vrefl}
+rrl vrefl_src vrefl 100
+
+* clock with 1 ns edges, 50% points on whole microseconds
+vclk clk_src 0 pulse(0 {vdd} 0.9995u 1n 1n 499n 1u)
+rclk clk_src clk 50
+vrst rst_src 0 pwl(0 0 0.25u 0 0.251u {vdd})
+rrst rst_src rst_n 1k
+
+* input through 1 kohm. Two warm-up conversions at the start value, then sample n
+* (n = 0 to 159) sees vrefl + lsb/10 + n*lsb/5, which keeps every sample lsb/10
+* away from the code edges.
+vin vin_src 0 pwl(0 {vrefl+lsb/10} {tfirst} {vrefl+lsb/10} {tfirst+159u} {vrefl+lsb/10+159*lsb/5}
++ {tfirst+161u} {vrefl+lsb/10+161*lsb/5})
+rin vin_src vin 1k
+
+xadc vin vrefh vrefl clk rst_n d0 d1 d2 d3 d4 valid vdd 0 risa_adc
+
+* receiving register inputs
+cd0 d0 0 2f
+cd1 d1 0 2f
+cd2 d2 0 2f
+cd3 d3 0 2f
+cd4 d4 0 2f
+cvalid valid 0 2f
+
+.tran 10n 163.2u
+.save v(vin_src) v(clk) v(d0) v(d1) v(d2) v(d3) v(d4) v(valid) v(vdd) v(vrefh_src) v(vrefl_src)
++ i(vsupply) i(vrh) i(vrl)
+.control
+run
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+wrdata ramp.txt v(vin_src) v(clk) v(d0) v(d1) v(d2) v(d3) v(d4) v(valid) v(vdd) v(vrefh_src) v(vrefl_src) i(vsupply) i(vrh) i(vrl)
+.endc
+.end

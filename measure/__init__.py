@@ -1,0 +1,1 @@
+"""Measurements on the waveforms that the risa testbenches write."""

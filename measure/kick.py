@@ -1,0 +1,89 @@
+"""Gate-to-gate error at the decision instant, after steps and in steady state, and decision time."""
+import argparse
+import os
+
+import numpy as np
+
+from .signals import sampling_edges, first_time_above, sample
+from .wrdata import MeasureError, main_guard, read, run_folder
+
+# slice number, probe prefix, input pair
+SLICES = [
+    (1, "v(xadc.xs1.", "p"),
+    (15, "v(xadc.xmid.xs15.", "p"),
+    (16, "v(xadc.xmid.xs16.", "n"),
+    (31, "v(xadc.xs31.", "n"),
+]
+NODES = ["vin_s)", "tap_s)", "outp)", "outm)"]
+REQUIRED = ["v(clk)", "v(vdd)"] + [prefix + node for _, prefix, _ in SLICES for node in NODES]
+
+WINDOW = 500e-9
+SETTLED_BEFORE = 5e-9
+PENALTY_NS = 1000.0
+PENALTY_MV = 1000.0
+
+
+def decides_plus(pair, outp, outm):
+    """True where the comparator said plus > minus: the NMOS pair pulls outp low, the PMOS pair pulls it high."""
+    return outp < outm if pair == "n" else outp > outm
+
+
+def analyse(data, levels, warmup, per_level):
+    time = data["time"]
+    vdd, edges = sampling_edges(data)
+    needed = warmup + per_level * len(levels)
+    if edges.size < needed:
+        raise MeasureError(f"{edges.size} sampling edges, {needed} needed")
+
+    decision_ns, steady_mv, step_mv = [], [], []
+    for number, prefix, pair in SLICES:
+        gates = data[prefix + "vin_s)"] - data[prefix + "tap_s)"]
+        outp, outm = data[prefix + "outp)"], data[prefix + "outm)"]
+        split = np.abs(outp - outm)
+        for level_index, level in enumerate(levels):
+            overdrive = level - number
+            if abs(abs(overdrive) - 0.5) > 1e-9:
+                continue
+            first = warmup + per_level * level_index
+            last = first + per_level - 1
+            settled = float(sample(time, gates, [edges[last] - SETTLED_BEFORE])[0])
+            for index in range(first, last + 1):
+                edge = edges[index]
+                instant = first_time_above(time, split, vdd / 2, edge, edge + WINDOW)
+                if instant is None:
+                    delay, error = PENALTY_NS, PENALTY_MV
+                else:
+                    said_plus = decides_plus(pair, float(np.interp(instant, time, outp)),
+                                             float(np.interp(instant, time, outm)))
+                    delay = (instant - edge) * 1e9 if said_plus == (overdrive > 0) else PENALTY_NS
+                    error = abs(float(np.interp(instant, time, gates)) - settled) * 1e3
+                decision_ns.append(delay)
+                (step_mv if index == first else steady_mv).append(error)
+
+    if not decision_ns:
+        raise MeasureError("no level puts a probed slice half an LSB from its tap")
+    return {
+        "decision_ns": max(decision_ns),
+        "kick_mv": max(steady_mv) if steady_mv else PENALTY_MV,
+        "step_mv": max(step_mv),
+    }
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--levels", required=True, help="input levels in LSB above vrefl, comma separated")
+    parser.add_argument("--warmup", type=int, required=True)
+    parser.add_argument("--per-level", type=int, required=True)
+    parser.add_argument("--file", default="kick.txt")
+    args = parser.parse_args()
+
+    levels = [float(text) for text in args.levels.split(",")]
+    data = read(os.path.join(run_folder(), args.file), REQUIRED)
+    result = analyse(data, levels, args.warmup, args.per_level)
+    print(f"decision_ns = {result['decision_ns']:.3f}")
+    print(f"kick_mv = {result['kick_mv']:.4f}")
+    print(f"step_mv = {result['step_mv']:.4f}")
+
+
+if __name__ == "__main__":
+    main_guard(main)

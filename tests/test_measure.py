@@ -1,0 +1,136 @@
+import os
+
+import pytest
+
+from measure import decode, kick, offset, ramp
+from measure.wrdata import MeasureError, read
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+
+
+def load(name, required):
+    return read(os.path.join(CASES, name), required)
+
+
+# ramp
+def test_ramp_clean_record_has_every_code_and_the_known_power():
+    result = ramp.analyse(load("ramp_clean.txt", ramp.REQUIRED), warmup=2)
+    assert result["conversions"] == 64
+    assert result["missing_codes"] == 0
+    assert result["code_errors"] == 0
+    # 18 uW steady plus 1.8 uW of edge spikes from vdd, 6.5 uW from vrefh, -2.5 uW into vrefl
+    assert result["power_uw"] == pytest.approx(23.8, abs=0.01)
+
+
+def test_ramp_counts_a_missing_code_that_is_only_one_off():
+    result = ramp.analyse(load("ramp_missing.txt", ramp.REQUIRED), warmup=2)
+    assert result["missing_codes"] == 1
+    assert result["code_errors"] == 0
+
+
+def test_ramp_counts_a_conversion_two_codes_off():
+    result = ramp.analyse(load("ramp_error.txt", ramp.REQUIRED), warmup=2)
+    assert result["code_errors"] == 1
+    assert result["missing_codes"] == 0
+
+
+def test_ramp_catches_swapped_output_bits():
+    result = ramp.analyse(load("ramp_swapped_bits.txt", ramp.REQUIRED), warmup=2)
+    assert result["code_errors"] > 10
+
+
+def test_ramp_counts_every_conversion_while_valid_is_low():
+    result = ramp.analyse(load("ramp_valid_low.txt", ramp.REQUIRED), warmup=2)
+    assert result["code_errors"] == 64
+    assert result["missing_codes"] == 32
+
+
+def test_ideal_code_edges_and_clipping():
+    assert ramp.ideal_codes(0.5 + 0.025 * 7 + 1e-6, 0.5, 1.3) == 7
+    assert ramp.ideal_codes(0.5 + 0.025 * 7 - 1e-6, 0.5, 1.3) == 6
+    assert ramp.ideal_codes(0.2, 0.5, 1.3) == 0
+    assert ramp.ideal_codes(1.5, 0.5, 1.3) == 31
+
+
+# kick
+KICK_ARGS = dict(levels=[1.5, 15.5], warmup=1, per_level=2)
+
+
+def test_kick_worst_values_in_one_order():
+    result = kick.analyse(load("kick_first.txt", kick.REQUIRED), **KICK_ARGS)
+    assert result["decision_ns"] == pytest.approx(25.0, abs=0.05)
+    assert result["kick_mv"] == pytest.approx(2.0, abs=0.01)
+    assert result["step_mv"] == pytest.approx(4.0, abs=0.01)
+
+
+def test_kick_worst_values_in_the_other_order():
+    result = kick.analyse(load("kick_second.txt", kick.REQUIRED), **KICK_ARGS)
+    assert result["decision_ns"] == pytest.approx(25.0, abs=0.05)
+    assert result["kick_mv"] == pytest.approx(2.0, abs=0.01)
+    assert result["step_mv"] == pytest.approx(4.0, abs=0.01)
+
+
+def test_kick_wrong_decision_is_a_penalty():
+    result = kick.analyse(load("kick_wrong_sign.txt", kick.REQUIRED), **KICK_ARGS)
+    assert result["decision_ns"] == kick.PENALTY_NS
+
+
+def test_kick_needs_a_level_near_a_probed_tap():
+    with pytest.raises(MeasureError):
+        kick.analyse(load("kick_first.txt", kick.REQUIRED), levels=[5.5, 8.5], warmup=1, per_level=2)
+
+
+# decode
+def test_decode_slowest_line_in_either_order():
+    for name in ("decode_clean.txt", "decode_reversed.txt"):
+        result = decode.analyse(load(name, decode.REQUIRED), warmup=1)
+        assert result["conversions"] == 3
+        # the slowest line starts its 1 ns edge 45 ns after the sampling edge and is at 90% 0.9 ns later
+        assert result["valid_ns"] == pytest.approx(45.9, abs=0.05)
+
+
+def test_decode_wrong_rail_is_a_penalty():
+    result = decode.analyse(load("decode_wrong_rail.txt", decode.REQUIRED), warmup=1)
+    assert result["valid_ns"] == decode.PENALTY_NS
+
+
+def test_decode_two_hot_lines_is_a_penalty():
+    result = decode.analyse(load("decode_two_hot.txt", decode.REQUIRED), warmup=1)
+    assert result["valid_ns"] == decode.PENALTY_NS
+
+
+# offset
+def test_offset_signs_and_sizes():
+    result = offset.analyse(load("offset_clean.txt", offset.REQUIRED), warmup=2)
+    # trips lie within half a 0.75 mV step of 0.8772 V and 0.8981 V
+    assert result["pmos_mv"] == pytest.approx(2.2, abs=0.4)
+    assert result["nmos_mv"] == pytest.approx(-1.9, abs=0.4)
+
+
+def test_offset_glitch_after_the_trip_is_a_penalty():
+    result = offset.analyse(load("offset_glitch.txt", offset.REQUIRED), warmup=2)
+    assert result["nmos_mv"] == offset.PENALTY_MV
+    assert result["pmos_mv"] != offset.PENALTY_MV
+
+
+# bad input
+def test_missing_file_fails():
+    with pytest.raises(MeasureError):
+        read(os.path.join(CASES, "no_such_record.txt"))
+
+
+def test_garbled_line_fails():
+    with pytest.raises(MeasureError):
+        load("ramp_garbled.txt", ramp.REQUIRED)
+
+
+def test_missing_vector_fails():
+    with pytest.raises(MeasureError):
+        load("decode_clean.txt", ramp.REQUIRED)
+
+
+def test_empty_file_fails(tmp_path):
+    path = tmp_path / "empty.txt"
+    path.write_text("")
+    with pytest.raises(MeasureError):
+        read(str(path))
