@@ -41,9 +41,10 @@ xencoder vss vss vss vss vss vss vss vss vss vss vss vss onehot13 onehot14 oneho
 + onehot17 vss vss vss vss vss vss vss vss vss vss vss vss vss vss code0 code1 code2 code3 code4
 + vdd vss risa_encoder
 
-* clock loads of the 27 slices outside the core
-cload_track track vss LOADTRACK
-cload_track_b track_b vss LOADTRACK
-cload_clk_n clk_n vss LOADCLKN
-cload_clk_p clk_p vss LOADCLKP
+* clock loads of the 27 slices outside the core, from their gate areas: two sampler
+* nfets on track, two 4 um pfets on track_b, tail and reset gates on clk_n and clk_p
+cload_track track vss 220f
+cload_track_b track_b vss 800f
+cload_clk_n clk_n vss 120f
+cload_clk_p clk_p vss 130f
 .ends midscale_fixture

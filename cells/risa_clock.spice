@@ -1,0 +1,51 @@
+* risa_clock: clock input buffer, sampling switch drivers and delayed comparator clocks
+
+.subckt risa_clock clk track track_b clk_n clk_p vdd vss
+
+* input stage
+xn_input clk_buffered_b clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ min, keeps the clk pin load small
+xp_input clk_buffered_b clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ about 2.4 times n for equal edges
+
+* sampling switch drivers
+* track_b carries the 62 sampler pfets (about 1 pF) and track the 62 nfets (about 0.25 pF).
+* Both must be at their rails before the comparator clocks move, so the drivers are sized
+* for edges under 2.5 ns at slow_cold on those loads.
+xn_clk_buffered clk_buffered clk_buffered_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ taper to the track_b pre-driver
+xp_clk_buffered clk_buffered clk_buffered_b vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 as=0.725 ad=0.725 ps=5.58 pd=5.58 $ taper to the track_b pre-driver
+xn_track_b_pre track_b_pre clk_buffered vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ drives the 14 um track_b gate
+xp_track_b_pre track_b_pre clk_buffered vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 as=1.45 ad=1.45 ps=10.58 pd=10.58 $ drives the 14 um track_b gate
+xn_track_b track_b track_b_pre vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 1 pF of sampler pfets
+xp_track_b track_b track_b_pre vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 as=2.9 ad=2.9 ps=20.58 pd=20.58 $ rises on 1 pF in about 2 ns at slow_cold
+xn_track track clk_buffered vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ falls on 0.25 pF in about 1 ns at slow_cold
+xp_track track clk_buffered vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ twice n for equal edges
+
+* The comparator clocks start from track_b and track, so each chain begins only after
+* its own switch driver has switched. The long-channel first stage sets the gap,
+* which must stay above 1 ns at fast_hot and so is about 2 ns at slow_cold.
+
+* clk_n chain
+xn_n_delay n_delay track_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ L=10 sets the gap after track_b reaches its rail
+xp_n_delay n_delay track_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.4 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ L=1.4 loads like the clk_p chain
+xn_n_sharp n_sharp n_delay vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ min, squares up the slow edge
+xp_n_sharp n_sharp n_delay vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ min, squares up the slow edge
+xn_n_pre n_pre n_sharp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ taper to the clk_n driver
+xp_n_pre n_pre n_sharp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ taper to the clk_n driver
+xn_clk_n clk_n n_pre vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 1.2 ns fall on 260 fF at slow_cold
+xp_clk_n clk_n n_pre vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 as=0.725 ad=0.725 ps=5.58 pd=5.58 $ 1.8 ns rise on 260 fF at slow_cold
+
+* clk_p chain
+xn_p_delay p_delay track vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=3.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ L=3.5 mirrors the clk_n chain
+xp_p_delay p_delay track vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ L=4 matches clk_p to clk_n
+xn_p_sharp p_sharp p_delay vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ min, squares up the slow edge
+xp_p_sharp p_sharp p_delay vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ min, squares up the slow edge
+xn_p_pre p_pre p_sharp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ taper to the clk_p driver
+xp_p_pre p_pre p_sharp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ taper to the clk_p driver
+xn_clk_p clk_p p_pre vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58 $ 1.1 ns fall on 375 fF at slow_cold
+xp_clk_p clk_p p_pre vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 as=1.015 ad=1.015 ps=7.58 pd=7.58 $ 1.8 ns rise on 375 fF at slow_cold
+
+* wire load estimates
+cw_track track vss 5f
+cw_track_b track_b vss 5f
+cw_clk_n clk_n vss 5f
+cw_clk_p clk_p vss 5f
+.ends risa_clock

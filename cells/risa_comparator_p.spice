@@ -1,0 +1,43 @@
+* risa PMOS-input StrongARM comparator
+
+.subckt risa_comparator_p plus minus clk outp outm vdd vss
+
+* tail switch
+xtail tail clk vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+
+* input pair
+* the minus device feeds latchp and outp, so outp rises when plus is above minus
+* W/L 20/2.5 (50 um2) for 2.3 mV of pair offset with pfet_01v8_lvt
+xinp dm plus tail vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2.5 as=5.8 ad=5.8 ps=40.58 pd=40.58
+xinm dp minus tail vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2.5 as=5.8 ad=5.8 ps=40.58 pd=40.58
+
+* cross-coupled latch
+xlatpp latchp latchm dp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.3 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xlatpm latchm latchp dm vdd sky130_fd_pr__pfet_01v8 w=1 l=0.3 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xlatnp latchp latchm vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.3 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xlatnm latchm latchp vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.3 as=0.29 ad=0.29 ps=2.58 pd=2.58
+
+* reset to vss
+xrstop latchp clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xrstom latchm clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xrstdp dp clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xrstdm dm clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+
+* output buffers
+* A neighbour's multiplexer kicks t through the latch and the slice inverter back onto
+* an unbuffered output, which flipped 8 mV decisions. Two inverters a side keep that
+* load and its state off the latch nodes.
+xbuf1pp bufp latchp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xbuf1pn bufp latchp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xbuf1mp bufm latchm vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xbuf1mn bufm latchm vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xbuf2pp outp bufp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xbuf2pn outp bufp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xbuf2mp outm bufm vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xbuf2mn outm bufm vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+
+* wire load estimate
+cw_outp outp vss 2f
+cw_outm outm vss 2f
+
+.ends risa_comparator_p

@@ -1,0 +1,34 @@
+* risa slice with NMOS-input comparator, slices 16 to 31
+.include risa_sampler.spice
+.include risa_comparator_n.spice
+.include risa_latch.spice
+.include risa_mux.spice
+
+.subckt risa_slice_n vin below tap track track_b clk_n sel selb t tb onehot vdd vss
+
+* ladder segment
+* 5.2 kohm (32 segments, 167 kohm), 30 um2 for 0.4% matching, equal in every slice
+xsegment below tap vss sky130_fd_pr__res_high_po w=1.41 l=21.5
+
+* sampling networks
+xsamplevin vin vin_s track track_b vdd vss risa_sampler
+xsampletap tap tap_s track track_b vdd vss risa_sampler
+
+* comparator
+xcomparator vin_s tap_s clk_n outp outm vdd vss risa_comparator_n
+
+* latch and multiplexer
+* metal1 straps only name the latch inputs, since the outputs already rest high
+rsetstrap outp set_b sky130_fd_pr__res_generic_m1 w=0.14 l=1
+rresetstrap outm reset_b sky130_fd_pr__res_generic_m1 w=0.14 l=1
+xlatch set_b reset_b t tb vdd vss risa_latch
+xmux t tb sel selb onehot vdd vss risa_mux
+
+* estimated wire loads
+cw_vin_s vin_s vss 2f
+cw_tap_s tap_s vss 2f
+cw_t t vss 3f
+cw_tb tb vss 3f
+cw_onehot onehot vss 2f
+
+.ends risa_slice_n
