@@ -1,8 +1,5 @@
-* risa comparator offsets of slices 15 and 16 by a slow ramp through their trip points
+* risa comparator trip points of slices 14 to 17 by successive approximation
 .include midscale_fixture.spice
-
-.param lsb={(vrefh-vrefl)/32}
-.param tfirst=3u
 
 vsupply vdd 0 {vdd}
 vrh vrefh_src 0 {vrefh}
@@ -13,22 +10,90 @@ rrl vrefl_src vrefl 100
 vclk clk_src 0 pulse(0 {vdd} 0.9995u 1n 1n 499n 1u)
 rclk clk_src clk 50
 
-* Sample n (n = 0 to 99) sees vrefl + 14 lsb + 0.03 n lsb: 0.75 mV steps from 2 LSB below
-* tap 16 to 3 LSB above tap 14, so each trip point has at least 25 mV of room on either side.
-vin vin_src 0 pwl(0 {vrefl+14*lsb} {tfirst} {vrefl+14*lsb} {tfirst+99u} {vrefl+(14+0.03*99)*lsb}
-+ {tfirst+101u} {vrefl+(14+0.03*101)*lsb})
+* The control loop below sets this source between conversions.
+vin vin_src 0 dc 0.85
 rin vin_src vin 1k
 
 xfixture vin clk vrefl vrefh vdd 0 midscale_fixture
 
-.tran 5n 103.1u
-.save v(clk) v(vdd) v(vin_src) v(xfixture.xdut.t15) v(xfixture.xdut.t16) v(xfixture.xdut.tap15)
-+ v(xfixture.xdut.tap16)
+* Gear integration: the default trapezoidal rule at a 2 ns step flipped 12.5 mV decisions
+* of the PMOS comparators (decode bench, typical); Gear at the same step and trapezoidal
+* at 0.2 ns both give the right codes.
+.option method=gear
+.save v(clk) v(vdd) v(vin_src) v(xfixture.t14) v(xfixture.xdut.t15) v(xfixture.xdut.t16)
++ v(xfixture.xdut.t17) v(xfixture.xdut.tap14) v(xfixture.xdut.tap15) v(xfixture.xdut.tap16)
++ v(xfixture.tap17)
+
+* Two warm-up conversions at 0.85 V, then eight steps of successive approximation for each
+* of slices 14, 15, 16 and 17 in turn, over +-20 mV about the tap that the slice reads
+* (0.16 mV at the end). The loop stops the run 600 ns after each sampling edge, in the
+* track phase, reads the slice's thermometer bit and sets the input of the next conversion.
+* The measure reads only the waveforms: every conversion brackets each trip point.
 .control
-run
+let warm = 2
+let steps = 8
+let total = warm + 4 * steps
+let n = 1
+while n le total
+  let when = n * 1u + 0.6u
+  stop when time = $&when
+  let n = n + 1
+end
+let tstop = total * 1u + 0.7u
+tran 5n $&tstop
+
+let lo = vector(4)
+let hi = vector(4)
+let n = 1
+while n le total
+  let last = length(time) - 1
+  if n eq warm
+    let lo[0] = v(xfixture.xdut.tap14)[last] - 20m
+    let hi[0] = v(xfixture.xdut.tap14)[last] + 20m
+    let lo[1] = v(xfixture.xdut.tap15)[last] - 20m
+    let hi[1] = v(xfixture.xdut.tap15)[last] + 20m
+    let lo[2] = v(xfixture.xdut.tap16)[last] - 20m
+    let hi[2] = v(xfixture.xdut.tap16)[last] + 20m
+    let lo[3] = v(xfixture.tap17)[last] - 20m
+    let hi[3] = v(xfixture.tap17)[last] + 20m
+  end
+  if n gt warm
+    let j = floor((n - warm - 1) / steps)
+    if j eq 0
+      let bit = v(xfixture.t14)[last]
+    end
+    if j eq 1
+      let bit = v(xfixture.xdut.t15)[last]
+    end
+    if j eq 2
+      let bit = v(xfixture.xdut.t16)[last]
+    end
+    if j eq 3
+      let bit = v(xfixture.xdut.t17)[last]
+    end
+    let mid = (lo[j] + hi[j]) / 2
+    if bit gt v(vdd)[last] / 2
+      let hi[j] = mid
+    else
+      let lo[j] = mid
+    end
+  end
+  if n ge warm
+    if n lt total
+      let j = floor((n - warm) / steps)
+      let next = (lo[j] + hi[j]) / 2
+      alter vin dc = $&next
+    end
+  end
+  if n lt total
+    resume
+  end
+  let n = n + 1
+end
+
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-wrdata offset.txt v(clk) v(vdd) v(vin_src) v(xfixture.xdut.t15) v(xfixture.xdut.t16) v(xfixture.xdut.tap15) v(xfixture.xdut.tap16)
+wrdata offset.txt v(clk) v(vdd) v(vin_src) v(xfixture.t14) v(xfixture.xdut.t15) v(xfixture.xdut.t16) v(xfixture.xdut.t17) v(xfixture.xdut.tap14) v(xfixture.xdut.tap15) v(xfixture.xdut.tap16) v(xfixture.tap17)
 .endc
 .end

@@ -1,4 +1,11 @@
-"""Input-referred offsets of the PMOS slice 15 and the NMOS slice 16 from a slow ramp."""
+"""Input-referred offsets of the mid-scale slices 14 to 17 from the conversions of a trip-point search.
+
+Every conversion after the warm-up brackets each slice's trip point: a 0 says the trip lies
+above the sampled input, a 1 says it lies at or below. The trip is taken midway between the
+highest input read as 0 and the lowest read as 1, and the offset is the trip against the
+slice's own tap. A slice with no input on one side, or whose 0s and 1s overlap, prints the
+penalty value.
+"""
 import argparse
 import os
 
@@ -8,23 +15,31 @@ from .ramp import logic_levels
 from .signals import sampling_edges, sample
 from .wrdata import MeasureError, main_guard, read, run_folder
 
-SLICES = {"pmos_mv": ("v(xfixture.xdut.t15)", "v(xfixture.xdut.tap15)"),
-          "nmos_mv": ("v(xfixture.xdut.t16)", "v(xfixture.xdut.tap16)")}
+# figure: (thermometer bit, tap that the slice reads)
+SLICES = {
+    "slice14_mv": ("v(xfixture.t14)", "v(xfixture.xdut.tap14)"),
+    "pmos_mv": ("v(xfixture.xdut.t15)", "v(xfixture.xdut.tap15)"),
+    "nmos_mv": ("v(xfixture.xdut.t16)", "v(xfixture.xdut.tap16)"),
+    "slice17_mv": ("v(xfixture.xdut.t17)", "v(xfixture.tap17)"),
+}
 REQUIRED = ["v(clk)", "v(vdd)", "v(vin_src)"] + [name for pair in SLICES.values() for name in pair]
 
 READ_BEFORE = 20e-9
+TAP_BEFORE = 5e-9
 PENALTY_MV = 1000.0
 
 
 def trip_point(vin, bits):
-    """Input midway between the last 0 and the first 1 of a ramp, or None unless bits are 0...01...1."""
+    """Input midway between the highest 0 and the lowest 1, or None without both or if they overlap."""
     if np.any(bits < 0):
         return None
-    ones = np.nonzero(bits == 1)[0]
-    if ones.size == 0 or ones[0] == 0 or not np.all(bits[ones[0]:] == 1):
+    zeros, ones = vin[bits == 0], vin[bits == 1]
+    if zeros.size == 0 or ones.size == 0:
         return None
-    first = ones[0]
-    return 0.5 * (vin[first - 1] + vin[first])
+    below, above = float(zeros.max()), float(ones.min())
+    if below >= above:
+        return None
+    return 0.5 * (below + above)
 
 
 def analyse(data, warmup):
@@ -35,14 +50,12 @@ def analyse(data, warmup):
     judged = edges[warmup:-1]
     reads = edges[warmup + 1:] - READ_BEFORE
     vin = sample(time, data["v(vin_src)"], judged)
-    if np.any(np.diff(vin) <= 0):
-        raise MeasureError("the input does not rise from one conversion to the next")
 
     result = {}
     for figure, (bit_name, tap_name) in SLICES.items():
         bits = logic_levels(sample(time, data[bit_name], reads), vdd)
         trip = trip_point(vin, bits)
-        tap = float(np.median(sample(time, data[tap_name], judged - 5e-9)))
+        tap = float(np.median(sample(time, data[tap_name], judged - TAP_BEFORE)))
         result[figure] = PENALTY_MV if trip is None else (trip - tap) * 1e3
     return result
 

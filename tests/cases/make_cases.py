@@ -149,22 +149,46 @@ def decode_case(filename, codes, moves):
     record.write(filename)
 
 
-# offset: 2 warm-up edges, 100 conversions of 0.75 mV from 14 LSB
-def offset_case(filename, trip15, trip16, glitch=None):
-    edges = [(1 + n) * US for n in range(2 + 100 + 1)]
+# offset: 2 warm-up edges, then 8 steps of successive approximation for each of slices 14 to 17
+OFFSET_SLICES = (("v(xfixture.t14)", "v(xfixture.xdut.tap14)", 14),
+                 ("v(xfixture.xdut.t15)", "v(xfixture.xdut.tap15)", 15),
+                 ("v(xfixture.xdut.t16)", "v(xfixture.xdut.tap16)", 16),
+                 ("v(xfixture.xdut.t17)", "v(xfixture.tap17)", 17))
+
+
+def offset_case(filename, trips, overlap=None):
+    """The bench's search over +-20 mV about each tap against known trip points (volts, by slice).
+
+    overlap names a slice whose bit reads wrong in the first step of its own search, at its
+    tap, 1.9 mV from the trip, which leaves a 0 above a 1.
+    """
+    warm, steps = 2, 8
+    total = warm + 4 * steps
+    edges = [(1 + n) * US for n in range(total + 1)]
     stop = edges[-1] + 0.2 * US
+    inputs = [0.85] * warm
+    for bit_name, _, tap in OFFSET_SLICES:
+        lo, hi = VREFL + tap * LSB - 0.020, VREFL + tap * LSB + 0.020
+        for step in range(steps):
+            mid = 0.5 * (lo + hi)
+            inputs.append(mid)
+            if mid > trips[tap]:
+                hi = mid
+            else:
+                lo = mid
     record = Record()
     clock(record, edges, stop)
     record.constant("v(vdd)", VDD, stop)
-    vin = [VREFL + 14 * LSB + 0.03 * n * LSB for n in range(100)]
-    record.add("v(vin_src)", step_signal(vin[0], [(edges[2 + n] - 0.5 * US, vin[n]) for n in range(1, 100)], stop))
-    for name, trip, tap in (("t15", trip15, 15), ("t16", trip16, 16)):
-        first = next(n for n in range(100) if vin[n] > trip)
-        changes = [(edges[2 + first] + 40 * NS, VDD)]
-        if glitch == name:
-            changes += [(edges[2 + first + 3] + 40 * NS, 0.0), (edges[2 + first + 4] + 40 * NS, VDD)]
-        record.add(f"v(xfixture.xdut.{name})", step_signal(0.0, changes, stop))
-        record.constant(f"v(xfixture.xdut.tap{tap})", VREFL + tap * LSB, stop)
+    record.add("v(vin_src)", step_signal(inputs[0], [(edges[n] - 0.4 * US, inputs[n]) for n in range(1, total)], stop))
+    for bit_name, tap_name, tap in OFFSET_SLICES:
+        changes = []
+        for n in range(total):
+            bit = inputs[n] > trips[tap]
+            if overlap == tap and n == warm + (tap - 14) * steps:
+                bit = not bit
+            changes.append((edges[n] + 40 * NS, VDD if bit else 0.0))
+        record.add(bit_name, step_signal(0.0, changes, stop))
+        record.constant(tap_name, VREFL + tap * LSB, stop)
     record.write(filename)
 
 
@@ -193,8 +217,10 @@ def main():
     decode_case("decode_two_hot.txt", [14, 15],
                 {(1, 14): (30, 1), (2, 15): (45, 1)})
 
-    offset_case("offset_clean.txt", trip15=0.8772, trip16=0.8981)
-    offset_case("offset_glitch.txt", trip15=0.8772, trip16=0.8981, glitch="t16")
+    trips = {14: 0.8531, 15: 0.8772, 16: 0.8981, 17: 0.9210}
+    offset_case("offset_clean.txt", trips)
+    offset_case("offset_overlap.txt", trips, overlap=16)
+    offset_case("offset_outside.txt", {**trips, 17: 0.9500})
 
 
 if __name__ == "__main__":
