@@ -40,7 +40,7 @@ cvalid valid 0 2f
 * of the PMOS comparators (decode bench, typical); Gear at the same step and trapezoidal
 * at 0.2 ns both give the right codes.
 .option method=gear
-.tran 2n 23.6u
+.tran 10n 23.6u
 .save v(clk) v(vdd) v(vin_src)
 + v(xadc.xs1.vin_s) v(xadc.xs1.tap_s) v(xadc.xs1.outp) v(xadc.xs1.outm)
 + v(xadc.xmid.xs15.vin_s) v(xadc.xmid.xs15.tap_s) v(xadc.xmid.xs15.outp) v(xadc.xmid.xs15.outm)
