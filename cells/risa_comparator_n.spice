@@ -3,7 +3,9 @@
 .subckt risa_comparator_n plus minus clk outp outm vdd vss
 
 * tail switch
-xtail tail clk vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+* A long, narrow tail limits the current, so the pair runs near moderate inversion with
+* enough gain ahead of the latch that the latch devices add little offset.
+xtail tail clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
 * input pair
 * WL=6 um2 a device gives about 2 mV of pair offset
@@ -11,10 +13,11 @@ xinp dp plus tail vss sky130_fd_pr__nfet_01v8 w=6 l=1 as=1.74 ad=1.74 ps=12.58 p
 xinm dm minus tail vss sky130_fd_pr__nfet_01v8 w=6 l=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
 
 * cross-coupled latch
-xlatnp latchp latchm dp vss sky130_fd_pr__nfet_01v8 w=1 l=0.3 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xlatnm latchm latchp dm vss sky130_fd_pr__nfet_01v8 w=1 l=0.3 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xlatpp latchp latchm vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.3 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xlatpm latchm latchp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.3 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* the nfets sit on the pair's drains, so their matching counts most (2 um2)
+xlatnp latchp latchm dp vss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xlatnm latchm latchp dm vss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xlatpp latchp latchm vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xlatpm latchm latchp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
 * reset to vdd
 xrstlp latchp clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42

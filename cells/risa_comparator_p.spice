@@ -3,7 +3,10 @@
 .subckt risa_comparator_p plus minus clk outp outm vdd vss
 
 * tail switch
-xtail tail clk vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+* A long tail limits the current, so the pair runs near moderate inversion with enough
+* gain ahead of the latch that the latch devices add little offset. At 1.5/1 slice 15
+* still decides 12.5 mV in about 22 ns at slow_cold.
+xtail tail clk vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=1 as=0.435 ad=0.435 ps=3.58 pd=3.58
 
 * input pair
 * the minus device feeds latchp and outp, so outp rises when plus is above minus
@@ -12,10 +15,11 @@ xinp dm plus tail vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2.5 as=5.8 ad=5.8 ps=40
 xinm dp minus tail vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2.5 as=5.8 ad=5.8 ps=40.58 pd=40.58
 
 * cross-coupled latch
-xlatpp latchp latchm dp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.3 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xlatpm latchm latchp dm vdd sky130_fd_pr__pfet_01v8 w=1 l=0.3 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xlatnp latchp latchm vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.3 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xlatnm latchm latchp vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.3 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* 1 um2 each, larger than minimum for matching and still fast enough at slow_cold
+xlatpp latchp latchm dp vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xlatpm latchm latchp dm vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xlatnp latchp latchm vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xlatnm latchm latchp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
 * reset to vss
 xrstop latchp clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
@@ -24,9 +28,8 @@ xrstdp dp clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1
 xrstdm dm clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
 
 * output buffers
-* A neighbour's multiplexer kicks t through the latch and the slice inverter back onto
-* an unbuffered output, which flipped 8 mV decisions. Two inverters a side keep that
-* load and its state off the latch nodes.
+* Two inverters a side keep the slice inverter, the latch and their bit-dependent load
+* off the latch nodes, as in the NMOS comparator.
 xbuf1pp bufp latchp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xbuf1pn bufp latchp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xbuf1mp bufm latchm vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42

@@ -18,10 +18,8 @@ xsampletap tap tap_s track track_b vdd vss risa_sampler
 xcomparator vin_s tap_s clk_n outp outm vdd vss risa_comparator_n
 
 * latch and multiplexer
-* metal1 straps only name the latch inputs, since the outputs already rest high
-rsetstrap outp set_b sky130_fd_pr__res_generic_m1 w=0.14 l=1
-rresetstrap outm reset_b sky130_fd_pr__res_generic_m1 w=0.14 l=1
-xlatch set_b reset_b t tb vdd vss risa_latch
+* the comparator outputs rest high, so they drive the active-low latch inputs directly
+xlatch outp outm t tb vdd vss risa_latch
 xmux t tb sel selb onehot vdd vss risa_mux
 
 * estimated wire loads

@@ -12,12 +12,13 @@ signoff/risa.toml BENCH --corner CORNER` unless a note says otherwise.
 - Fix: a tapered track_b driver (14 um pfet, 4 um nfet) and comparator clock chains that start
   from track and track_b themselves, so evaluation cannot start before the switches are open.
 
-## Comparator outputs disturbed by their own load
+## NMOS comparator hysteresis from its load
 
-- Seen: 8 mV decisions flipped when a neighbour's multiplexer switched, because the latch and
-  slice inverter load sat directly on the StrongARM latch nodes (hand deck of one slice and
-  its neighbour, typical).
-- Cause: an unbuffered latch node carries the kick of everything it drives.
+- Seen: more than 1 mV of hysteresis in the NMOS comparator while the NAND latch hung
+  directly on its latch nodes (hand deck of one comparator and its latch, typical, while the
+  first cut was built; the deck was not kept).
+- Cause: the input capacitance of a NAND gate depends on the bit that it stores, so the two
+  latch nodes saw unequal loads that followed the previous decision.
 - Fix: two minimum inverters a side between the StrongARM latch nodes and the comparator
   outputs, in both comparators.
 
