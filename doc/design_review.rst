@@ -45,7 +45,8 @@ done about it and the test or run that now covers it. The runs named here are be
        pair 2.75 to 3.1 mV, and at 3 mV the inl row fails in one fixed draw out of five.
      - medium
      - Design target of 2.5 mV for every comparator. NMOS input devices are 6 um2 and PMOS lvt input
-       devices about 50 um2.
+       devices 50 um2. Current-limiting tails give the pair gain ahead of the latch, so latch
+       devices of 1 to 2 um2 add little.
      - ``offset`` bench (30 samples, every corner) read against 2.5 mV.
    * - The run-time estimate left out fault reruns and the model's trip-point search.
      - medium

@@ -32,3 +32,32 @@ signoff/risa.toml BENCH --corner CORNER` unless a note says otherwise.
   at 0.5 ns and 1 ns the trapezoidal rule still fails. A hand deck of one PMOS slice held the
   right sign at +-12.5 mV in every conversion.
 - Fix: every bench integrates with Gear (`.option method=gear`).
+
+## Comparator offset far above the pair's own mismatch
+
+- Seen: with minimum-length tails and 1/0.3 um latch devices, 30 mismatch samples of the
+  offset bench at typical gave an NMOS sigma of 3.5 mV, and the PMOS slices had offsets beyond
+  the +-20 mV search in 3 of 30 samples (printed as 1000 mV), against about 2.3 mV from the
+  input pairs alone.
+- Cause: a strong tail lets the pair's gate overdrive follow the input common mode, so the pair
+  ran in strong inversion with a gain of only about one ahead of the latch, and the small
+  latch devices set the offset.
+- Fix: current-limiting tails (PMOS 1.5/1, NMOS 0.42/1) and latch devices of 1 to 2 um2. With
+  latch devices alone (offset bench, 30 samples, typical) the sigmas were 3.9 mV (PMOS) and
+  2.1 mV (NMOS); with the tails as well, 1.6 mV and 1.9 mV. The PMOS decision time at 12.5 mV
+  and slow_cold grew from 7 ns to 14 ns at slice 1 and is about 22 ns at slice 15 (hand deck
+  of one slice with the clock cell, slow_cold).
+
+## Kick row missed (open)
+
+- Seen: the kick bench at typical prints kick_mv = 7.59 and step_mv = 7.73 against 2.5 mV,
+  with decision_ns = 10.8 (after the comparator change above).
+- Cause: the gate difference is read where the comparator outputs split by half the supply.
+  By then the latch has regenerated, and the input pair's gate-drain capacitance has coupled
+  the drain swing onto the 200 fF hold capacitors (up to 7 mV at slices 1 and 16). Before
+  evaluation the sampled difference is within 1 mV of its settled value, apart from about
+  2 mV of switch-off charge at slice 31, which the shared vin node takes from all 31 samplers
+  at once.
+- Attempt 1: hold capacitors of 500 fF (16 x 16 um) gave kick_mv = 4.21 and step_mv = 3.46
+  (kick bench, typical, on a copy of the project). Not adopted yet, because a larger tap
+  capacitance slows the ladder's recovery and needs the ramp at every corner again.
