@@ -2,7 +2,7 @@
 
 risa is a 5-bit, 1 MS/s flash ADC on SKY130 for the pacing-pulse and artifact detector of
 wearable biopotential chips. It converts 0.5 to 1.3 V (25 mV a code) from a 1 kohm source and
-draws about 16 uW at 1.8 V. Its 31 comparators are clocked StrongARM latches with no static
+draws about 17 uW at 1.8 V. Its 31 comparators are clocked StrongARM latches with no static
 current, PMOS-input below mid-scale and NMOS-input from mid-scale up, so every input pair keeps
 gate drive at 1.62 V in the slow corner at 0 C. Each comparator sets a NAND SR latch, a 2:1
 transmission-gate multiplexer in every slice turns the thermometer code into a 1-of-N code, a
@@ -34,15 +34,27 @@ on a clean thermometer code.
 
 ## Results
 
-Figures are from the schematic (estimated wire loads, no layout yet), from one run each of
-`signoff sim signoff/risa.toml BENCH --corner CORNER` on this machine. The whole sign-off
-(`signoff run signoff/risa.toml`) runs every bench at every corner in CI.
+Every figure below is from the schematic (estimated wire loads, no layout yet) and from one run
+of `signoff sim signoff/risa.toml BENCH --corner CORNER` per bench and corner, on the design
+as committed here. The whole sign-off (`signoff run signoff/risa.toml`) runs the same benches
+in CI.
 
-| Row | Limit | typical | Run |
-|---|---|---|---|
-| Missing codes, full-scale ramp | 0 | 0 | ramp, typical |
-| Conversions more than one code from ideal | 0 | 0 | ramp, typical |
-| Power at 1.8 V, 27 C, 1 MS/s | 35 uW (stretch 20 uW) | 15.5 uW | ramp, typical |
+| Row | Limit | typical | slow_cold | fast_hot | Bench |
+|---|---|---|---|---|---|
+| Missing codes, full-scale ramp | 0 | 0 | 0 | 0 | ramp |
+| Conversions more than one code from ideal | 0 | 0 | 0 | 0 | ramp |
+| Power at 1.8 V, 27 C, 1 MS/s | 35 uW (stretch 20 uW) | 17.3 uW | | | ramp |
+| PMOS comparator offset sigma, 30 samples | 5 mV | 1.57 mV | 1.54 mV | 3.95 mV | offset |
+| NMOS comparator offset sigma, 30 samples | 5 mV | 1.91 mV | 1.89 mV | 1.94 mV | offset |
+| 1-of-N outputs valid after the sampling edge | 100 ns | | 22.7 ns | | decode |
+| Decision time at 0.5 LSB, slices 1, 15, 16, 31 (own row) | 30 ns | 10.8 ns | 21.9 ns | 8.3 ns | kick |
+| Gate error at the decision instant (own row, not met) | 2.5 mV | 7.59 mV | 5.43 mV | 10.97 mV | kick |
+| Same, first decision after a step (own row, not met) | 2.5 mV | 7.73 mV | 5.49 mV | 10.84 mV | kick |
+
+The PMOS offset at fast_hot meets the specification but not our design target of 2.5 mV,
+which the linearity rows will need. The kick and step rows are not met yet (see
+`doc/failures.md`). The linearity, spectrum and agreement rows need the real-number model,
+which is not written yet, and the logic rows need its bench and the flow script.
 
 ![Code against input, ramp bench at typical](doc/ramp_typical.png)
 
@@ -68,7 +80,7 @@ The ideal code is floor((vin - vrefl) / 25 mV), clipped to 0 to 31.
 ## Use
 
 Two commands do all the set-up on a fresh machine. The first runs the converter's ramp at the
-typical corner (about 30 CPU-minutes) and draws `doc/ramp_typical.png`, code against input:
+typical corner (about 35 CPU-minutes) and draws `doc/ramp_typical.png`, code against input:
 
     make ramp
 
