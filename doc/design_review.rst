@@ -28,7 +28,8 @@ done about it and the test or run that now covers it. The runs named here are be
      - Both comparator gates are sampled onto equal kit MIM capacitors behind equal kit resistors
        and transmission gates that open before evaluation starts. The kick then lands on two equal
        floating nodes and is common mode.
-     - ``kick`` bench, row ``kick`` (2.5 mV, every corner), and the ramp's code errors.
+     - ``kick`` bench, row ``kick`` (2.5 mV, every corner, not met yet and on the pending list),
+       and the ramp's code errors (none at any corner).
    * - The decode bench measured settling, not correctness. With the multiplexer inputs swapped
        every line still reaches a rail on time.
      - medium
@@ -60,5 +61,7 @@ done about it and the test or run that now covers it. The runs named here are be
      - The sampled network replaced the RC isolation. Its track time constant is a few
        nanoseconds, and the kick lands while the switches are open.
      - ``kick`` bench, row ``step``: the first decision after steps of up to 31 LSB that land 10 ns
-       after a sampling edge, held to 2.5 mV at every corner. The model's input pole is not built
-       yet.
+       after a sampling edge, held to 2.5 mV at every corner. The step adds under 0.2 mV to the
+       steady figure at every corner, but the row is not met yet because of the regeneration kick
+       that also holds up the ``kick`` row (both on the pending list). The model's input pole is
+       not built yet.
