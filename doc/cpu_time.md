@@ -12,7 +12,8 @@ every mismatch sample, plus each planted fault's row.
 | offset | risa_midscale in its fixture, 34.7 us | 90 (30 samples a corner) | 50 to 57 s | 30 samples a corner on 8 workers: 3.8 min (typical), 4.3 min (slow_cold), 4.8 min (fast_hot) |
 | decode | risa_midscale in its fixture, 15 us | 1 (slow_cold), and 1 for the planted multiplexer fault | 30 s | slow_cold |
 
-A whole sign-off is about 200 CPU-minutes. The three ramp runs set its length, so it takes
-about 40 to 45 minutes on 8 cores, which is above the 35 minutes that the plan budgets. A
+A whole sign-off is about 200 CPU-minutes, and the three ramp runs set its length. The
+clean-clone CI run (`.ci/run` in a fresh clone with an empty HOME, on this machine) took 37.6
+minutes and 195 CPU-minutes, a little above the 35 minutes that the plan budgets. A
 larger maximum time step did not help: the ramp at typical with 25 ns in place of 10 ns gave
 the same codes and took 35 CPU-minutes (one run, other runs competing).
