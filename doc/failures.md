@@ -61,3 +61,7 @@ signoff/risa.toml BENCH --corner CORNER` unless a note says otherwise.
 - Attempt 1: hold capacitors of 500 fF (16 x 16 um) gave kick_mv = 4.21 and step_mv = 3.46
   (kick bench, typical, on a copy of the project). Not adopted yet, because a larger tap
   capacitance slows the ladder's recovery and needs the ramp at every corner again.
+- Attempt 2: hold capacitors of about 1 pF (22 x 22 um) gave kick_mv = 3.20 and step_mv = 2.99
+  at fast_hot, the worst corner (10.97 and 10.84 with 200 fF; kick bench on a copy of the
+  project). The error falls roughly as the capacitance rises but is still above 2.5 mV, and
+  the 62 capacitors would take about 30,000 um2, so this is not adopted either.
