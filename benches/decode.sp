@@ -31,10 +31,6 @@ rin vin_src vin 1k
 
 xfixture vin clk vrefl vrefh vdd 0 midscale_fixture
 
-* Gear integration: the default trapezoidal rule at a 2 ns step flipped 12.5 mV decisions
-* of the PMOS comparators (decode bench, typical); Gear at the same step and trapezoidal
-* at 0.2 ns both give the right codes.
-.option method=gear
 .tran 2n 15u
 .save v(clk) v(vdd) v(vin_src) v(vrefl_src) v(vrefh_src) v(xfixture.onehot14) v(xfixture.onehot15)
 + v(xfixture.onehot16) v(xfixture.onehot17)

@@ -36,10 +36,6 @@ cd3 d3 0 2f
 cd4 d4 0 2f
 cvalid valid 0 2f
 
-* Gear integration: the default trapezoidal rule at a 2 ns step flipped 12.5 mV decisions
-* of the PMOS comparators (decode bench, typical); Gear at the same step and trapezoidal
-* at 0.2 ns both give the right codes.
-.option method=gear
 .tran 10n 23.6u
 .save v(clk) v(vdd) v(vin_src)
 + v(xadc.xs1.vin_s) v(xadc.xs1.tap_s) v(xadc.xs1.outp) v(xadc.xs1.outm)

@@ -16,10 +16,6 @@ rin vin_src vin 1k
 
 xfixture vin clk vrefl vrefh vdd 0 midscale_fixture
 
-* Gear integration: the default trapezoidal rule at a 2 ns step flipped 12.5 mV decisions
-* of the PMOS comparators (decode bench, typical); Gear at the same step and trapezoidal
-* at 0.2 ns both give the right codes.
-.option method=gear
 .save v(clk) v(vdd) v(vin_src) v(xfixture.t14) v(xfixture.xdut.t15) v(xfixture.xdut.t16)
 + v(xfixture.xdut.t17) v(xfixture.xdut.tap14) v(xfixture.xdut.tap15) v(xfixture.xdut.tap16)
 + v(xfixture.tap17)

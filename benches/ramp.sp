@@ -34,10 +34,6 @@ cd3 d3 0 2f
 cd4 d4 0 2f
 cvalid valid 0 2f
 
-* Gear integration: the default trapezoidal rule at a 2 ns step flipped 12.5 mV decisions
-* of the PMOS comparators (decode bench, typical); Gear at the same step and trapezoidal
-* at 0.2 ns both give the right codes.
-.option method=gear
 .tran 10n 163.2u
 .save v(vin_src) v(clk) v(d0) v(d1) v(d2) v(d3) v(d4) v(valid) v(vdd) v(vrefh_src) v(vrefl_src)
 + i(vsupply) i(vrh) i(vrl)

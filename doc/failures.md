@@ -31,7 +31,8 @@ signoff/risa.toml BENCH --corner CORNER` unless a note says otherwise.
   trapezoidal rule at 0.2 ns, or with reltol = 1e-4 (four runs of the decode deck, typical);
   at 0.5 ns and 1 ns the trapezoidal rule still fails. A hand deck of one PMOS slice held the
   right sign at +-12.5 mV in every conversion.
-- Fix: every bench integrates with Gear (`.option method=gear`).
+- Fix: every simulation integrates with Gear, set once in the sign-off configuration
+  (`[spice] options = "method=gear"`).
 
 ## Comparator offset far above the pair's own mismatch
 
