@@ -38,5 +38,22 @@ ramp: setup logic
 	signoff sim signoff/risa.toml ramp --corner typical
 	$(BIN)/python scripts/plot_ramp.py $(RAMP_RUN)/ramp_codes.csv doc/ramp_typical.png
 
+# layout
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
+DEVICE_CHECKS := tests/cases/devices/devices.toml
+BLOCK_CHECKS := tests/cases/devices/blocks.toml
+
+.PHONY: layout-devices layout-sampler
+
+# every device size of risa_midscale alone, DRC and LVS
+layout-devices:
+	$(LAYOUT_PYTHON) layout/devices.py
+	signoff run $(DEVICE_CHECKS) --only drc,lvs
+
+layout-sampler:
+	$(PYTHON) scripts/lvs_netlist.py risa_sampler
+	$(LAYOUT_PYTHON) layout/risa_sampler.py
+	signoff run $(BLOCK_CHECKS) --only drc,lvs
+
 clean:
 	rm -rf build

@@ -36,8 +36,8 @@ cd3 d3 0 2f
 cd4 d4 0 2f
 cvalid valid 0 2f
 
-.tran 10n 23.6u
-.save v(clk) v(vdd) v(vin_src)
+.tran 10n 23.6u 0 25n
+.save v(clk) v(vdd) v(vin_src) v(xadc.track) v(xadc.track_b) v(xadc.clk_n) v(xadc.clk_p)
 + v(xadc.xs1.vin_s) v(xadc.xs1.tap_s) v(xadc.xs1.outp) v(xadc.xs1.outm)
 + v(xadc.xmid.xs15.vin_s) v(xadc.xmid.xs15.tap_s) v(xadc.xmid.xs15.outp) v(xadc.xmid.xs15.outm)
 + v(xadc.xmid.xs16.vin_s) v(xadc.xmid.xs16.tap_s) v(xadc.xmid.xs16.outp) v(xadc.xmid.xs16.outm)
@@ -47,6 +47,6 @@ run
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-wrdata kick.txt v(clk) v(vdd) v(vin_src) v(xadc.xs1.vin_s) v(xadc.xs1.tap_s) v(xadc.xs1.outp) v(xadc.xs1.outm) v(xadc.xmid.xs15.vin_s) v(xadc.xmid.xs15.tap_s) v(xadc.xmid.xs15.outp) v(xadc.xmid.xs15.outm) v(xadc.xmid.xs16.vin_s) v(xadc.xmid.xs16.tap_s) v(xadc.xmid.xs16.outp) v(xadc.xmid.xs16.outm) v(xadc.xs31.vin_s) v(xadc.xs31.tap_s) v(xadc.xs31.outp) v(xadc.xs31.outm)
+wrdata kick.txt v(clk) v(vdd) v(vin_src) v(xadc.track) v(xadc.track_b) v(xadc.clk_n) v(xadc.clk_p) v(xadc.xs1.vin_s) v(xadc.xs1.tap_s) v(xadc.xs1.outp) v(xadc.xs1.outm) v(xadc.xmid.xs15.vin_s) v(xadc.xmid.xs15.tap_s) v(xadc.xmid.xs15.outp) v(xadc.xmid.xs15.outm) v(xadc.xmid.xs16.vin_s) v(xadc.xmid.xs16.tap_s) v(xadc.xmid.xs16.outp) v(xadc.xmid.xs16.outm) v(xadc.xs31.vin_s) v(xadc.xs31.tap_s) v(xadc.xs31.outp) v(xadc.xs31.outm)
 .endc
 .end

@@ -34,7 +34,7 @@ cd3 d3 0 2f
 cd4 d4 0 2f
 cvalid valid 0 2f
 
-.tran 10n 163.2u
+.tran 10n 163.2u 0 25n
 .save v(vin_src) v(clk) v(d0) v(d1) v(d2) v(d3) v(d4) v(valid) v(vdd) v(vrefh_src) v(vrefl_src)
 + i(vsupply) i(vrh) i(vrl)
 .control

@@ -1,9 +1,4 @@
 * risa_adc: 5-bit flash converter, slices 1 to 31, ladder, encoder, clock and output logic
-.include risa_clock.spice
-.include risa_slice_p.spice
-.include risa_slice_n.spice
-.include risa_midscale.spice
-.include risa_encoder.spice
 .include ../build/risa_logic.spice
 
 .subckt risa_adc vin vrefh vrefl clk rst_n d0 d1 d2 d3 d4 valid vdd vss

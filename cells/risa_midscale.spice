@@ -1,6 +1,4 @@
 * risa mid-scale core, slices 14 to 17
-.include risa_slice_p.spice
-.include risa_slice_n.spice
 
 .subckt risa_midscale vin tap13 tap17 track track_b clk_n clk_p sel18 selb18 t14 tb14
 + onehot14 onehot15 onehot16 onehot17 vdd vss

@@ -1,8 +1,4 @@
 * risa slice with NMOS-input comparator, slices 16 to 31
-.include risa_sampler.spice
-.include risa_comparator_n.spice
-.include risa_latch.spice
-.include risa_mux.spice
 
 .subckt risa_slice_n vin below tap track track_b clk_n sel selb t tb onehot vdd vss
 

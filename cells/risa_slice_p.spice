@@ -1,8 +1,4 @@
 * risa slice with PMOS-input comparator, slices 1 to 15
-.include risa_sampler.spice
-.include risa_comparator_p.spice
-.include risa_latch.spice
-.include risa_mux.spice
 
 .subckt risa_slice_p vin below tap track track_b clk_p sel selb t tb onehot vdd vss
 

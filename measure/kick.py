@@ -1,10 +1,17 @@
-"""Gate-to-gate error at the decision instant, after steps and in steady state, and decision time."""
+"""Gate-to-gate error when evaluation starts, after steps and in steady state, decision time and clock gap.
+
+The held error of a slice is its gate-to-gate difference, against the settled tracking value,
+at the instant its own comparator clock crosses half the supply (clk_p falling for the PMOS
+slices, clk_n rising for the NMOS ones). What the gates do after that is the comparator's own
+integration and regeneration. The difference where the outputs have split by half the supply
+is printed too, as regen_kick_mv, and is not judged.
+"""
 import argparse
 import os
 
 import numpy as np
 
-from .signals import sampling_edges, first_time_above, sample
+from .signals import sampling_edges, first_time_above, first_time_below, sample
 from .wrdata import MeasureError, main_guard, read, run_folder
 
 # slice number, probe prefix, input pair
@@ -15,7 +22,8 @@ SLICES = [
     (31, "v(xadc.xs31.", "n"),
 ]
 NODES = ["vin_s)", "tap_s)", "outp)", "outm)"]
-REQUIRED = ["v(clk)", "v(vdd)"] + [prefix + node for _, prefix, _ in SLICES for node in NODES]
+CLOCKS = ["v(xadc.track)", "v(xadc.track_b)", "v(xadc.clk_n)", "v(xadc.clk_p)"]
+REQUIRED = ["v(clk)", "v(vdd)"] + CLOCKS + [prefix + node for _, prefix, _ in SLICES for node in NODES]
 
 WINDOW = 500e-9
 SETTLED_BEFORE = 5e-9
@@ -28,6 +36,18 @@ def decides_plus(pair, outp, outm):
     return outp < outm if pair == "n" else outp > outm
 
 
+def clock_instants(data, vdd, edge):
+    """Switches open (the later of track_b at 90% and track at 10%) and the two comparator clocks at half the supply."""
+    time = data["time"]
+    stop = edge + WINDOW
+    track_b = first_time_above(time, data["v(xadc.track_b)"], 0.9 * vdd, edge, stop)
+    track = first_time_below(time, data["v(xadc.track)"], 0.1 * vdd, edge, stop)
+    clk_n = first_time_above(time, data["v(xadc.clk_n)"], vdd / 2, edge, stop)
+    clk_p = first_time_below(time, data["v(xadc.clk_p)"], vdd / 2, edge, stop)
+    opened = None if track_b is None or track is None else max(track_b, track)
+    return opened, {"n": clk_n, "p": clk_p}
+
+
 def analyse(data, levels, warmup, per_level):
     time = data["time"]
     vdd, edges = sampling_edges(data)
@@ -35,7 +55,18 @@ def analyse(data, levels, warmup, per_level):
     if edges.size < needed:
         raise MeasureError(f"{edges.size} sampling edges, {needed} needed")
 
-    decision_ns, steady_mv, step_mv = [], [], []
+    gap_ns, skew_ns, starts = [], [], {}
+    for edge in edges[warmup:needed]:
+        opened, clocks = clock_instants(data, vdd, edge)
+        starts[edge] = clocks
+        if opened is None or None in clocks.values():
+            gap_ns.append(-PENALTY_NS)
+            skew_ns.append(PENALTY_NS)
+            continue
+        gap_ns.append((min(clocks.values()) - opened) * 1e9)
+        skew_ns.append(abs(clocks["n"] - clocks["p"]) * 1e9)
+
+    decision_ns, steady_mv, step_mv, regen_mv = [], [], [], []
     for number, prefix, pair in SLICES:
         gates = data[prefix + "vin_s)"] - data[prefix + "tap_s)"]
         outp, outm = data[prefix + "outp)"], data[prefix + "outm)"]
@@ -49,16 +80,20 @@ def analyse(data, levels, warmup, per_level):
             settled = float(sample(time, gates, [edges[last] - SETTLED_BEFORE])[0])
             for index in range(first, last + 1):
                 edge = edges[index]
+                start = starts[edge][pair]
+                held = PENALTY_MV if start is None else abs(float(np.interp(start, time, gates)) - settled) * 1e3
+                (step_mv if index == first else steady_mv).append(held)
+
                 instant = first_time_above(time, split, vdd / 2, edge, edge + WINDOW)
                 if instant is None:
-                    delay, error = PENALTY_NS, PENALTY_MV
+                    delay, late = PENALTY_NS, PENALTY_MV
                 else:
                     said_plus = decides_plus(pair, float(np.interp(instant, time, outp)),
                                              float(np.interp(instant, time, outm)))
                     delay = (instant - edge) * 1e9 if said_plus == (overdrive > 0) else PENALTY_NS
-                    error = abs(float(np.interp(instant, time, gates)) - settled) * 1e3
+                    late = abs(float(np.interp(instant, time, gates)) - settled) * 1e3
                 decision_ns.append(delay)
-                (step_mv if index == first else steady_mv).append(error)
+                regen_mv.append(late)
 
     if not decision_ns:
         raise MeasureError("no level puts a probed slice half an LSB from its tap")
@@ -66,6 +101,9 @@ def analyse(data, levels, warmup, per_level):
         "decision_ns": max(decision_ns),
         "kick_mv": max(steady_mv) if steady_mv else PENALTY_MV,
         "step_mv": max(step_mv),
+        "regen_kick_mv": max(regen_mv),
+        "gap_ns": min(gap_ns),
+        "skew_ns": max(skew_ns),
     }
 
 
@@ -83,6 +121,9 @@ def main():
     print(f"decision_ns = {result['decision_ns']:.3f}")
     print(f"kick_mv = {result['kick_mv']:.4f}")
     print(f"step_mv = {result['step_mv']:.4f}")
+    print(f"regen_kick_mv = {result['regen_kick_mv']:.4f}")
+    print(f"gap_ns = {result['gap_ns']:.4f}")
+    print(f"skew_ns = {result['skew_ns']:.4f}")
 
 
 if __name__ == "__main__":

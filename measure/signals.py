@@ -31,6 +31,11 @@ def first_time_above(time, value, level, start, stop):
     return float(t0 + (level - v0) * (t1 - t0) / (v1 - v0))
 
 
+def first_time_below(time, value, level, start, stop):
+    """First time in [start, stop] at which value falls below level, or None."""
+    return first_time_above(time, -value, -level, start, stop)
+
+
 def sampling_edges(data):
     """Supply voltage and the rising 50% crossings of v(clk)."""
     vdd = float(np.median(data["v(vdd)"]))

@@ -59,8 +59,15 @@ KICK_ARGS = dict(levels=[1.5, 15.5], warmup=1, per_level=2)
 def test_kick_worst_values_in_one_order():
     result = kick.analyse(load("kick_first.txt", kick.REQUIRED), **KICK_ARGS)
     assert result["decision_ns"] == pytest.approx(25.0, abs=0.05)
+    # held errors are read where the comparator clock crosses half the supply
     assert result["kick_mv"] == pytest.approx(2.0, abs=0.01)
     assert result["step_mv"] == pytest.approx(4.0, abs=0.01)
+    # held error plus the regeneration kick, read where the outputs have split
+    assert result["regen_kick_mv"] == pytest.approx(9.0, abs=0.01)
+    # track_b at 90% 1.8 ns and clk_n at 3.0 ns in conversion 2
+    assert result["gap_ns"] == pytest.approx(1.2, abs=0.01)
+    # clk_n at 2.8 ns and clk_p at 3.6 ns in conversion 4
+    assert result["skew_ns"] == pytest.approx(0.8, abs=0.01)
 
 
 def test_kick_worst_values_in_the_other_order():
@@ -68,6 +75,16 @@ def test_kick_worst_values_in_the_other_order():
     assert result["decision_ns"] == pytest.approx(25.0, abs=0.05)
     assert result["kick_mv"] == pytest.approx(2.0, abs=0.01)
     assert result["step_mv"] == pytest.approx(4.0, abs=0.01)
+    assert result["regen_kick_mv"] == pytest.approx(9.0, abs=0.01)
+    assert result["gap_ns"] == pytest.approx(1.2, abs=0.01)
+    assert result["skew_ns"] == pytest.approx(0.8, abs=0.01)
+
+
+def test_kick_comparator_clock_that_never_moves_is_a_penalty():
+    result = kick.analyse(load("kick_stuck_clock.txt", kick.REQUIRED), **KICK_ARGS)
+    assert result["gap_ns"] == -kick.PENALTY_NS
+    assert result["skew_ns"] == kick.PENALTY_NS
+    assert result["kick_mv"] == kick.PENALTY_MV
 
 
 def test_kick_wrong_decision_is_a_penalty():

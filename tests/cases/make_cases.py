@@ -96,16 +96,46 @@ def ramp_case(filename, codes_override=None, swap_bits=False, valid_low=False, g
 # kick: 1 warm-up edge, levels 1.5 and 15.5 LSB, two conversions each
 KICK_SLICES = {1: ("v(xadc.xs1.", "p"), 15: ("v(xadc.xmid.xs15.", "p"),
                16: ("v(xadc.xmid.xs16.", "n"), 31: ("v(xadc.xs31.", "n")}
+# ns after the sampling edge: track_b at 90%, track at 10%, clk_n and clk_p at half the supply
+KICK_CLOCKS = (1.3, 1.2, 3.0, 3.1)
 
 
-def kick_case(filename, behaviour):
-    """behaviour[(slice, conversion)] = (decision ns, gate error mV, right sign)."""
+def ramp_points(points, start, stop, low, high):
+    """Append a linear edge from low at start to high at stop (ns after 0)."""
+    points += [(start, low), (stop, high)]
+
+
+def kick_case(filename, behaviour, clocks=None, stuck_clock_p=False):
+    """behaviour[(slice, conversion)] = (decision ns, held error mV, regeneration kick mV, right sign).
+
+    clocks[conversion] = (track_b 90%, track 10%, clk_n 50%, clk_p 50%) in ns after the edge.
+    The held error appears 0.5 ns after the edge and the regeneration kick 1 ns before the
+    decision, so the first is read at the comparator clock and their sum at the split.
+    """
     edges = [(1 + n) * US for n in range(5)]
     levels = [1.5, 1.5, 15.5, 15.5]
     stop = edges[-1] + 0.9 * US
     record = Record()
     clock(record, edges, stop)
     record.constant("v(vdd)", VDD, stop)
+
+    track, track_b, clk_n, clk_p = [(0.0, VDD)], [(0.0, 0.0)], [(0.0, 0.0)], [(0.0, VDD)]
+    for conversion, edge in enumerate(edges):
+        open_b, open_n, at_n, at_p = (clocks or {}).get(conversion, KICK_CLOCKS)
+        # 1 ns edges, placed so that the named level is crossed at the given time
+        ramp_points(track_b, edge + (open_b - 0.9) * NS, edge + (open_b + 0.1) * NS, 0.0, VDD)
+        ramp_points(track, edge + (open_n - 0.9) * NS, edge + (open_n + 0.1) * NS, VDD, 0.0)
+        ramp_points(clk_n, edge + (at_n - 0.5) * NS, edge + (at_n + 0.5) * NS, 0.0, VDD)
+        if not stuck_clock_p:
+            ramp_points(clk_p, edge + (at_p - 0.5) * NS, edge + (at_p + 0.5) * NS, VDD, 0.0)
+        for points, high in ((track_b, VDD), (track, 0.0), (clk_n, VDD), (clk_p, 0.0)):
+            if points is clk_p and stuck_clock_p:
+                continue
+            ramp_points(points, edge + 500 * NS, edge + 501 * NS, high, VDD - high)
+    for name, points in (("v(xadc.track)", track), ("v(xadc.track_b)", track_b),
+                         ("v(xadc.clk_n)", clk_n), ("v(xadc.clk_p)", clk_p)):
+        record.add(name, points + [(stop, points[-1][1])])
+
     for number, (prefix, pair) in KICK_SLICES.items():
         tap = VREFL + number * LSB
         record.constant(prefix + "tap_s)", tap, stop)
@@ -114,10 +144,11 @@ def kick_case(filename, behaviour):
         for conversion, edge in enumerate(edges):
             level = levels[conversion - 1] if conversion else levels[0]
             base = tap + (level - number) * LSB
-            delay, error, right = behaviour.get((number, conversion), (5.0, 0.0, True))
+            delay, held, kick, right = behaviour.get((number, conversion), (5.0, 0.0, 0.0, True))
             decided = edge + delay * NS
-            gate += [(edge - 1 * NS, base), (edge, base), (edge + 0.5 * NS, base + error * 1e-3),
-                     (edge + 300 * NS, base + error * 1e-3), (edge + 301 * NS, base)]
+            gate += [(edge - 1 * NS, base), (edge, base), (edge + 0.5 * NS, base + held * 1e-3),
+                     (decided - 1.5 * NS, base + held * 1e-3), (decided - 1 * NS, base + (held + kick) * 1e-3),
+                     (edge + 300 * NS, base + (held + kick) * 1e-3), (edge + 301 * NS, base)]
             plus = (level > number) == right
             moving = outp if plus else outm
             still = outm if moving is outp else outp
@@ -200,13 +231,16 @@ def main():
     ramp_case("ramp_valid_low.txt", valid_low=True)
     ramp_case("ramp_garbled.txt", garble_row=300)
 
-    kick_case("kick_first.txt", {(1, 1): (12.0, 3.0, True), (1, 2): (20.0, 1.0, True),
-                                 (15, 3): (25.0, 0.2, True), (15, 4): (8.0, 2.0, True),
-                                 (16, 3): (7.0, -4.0, True), (16, 4): (9.0, -0.5, True)})
-    kick_case("kick_second.txt", {(1, 1): (25.0, -4.0, True), (1, 2): (9.0, -2.0, True),
-                                  (15, 3): (12.0, 0.2, True), (15, 4): (8.0, 1.0, True),
-                                  (16, 3): (7.0, 3.0, True), (16, 4): (20.0, -0.5, True)})
-    kick_case("kick_wrong_sign.txt", {(16, 4): (9.0, -0.5, False)})
+    kick_case("kick_first.txt", {(1, 1): (12.0, 3.0, 6.0, True), (1, 2): (20.0, 1.0, -2.0, True),
+                                 (15, 3): (25.0, 0.2, 1.0, True), (15, 4): (8.0, 2.0, 0.5, True),
+                                 (16, 3): (7.0, -4.0, -5.0, True), (16, 4): (9.0, -0.5, 2.0, True)},
+              clocks={2: (1.8, 1.2, 3.0, 3.1), 4: (1.3, 1.2, 2.8, 3.6)})
+    kick_case("kick_second.txt", {(1, 1): (25.0, -4.0, 1.0, True), (1, 2): (9.0, -2.0, -7.0, True),
+                                  (15, 3): (12.0, 0.2, 0.5, True), (15, 4): (8.0, 1.0, 1.0, True),
+                                  (16, 3): (7.0, 3.0, 6.0, True), (16, 4): (20.0, -0.5, 0.0, True)},
+              clocks={2: (1.3, 1.2, 2.8, 3.6), 4: (1.8, 1.2, 3.0, 3.1)})
+    kick_case("kick_wrong_sign.txt", {(16, 4): (9.0, -0.5, 0.0, False)})
+    kick_case("kick_stuck_clock.txt", {}, stuck_clock_p=True)
 
     decode_case("decode_clean.txt", [14, 15, 16],
                 {(1, 14): (30, 1), (2, 14): (20, 0), (2, 15): (45, 1), (3, 15): (10, 0), (3, 16): (15, 1)})

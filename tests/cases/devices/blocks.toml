@@ -1,0 +1,31 @@
+# Drawn risa blocks alone, checked for DRC and LVS against their flattened schematics.
+kind = "analog"
+kit = "sky130"
+
+[library]
+cells = ["risa_sampler"]
+layout = "build/layout/check/{cell}.gds"
+schematic = "build/lvs/{cell}.spice"
+
+# the converter's supply and temperature range
+[[corner]]
+name = "typical"
+process = "tt"
+vdd = 1.8
+temp = 27
+
+[[corner]]
+name = "slow_cold"
+process = "ss"
+vdd = 1.62
+temp = 0
+res = "high"
+cap = "high"
+
+[[corner]]
+name = "fast_hot"
+process = "ff"
+vdd = 1.98
+temp = 70
+res = "low"
+cap = "low"
