@@ -1,39 +1,69 @@
 * risa_midscale in the surroundings it has in the converter
+
+* The other 27 slices load vin, the ladder and the clocks with their ladder segments, both
+* samplers and their comparator's input devices. Tail, input pair and drain resets are copied
+* from risa_comparator_p and risa_comparator_n and must stay equal to them. The latch, buffers,
+* NAND latch and multiplexer of a load slice drive nothing that vin or the ladder sees, so they
+* are left out to keep the offset bench's 90 runs short.
+.subckt slice_load_p vin below tap track track_b clk_p vdd vss
+xsegment below tap vss sky130_fd_pr__res_high_po w=1.41 l=21.5
+xsamplevin vin vin_s track track_b vdd vss risa_sampler
+xsampletap tap tap_s track track_b vdd vss risa_sampler
+xtail tail clk_p vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=1 as=0.435 ad=0.435 ps=3.58 pd=3.58
+xinp dm vin_s tail vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2.5 as=5.8 ad=5.8 ps=40.58 pd=40.58
+xinm dp tap_s tail vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2.5 as=5.8 ad=5.8 ps=40.58 pd=40.58
+xrstdp dp clk_p vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xrstdm dm clk_p vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+.ends slice_load_p
+
+.subckt slice_load_n vin below tap track track_b clk_n vdd vss
+xsegment below tap vss sky130_fd_pr__res_high_po w=1.41 l=21.5
+xsamplevin vin vin_s track track_b vdd vss risa_sampler
+xsampletap tap tap_s track track_b vdd vss risa_sampler
+xtail tail clk_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xinp dp vin_s tail vss sky130_fd_pr__nfet_01v8 w=6 l=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
+xinm dm tap_s tail vss sky130_fd_pr__nfet_01v8 w=6 l=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
+xrstdp dp clk_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xrstdm dm clk_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+.ends slice_load_n
+
 .subckt midscale_fixture vin clk vrefl vrefh vdd vss
 
 xclock clk track track_b clk_n clk_p vdd vss risa_clock
 xdut vin tap13 tap17 track track_b clk_n clk_p vss vdd t14 tb14
 + onehot14 onehot15 onehot16 onehot17 vdd vss risa_midscale
 
-* ladder segments of slices 1 to 13 and 18 to 31 and the top one
-xlow1  vrefl lo1  vss sky130_fd_pr__res_high_po w=1.41 l=21.5
-xlow2  lo1   lo2  vss sky130_fd_pr__res_high_po w=1.41 l=21.5
-xlow3  lo2   lo3  vss sky130_fd_pr__res_high_po w=1.41 l=21.5
-xlow4  lo3   lo4  vss sky130_fd_pr__res_high_po w=1.41 l=21.5
-xlow5  lo4   lo5  vss sky130_fd_pr__res_high_po w=1.41 l=21.5
-xlow6  lo5   lo6  vss sky130_fd_pr__res_high_po w=1.41 l=21.5
-xlow7  lo6   lo7  vss sky130_fd_pr__res_high_po w=1.41 l=21.5
-xlow8  lo7   lo8  vss sky130_fd_pr__res_high_po w=1.41 l=21.5
-xlow9  lo8   lo9  vss sky130_fd_pr__res_high_po w=1.41 l=21.5
-xlow10 lo9   lo10 vss sky130_fd_pr__res_high_po w=1.41 l=21.5
-xlow11 lo10  lo11 vss sky130_fd_pr__res_high_po w=1.41 l=21.5
-xlow12 lo11  lo12 vss sky130_fd_pr__res_high_po w=1.41 l=21.5
-xlow13 lo12  tap13 vss sky130_fd_pr__res_high_po w=1.41 l=21.5
-xhigh1  tap17 hi1  vss sky130_fd_pr__res_high_po w=1.41 l=21.5
-xhigh2  hi1   hi2  vss sky130_fd_pr__res_high_po w=1.41 l=21.5
-xhigh3  hi2   hi3  vss sky130_fd_pr__res_high_po w=1.41 l=21.5
-xhigh4  hi3   hi4  vss sky130_fd_pr__res_high_po w=1.41 l=21.5
-xhigh5  hi4   hi5  vss sky130_fd_pr__res_high_po w=1.41 l=21.5
-xhigh6  hi5   hi6  vss sky130_fd_pr__res_high_po w=1.41 l=21.5
-xhigh7  hi6   hi7  vss sky130_fd_pr__res_high_po w=1.41 l=21.5
-xhigh8  hi7   hi8  vss sky130_fd_pr__res_high_po w=1.41 l=21.5
-xhigh9  hi8   hi9  vss sky130_fd_pr__res_high_po w=1.41 l=21.5
-xhigh10 hi9   hi10 vss sky130_fd_pr__res_high_po w=1.41 l=21.5
-xhigh11 hi10  hi11 vss sky130_fd_pr__res_high_po w=1.41 l=21.5
-xhigh12 hi11  hi12 vss sky130_fd_pr__res_high_po w=1.41 l=21.5
-xhigh13 hi12  hi13 vss sky130_fd_pr__res_high_po w=1.41 l=21.5
-xhigh14 hi13  hi14 vss sky130_fd_pr__res_high_po w=1.41 l=21.5
-xhigh15 hi14  vrefh vss sky130_fd_pr__res_high_po w=1.41 l=21.5
+* slices 1 to 13
+xload1  vin vrefl tap1  track track_b clk_p vdd vss slice_load_p
+xload2  vin tap1  tap2  track track_b clk_p vdd vss slice_load_p
+xload3  vin tap2  tap3  track track_b clk_p vdd vss slice_load_p
+xload4  vin tap3  tap4  track track_b clk_p vdd vss slice_load_p
+xload5  vin tap4  tap5  track track_b clk_p vdd vss slice_load_p
+xload6  vin tap5  tap6  track track_b clk_p vdd vss slice_load_p
+xload7  vin tap6  tap7  track track_b clk_p vdd vss slice_load_p
+xload8  vin tap7  tap8  track track_b clk_p vdd vss slice_load_p
+xload9  vin tap8  tap9  track track_b clk_p vdd vss slice_load_p
+xload10 vin tap9  tap10 track track_b clk_p vdd vss slice_load_p
+xload11 vin tap10 tap11 track track_b clk_p vdd vss slice_load_p
+xload12 vin tap11 tap12 track track_b clk_p vdd vss slice_load_p
+xload13 vin tap12 tap13 track track_b clk_p vdd vss slice_load_p
+
+* slices 18 to 31 and the top ladder segment
+xload18 vin tap17 tap18 track track_b clk_n vdd vss slice_load_n
+xload19 vin tap18 tap19 track track_b clk_n vdd vss slice_load_n
+xload20 vin tap19 tap20 track track_b clk_n vdd vss slice_load_n
+xload21 vin tap20 tap21 track track_b clk_n vdd vss slice_load_n
+xload22 vin tap21 tap22 track track_b clk_n vdd vss slice_load_n
+xload23 vin tap22 tap23 track track_b clk_n vdd vss slice_load_n
+xload24 vin tap23 tap24 track track_b clk_n vdd vss slice_load_n
+xload25 vin tap24 tap25 track track_b clk_n vdd vss slice_load_n
+xload26 vin tap25 tap26 track track_b clk_n vdd vss slice_load_n
+xload27 vin tap26 tap27 track track_b clk_n vdd vss slice_load_n
+xload28 vin tap27 tap28 track track_b clk_n vdd vss slice_load_n
+xload29 vin tap28 tap29 track track_b clk_n vdd vss slice_load_n
+xload30 vin tap29 tap30 track track_b clk_n vdd vss slice_load_n
+xload31 vin tap30 tap31 track track_b clk_n vdd vss slice_load_n
+xtop tap31 vrefh vss sky130_fd_pr__res_high_po w=1.41 l=21.5
 
 * next stages: slice 13 multiplexer, with t13 high over the whole input range, and the encoder
 xselect vdd vss t14 tb14 onehot13 vdd vss risa_mux
@@ -41,10 +71,14 @@ xencoder vss vss vss vss vss vss vss vss vss vss vss vss onehot13 onehot14 oneho
 + onehot17 vss vss vss vss vss vss vss vss vss vss vss vss vss vss code0 code1 code2 code3 code4
 + vdd vss risa_encoder
 
-* clock loads of the 27 slices outside the core, from their gate areas: two sampler
-* nfets on track, two 4 um pfets on track_b, tail and reset gates on clk_n and clk_p
-cload_track track vss 220f
-cload_track_b track_b vss 800f
-cload_clk_n clk_n vss 120f
-cload_clk_p clk_p vss 130f
+* wire estimates of risa_adc
+cw_vin vin vss 60f
+cw_track track vss 40f
+cw_track_b track_b vss 40f
+cw_clk_n clk_n vss 30f
+cw_clk_p clk_p vss 30f
+
+* gates of the two latch resets in each load slice's comparator (0.42/0.15, about 0.6 fF each)
+cload_clk_p clk_p vss 16f
+cload_clk_n clk_n vss 17f
 .ends midscale_fixture

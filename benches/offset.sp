@@ -36,7 +36,7 @@ while n le total
   let n = n + 1
 end
 let tstop = total * 1u + 0.7u
-tran 5n $&tstop
+tran 5n $&tstop 0 25n
 
 let lo = vector(4)
 let hi = vector(4)
