@@ -8,7 +8,7 @@ export PATH := $(BIN):$(PATH)
 LOGIC := build/risa_logic.spice
 RAMP_RUN := build/signoff/risa.sim.ramp/spec/ramp/typical
 
-.PHONY: all setup logic test pytest signoff ramp clean
+.PHONY: all setup logic test pytest signoff ramp crossings offset-ends clean
 
 all: logic
 
@@ -38,21 +38,37 @@ ramp: setup logic
 	signoff sim signoff/risa.toml ramp --corner typical
 	$(BIN)/python scripts/plot_ramp.py $(RAMP_RUN)/ramp_codes.csv doc/ramp_typical.png
 
+# recorded runs outside CI, figures in doc/crossings.md and doc/offset.md
+JOBS ?= 6
+CROSSINGS := ss_cold_low,ff_hot_low,sf_hot_low,fs_hot_low,ss_passives_low,ff_passives_high
+
+crossings: setup logic
+	signoff sim records/risa_crossings.toml kick decode offset --corner $(CROSSINGS) \
+		--samples 4 -j $(JOBS) --out build/records/crossings
+
+offset-ends: setup logic
+	signoff sim records/risa_offset_ends.toml offset_ends --corner typical,slow_cold,fast_hot \
+		--samples 30 -j $(JOBS) --out build/records/offset_ends
+
 # layout
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 DEVICE_CHECKS := tests/cases/devices/devices.toml
 BLOCK_CHECKS := tests/cases/devices/blocks.toml
 
-.PHONY: layout-devices layout-sampler
+.PHONY: layout-devices layout-blocks
 
 # every device size of risa_midscale alone, DRC and LVS
 layout-devices:
 	$(LAYOUT_PYTHON) layout/devices.py
 	signoff run $(DEVICE_CHECKS) --only drc,lvs
 
-layout-sampler:
-	$(PYTHON) scripts/lvs_netlist.py risa_sampler
-	$(LAYOUT_PYTHON) layout/risa_sampler.py
+# each drawn block alone against its flattened schematic
+BLOCKS := risa_sampler risa_latch risa_mux risa_inverters risa_ladder
+
+layout-blocks:
+	for cell in risa_sampler risa_latch risa_mux risa_slice_p risa_midscale; do \
+		$(PYTHON) scripts/lvs_netlist.py $$cell || exit 1; done
+	for block in $(BLOCKS); do $(LAYOUT_PYTHON) layout/$$block.py || exit 1; done
 	signoff run $(BLOCK_CHECKS) --only drc,lvs
 
 clean:

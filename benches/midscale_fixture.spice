@@ -33,8 +33,8 @@ xclock clk track track_b clk_n clk_p vdd vss risa_clock
 xdut vin tap13 tap17 track track_b clk_n clk_p vss vdd t14 tb14
 + onehot14 onehot15 onehot16 onehot17 vdd vss risa_midscale
 
-* slices 1 to 13
-xload1  vin vrefl tap1  track track_b clk_p vdd vss slice_load_p
+* slices 1 to 13, slice 1 whole so that its trip point can be searched too
+xend1 vin vrefl tap1 track track_b clk_p vss vdd t1 tb1 onehot1 vdd vss risa_slice_p
 xload2  vin tap1  tap2  track track_b clk_p vdd vss slice_load_p
 xload3  vin tap2  tap3  track track_b clk_p vdd vss slice_load_p
 xload4  vin tap3  tap4  track track_b clk_p vdd vss slice_load_p
@@ -48,7 +48,7 @@ xload11 vin tap10 tap11 track track_b clk_p vdd vss slice_load_p
 xload12 vin tap11 tap12 track track_b clk_p vdd vss slice_load_p
 xload13 vin tap12 tap13 track track_b clk_p vdd vss slice_load_p
 
-* slices 18 to 31 and the top ladder segment
+* slices 18 to 31, slice 31 whole, and the top ladder segment
 xload18 vin tap17 tap18 track track_b clk_n vdd vss slice_load_n
 xload19 vin tap18 tap19 track track_b clk_n vdd vss slice_load_n
 xload20 vin tap19 tap20 track track_b clk_n vdd vss slice_load_n
@@ -62,7 +62,7 @@ xload27 vin tap26 tap27 track track_b clk_n vdd vss slice_load_n
 xload28 vin tap27 tap28 track track_b clk_n vdd vss slice_load_n
 xload29 vin tap28 tap29 track track_b clk_n vdd vss slice_load_n
 xload30 vin tap29 tap30 track track_b clk_n vdd vss slice_load_n
-xload31 vin tap30 tap31 track track_b clk_n vdd vss slice_load_n
+xend31 vin tap30 tap31 track track_b clk_n vss vdd t31 tb31 onehot31 vdd vss risa_slice_n
 xtop tap31 vrefh vss sky130_fd_pr__res_high_po w=1.41 l=21.5
 
 * next stages: slice 13 multiplexer, with t13 high over the whole input range, and the encoder
@@ -79,6 +79,6 @@ cw_clk_n clk_n vss 30f
 cw_clk_p clk_p vss 30f
 
 * gates of the two latch resets in each load slice's comparator (0.42/0.15, about 0.6 fF each)
-cload_clk_p clk_p vss 16f
-cload_clk_n clk_n vss 17f
+cload_clk_p clk_p vss 15f
+cload_clk_n clk_n vss 16f
 .ends midscale_fixture

@@ -36,7 +36,9 @@ while n le total
   let n = n + 1
 end
 let tstop = total * 1u + 0.7u
-tran 5n $&tstop 0 25n
+* A 10 ns maximum step gave the trip points of 5 ns within 0.02 mV, and 25 ns moved them by
+* up to 0.4 mV (one sample, typical).
+tran 5n $&tstop 0 10n
 
 let lo = vector(4)
 let hi = vector(4)

@@ -15,14 +15,25 @@ from .ramp import logic_levels
 from .signals import sampling_edges, sample
 from .wrdata import MeasureError, main_guard, read, run_folder
 
-# figure: (thermometer bit, tap that the slice reads)
-SLICES = {
+# figure: (thermometer bit, tap that the slice reads), for the core and for the end slices
+CORE = {
     "slice14_mv": ("v(xfixture.t14)", "v(xfixture.xdut.tap14)"),
     "pmos_mv": ("v(xfixture.xdut.t15)", "v(xfixture.xdut.tap15)"),
     "nmos_mv": ("v(xfixture.xdut.t16)", "v(xfixture.xdut.tap16)"),
     "slice17_mv": ("v(xfixture.xdut.t17)", "v(xfixture.tap17)"),
 }
-REQUIRED = ["v(clk)", "v(vdd)", "v(vin_src)"] + [name for pair in SLICES.values() for name in pair]
+ENDS = {
+    "slice1_mv": ("v(xfixture.t1)", "v(xfixture.tap1)"),
+    "slice31_mv": ("v(xfixture.t31)", "v(xfixture.tap31)"),
+}
+SLICES = {"core": CORE, "ends": ENDS}
+
+
+def required(slices):
+    return ["v(clk)", "v(vdd)", "v(vin_src)"] + [name for pair in slices.values() for name in pair]
+
+
+REQUIRED = required(CORE)
 
 READ_BEFORE = 20e-9
 TAP_BEFORE = 5e-9
@@ -42,7 +53,7 @@ def trip_point(vin, bits):
     return 0.5 * (below + above)
 
 
-def analyse(data, warmup):
+def analyse(data, warmup, slices=CORE):
     time = data["time"]
     vdd, edges = sampling_edges(data)
     if edges.size < warmup + 3:
@@ -52,7 +63,7 @@ def analyse(data, warmup):
     vin = sample(time, data["v(vin_src)"], judged)
 
     result = {}
-    for figure, (bit_name, tap_name) in SLICES.items():
+    for figure, (bit_name, tap_name) in slices.items():
         bits = logic_levels(sample(time, data[bit_name], reads), vdd)
         trip = trip_point(vin, bits)
         tap = float(np.median(sample(time, data[tap_name], judged - TAP_BEFORE)))
@@ -64,9 +75,12 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--warmup", type=int, required=True)
     parser.add_argument("--file", default="offset.txt")
+    parser.add_argument("--slices", choices=sorted(SLICES), default="core")
     args = parser.parse_args()
 
-    result = analyse(read(os.path.join(run_folder(), args.file), REQUIRED), args.warmup)
+    slices = SLICES[args.slices]
+    data = read(os.path.join(run_folder(), args.file), required(slices))
+    result = analyse(data, args.warmup, slices)
     for figure, value in result.items():
         print(f"{figure} = {value:.4f}")
 

@@ -139,6 +139,14 @@ def test_offset_trip_outside_the_search_is_a_penalty():
     assert result["slice14_mv"] == pytest.approx(3.1, abs=0.2)
 
 
+def test_offset_end_slices():
+    data = load("offset_ends.txt", offset.required(offset.ENDS))
+    result = offset.analyse(data, warmup=2, slices=offset.ENDS)
+    # trips 0.5227 and 1.2781 V against taps 0.525 and 1.275 V
+    assert result["slice1_mv"] == pytest.approx(-2.3, abs=0.2)
+    assert result["slice31_mv"] == pytest.approx(3.1, abs=0.2)
+
+
 # bad input
 def test_missing_file_fails():
     with pytest.raises(MeasureError):

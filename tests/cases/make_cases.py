@@ -185,20 +185,23 @@ OFFSET_SLICES = (("v(xfixture.t14)", "v(xfixture.xdut.tap14)", 14),
                  ("v(xfixture.xdut.t15)", "v(xfixture.xdut.tap15)", 15),
                  ("v(xfixture.xdut.t16)", "v(xfixture.xdut.tap16)", 16),
                  ("v(xfixture.xdut.t17)", "v(xfixture.tap17)", 17))
+# the same search over the end slices 1 and 31
+END_SLICES = (("v(xfixture.t1)", "v(xfixture.tap1)", 1),
+              ("v(xfixture.t31)", "v(xfixture.tap31)", 31))
 
 
-def offset_case(filename, trips, overlap=None):
+def offset_case(filename, trips, overlap=None, slices=OFFSET_SLICES):
     """The bench's search over +-20 mV about each tap against known trip points (volts, by slice).
 
     overlap names a slice whose bit reads wrong in the first step of its own search, at its
     tap, 1.9 mV from the trip, which leaves a 0 above a 1.
     """
     warm, steps = 2, 8
-    total = warm + 4 * steps
+    total = warm + len(slices) * steps
     edges = [(1 + n) * US for n in range(total + 1)]
     stop = edges[-1] + 0.2 * US
     inputs = [0.85] * warm
-    for bit_name, _, tap in OFFSET_SLICES:
+    for bit_name, _, tap in slices:
         lo, hi = VREFL + tap * LSB - 0.020, VREFL + tap * LSB + 0.020
         for step in range(steps):
             mid = 0.5 * (lo + hi)
@@ -211,11 +214,11 @@ def offset_case(filename, trips, overlap=None):
     clock(record, edges, stop)
     record.constant("v(vdd)", VDD, stop)
     record.add("v(vin_src)", step_signal(inputs[0], [(edges[n] - 0.4 * US, inputs[n]) for n in range(1, total)], stop))
-    for bit_name, tap_name, tap in OFFSET_SLICES:
+    for order, (bit_name, tap_name, tap) in enumerate(slices):
         changes = []
         for n in range(total):
             bit = inputs[n] > trips[tap]
-            if overlap == tap and n == warm + (tap - 14) * steps:
+            if overlap == tap and n == warm + order * steps:
                 bit = not bit
             changes.append((edges[n] + 40 * NS, VDD if bit else 0.0))
         record.add(bit_name, step_signal(0.0, changes, stop))
@@ -255,6 +258,7 @@ def main():
     offset_case("offset_clean.txt", trips)
     offset_case("offset_overlap.txt", trips, overlap=16)
     offset_case("offset_outside.txt", {**trips, 17: 0.9500})
+    offset_case("offset_ends.txt", {1: 0.5227, 31: 1.2781}, slices=END_SLICES)
 
 
 if __name__ == "__main__":

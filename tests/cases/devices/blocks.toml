@@ -3,9 +3,17 @@ kind = "analog"
 kit = "sky130"
 
 [library]
-cells = ["risa_sampler"]
+cells = ["risa_sampler", "risa_latch", "risa_mux", "risa_inverters", "risa_ladder"]
 layout = "build/layout/check/{cell}.gds"
 schematic = "build/lvs/{cell}.spice"
+
+[[cell]]
+name = "risa_inverters"
+schematic = "tests/cases/devices/risa_inverters.spice"
+
+[[cell]]
+name = "risa_ladder"
+schematic = "tests/cases/devices/risa_ladder.spice"
 
 # the converter's supply and temperature range
 [[corner]]

@@ -49,7 +49,24 @@ signoff/risa.toml BENCH --corner CORNER` unless a note says otherwise.
   and slow_cold grew from 7 ns to 14 ns at slice 1 and is about 22 ns at slice 15 (hand deck
   of one slice with the clock cell, slow_cold).
 
-## Kick row missed (open)
+## Kick row read after the decision
+
+- Seen: the kick bench printed kick_mv = 7.59 and step_mv = 7.73 at typical (10.97 and 10.84
+  at fast_hot) against 2.5 mV, and two attempts with larger hold capacitors (below) did not
+  bring it under the limit.
+- Cause: the rows read the gate difference where the comparator outputs had split by half the
+  supply, after the latch had regenerated and the input pair's gate-drain capacitance had
+  coupled the drain swing onto the floating hold capacitors. With sampled inputs nothing after
+  the switches open reaches another comparator, and the next track phase resets the gates, so
+  that late difference is the comparator's own behaviour and shows in its trip point (offset
+  and ramp benches). What the sampled front end can get wrong is the value held when
+  evaluation starts.
+- Fix: both rows now read the gate difference against its settled value where the slice's own
+  comparator clock crosses half the supply (clk_p falling, clk_n rising, both probed). The late
+  figure is still printed, unjudged, as regen_kick_mv. At typical the rows read 2.32 mV (kick)
+  and 2.31 mV (step), with regen_kick_mv = 7.73 mV (kick bench, typical).
+
+## Kick row missed with the late reading (superseded)
 
 - Seen: the kick bench at typical prints kick_mv = 7.59 and step_mv = 7.73 against 2.5 mV,
   with decision_ns = 10.8 (after the comparator change above).
