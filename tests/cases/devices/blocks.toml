@@ -3,7 +3,9 @@ kind = "analog"
 kit = "sky130"
 
 [library]
-cells = ["risa_sampler", "risa_latch", "risa_mux", "risa_inverters", "risa_ladder"]
+cells = [
+    "risa_sampler", "risa_latch", "risa_mux", "risa_inverters", "risa_ladder", "risa_comparator_n",
+]
 layout = "build/layout/check/{cell}.gds"
 schematic = "build/lvs/{cell}.spice"
 
