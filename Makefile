@@ -63,10 +63,12 @@ layout-devices:
 	signoff run $(DEVICE_CHECKS) --only drc,lvs
 
 # each drawn block alone against its flattened schematic
-BLOCKS := risa_sampler risa_latch risa_mux risa_inverters risa_ladder risa_comparator_n
+BLOCKS := risa_sampler risa_latch risa_mux risa_inverters risa_ladder risa_comparator_n \
+	risa_comparator_p
 
 layout-blocks:
-	for cell in risa_sampler risa_latch risa_mux risa_comparator_n risa_slice_p risa_midscale; do \
+	for cell in risa_sampler risa_latch risa_mux risa_comparator_n risa_comparator_p risa_slice_p \
+		risa_midscale; do \
 		$(PYTHON) scripts/lvs_netlist.py $$cell || exit 1; done
 	for block in $(BLOCKS); do $(LAYOUT_PYTHON) layout/$$block.py || exit 1; done
 	signoff run $(BLOCK_CHECKS) --only drc,lvs
