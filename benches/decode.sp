@@ -29,16 +29,19 @@ vin vin_src 0 pwl(0 {vrefl+13.5*lsb}
 + 13.01u {vrefl+16.5*lsb} 13.011u {vrefl+14.5*lsb})
 rin vin_src vin 1k
 
-xfixture vin clk vrefl vrefh vdd 0 midscale_fixture
+xfixture vin clk vrefl vrefh onehot13 onehot14 onehot15 onehot16 onehot17 vdd 0 midscale_fixture
+xencoder 0 0 0 0 0 0 0 0 0 0 0 0 onehot13 onehot14 onehot15 onehot16
++ onehot17 0 0 0 0 0 0 0 0 0 0 0 0 0 0 code0 code1 code2 code3 code4
++ vdd 0 risa_encoder
 
 .tran 2n 15u
-.save v(clk) v(vdd) v(vin_src) v(vrefl_src) v(vrefh_src) v(xfixture.onehot14) v(xfixture.onehot15)
-+ v(xfixture.onehot16) v(xfixture.onehot17)
+.save v(clk) v(vdd) v(vin_src) v(vrefl_src) v(vrefh_src) v(onehot13) v(onehot14) v(onehot15)
++ v(onehot16) v(onehot17)
 .control
 run
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-wrdata decode.txt v(clk) v(vdd) v(vin_src) v(vrefl_src) v(vrefh_src) v(xfixture.onehot14) v(xfixture.onehot15) v(xfixture.onehot16) v(xfixture.onehot17)
+wrdata decode.txt v(clk) v(vdd) v(vin_src) v(vrefl_src) v(vrefh_src) v(onehot13) v(onehot14) v(onehot15) v(onehot16) v(onehot17)
 .endc
 .end

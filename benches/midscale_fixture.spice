@@ -27,7 +27,9 @@ xrstdp dp clk_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps
 xrstdm dm clk_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
 .ends slice_load_n
 
-.subckt midscale_fixture vin clk vrefl vrefh vdd vss
+* The encoder that the 1-of-N lines drive is placed by the decode bench, which reads them. The
+* offset bench reads the thermometer bits, which the multiplexers and encoder do not load back.
+.subckt midscale_fixture vin clk vrefl vrefh onehot13 onehot14 onehot15 onehot16 onehot17 vdd vss
 
 xclock clk track track_b clk_n clk_p vdd vss risa_clock
 xdut vin tap13 tap17 track track_b clk_n clk_p vss vdd t14 tb14
@@ -65,11 +67,8 @@ xload30 vin tap29 tap30 track track_b clk_n vdd vss slice_load_n
 xend31 vin tap30 tap31 track track_b clk_n vss vdd t31 tb31 onehot31 vdd vss risa_slice_n
 xtop tap31 vrefh vss sky130_fd_pr__res_high_po w=1.41 l=21.5
 
-* next stages: slice 13 multiplexer, with t13 high over the whole input range, and the encoder
+* slice 13 multiplexer, with t13 high over the whole input range
 xselect vdd vss t14 tb14 onehot13 vdd vss risa_mux
-xencoder vss vss vss vss vss vss vss vss vss vss vss vss onehot13 onehot14 onehot15 onehot16
-+ onehot17 vss vss vss vss vss vss vss vss vss vss vss vss vss vss code0 code1 code2 code3 code4
-+ vdd vss risa_encoder
 
 * wire estimates of risa_adc
 cw_vin vin vss 60f

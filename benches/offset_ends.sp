@@ -14,7 +14,7 @@ rclk clk_src clk 50
 vin vin_src 0 dc 0.525
 rin vin_src vin 1k
 
-xfixture vin clk vrefl vrefh vdd 0 midscale_fixture
+xfixture vin clk vrefl vrefh onehot13 onehot14 onehot15 onehot16 onehot17 vdd 0 midscale_fixture
 
 .save v(clk) v(vdd) v(vin_src) v(xfixture.t1) v(xfixture.t31) v(xfixture.tap1) v(xfixture.tap31)
 

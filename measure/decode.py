@@ -8,7 +8,8 @@ from .ramp import ideal_codes
 from .signals import sampling_edges, sample
 from .wrdata import MeasureError, main_guard, read, run_folder
 
-LINES = {k: f"v(xfixture.onehot{k})" for k in (14, 15, 16, 17)}
+# lines 14 to 17 of the core, and line 13, which the core's t14 selects in slice 13's multiplexer
+LINES = {k: f"v(onehot{k})" for k in (13, 14, 15, 16, 17)}
 REQUIRED = ["v(clk)", "v(vdd)", "v(vin_src)", "v(vrefl_src)", "v(vrefh_src)"] + list(LINES.values())
 
 # the window closes before the next sampling edge

@@ -116,6 +116,11 @@ def test_decode_two_hot_lines_is_a_penalty():
     assert result["valid_ns"] == decode.PENALTY_NS
 
 
+def test_decode_line_13_left_high_is_a_penalty():
+    result = decode.analyse(load("decode_line13_stuck.txt", decode.REQUIRED), warmup=1)
+    assert result["valid_ns"] == decode.PENALTY_NS
+
+
 # offset
 def test_offset_signs_and_sizes():
     result = offset.analyse(load("offset_clean.txt", offset.REQUIRED), warmup=2)

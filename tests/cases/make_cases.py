@@ -162,8 +162,12 @@ def kick_case(filename, behaviour, clocks=None, stuck_clock_p=False):
 
 
 # decode: 1 warm-up edge (code 13), then one conversion per code below
-def decode_case(filename, codes, moves):
-    """moves[(conversion, line)] = (ns after the edge, new level 0 or 1)."""
+def decode_case(filename, codes, moves, line13_falls=True):
+    """moves[(conversion, line)] = (ns after the edge, new level 0 or 1).
+
+    Line 13 starts high for the warm-up code and falls 20 ns into the first conversion,
+    unless line13_falls is False.
+    """
     edges = [(1 + n) * US for n in range(len(codes) + 1)]
     stop = edges[-1] + 1.0 * US
     record = Record()
@@ -173,10 +177,14 @@ def decode_case(filename, codes, moves):
     record.constant("v(vrefh_src)", VREFH, stop)
     vin = [VREFL + 13.5 * LSB] + [VREFL + (code + 0.5) * LSB for code in codes]
     record.add("v(vin_src)", step_signal(vin[0], [(edges[n] + 10 * NS, vin[n + 1]) for n in range(len(codes))], stop))
-    for line in (14, 15, 16, 17):
+    for line in (13, 14, 15, 16, 17):
         changes = sorted((edges[conversion] + delay * NS, VDD * level)
                          for (conversion, which), (delay, level) in moves.items() if which == line)
-        record.add(f"v(xfixture.onehot{line})", step_signal(0.0, changes, stop))
+        initial = 0.0
+        if line == 13:
+            initial = VDD
+            changes = [(edges[1] + 20 * NS, 0.0)] if line13_falls else []
+        record.add(f"v(onehot{line})", step_signal(initial, changes, stop))
     record.write(filename)
 
 
@@ -253,6 +261,8 @@ def main():
                 {(1, 14): (30, 1), (2, 14): (20, 0), (2, 16): (45, 1)})
     decode_case("decode_two_hot.txt", [14, 15],
                 {(1, 14): (30, 1), (2, 15): (45, 1)})
+    decode_case("decode_line13_stuck.txt", [14, 15],
+                {(1, 14): (30, 1), (2, 14): (20, 0), (2, 15): (45, 1)}, line13_falls=False)
 
     trips = {14: 0.8531, 15: 0.8772, 16: 0.8981, 17: 0.9210}
     offset_case("offset_clean.txt", trips)
