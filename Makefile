@@ -7,10 +7,13 @@ export PATH := $(BIN):$(PATH)
 
 LOGIC := build/risa_logic.spice
 RAMP_RUN := build/signoff/risa.sim.ramp/spec/ramp/typical
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
+MIDSCALE := build/layout/risa_midscale.gds
+MIDSCALE_LVS := build/lvs/risa_midscale.spice
 
-.PHONY: all setup logic test pytest signoff ramp crossings offset-ends clean
+.PHONY: all setup logic layout test pytest signoff ramp crossings offset-ends clean
 
-all: logic
+all: logic layout
 
 setup: $(VENV)/.done
 
@@ -27,8 +30,20 @@ $(LOGIC): rtl/risa_logic.sv scripts/synth_logic.py
 pytest: setup
 	$(BIN)/python -m pytest -q tests
 
-signoff: setup logic
+# the drawn core and the flattened schematic that its layout is matched against
+layout: $(MIDSCALE) $(MIDSCALE_LVS)
+
+$(MIDSCALE_LVS): cells/*.spice scripts/lvs_netlist.py
+	$(PYTHON) scripts/lvs_netlist.py risa_midscale
+
+$(MIDSCALE): layout/*.py $(MIDSCALE_LVS)
+	for cell in risa_sampler risa_latch risa_mux risa_comparator_n risa_comparator_p risa_slice_p; do \
+		$(PYTHON) scripts/lvs_netlist.py $$cell || exit 1; done
+	$(LAYOUT_PYTHON) layout/risa_midscale.py
+
+signoff: setup logic layout
 	signoff run signoff/risa.toml
+	signoff run signoff/risa_midscale.toml
 
 # the README's test command
 test: pytest signoff
@@ -50,8 +65,7 @@ offset-ends: setup logic
 	signoff sim records/risa_offset_ends.toml offset_ends --corner typical,slow_cold,fast_hot \
 		--samples 30 -j $(JOBS) --out build/records/offset_ends
 
-# layout
-LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
+# layout checks of each device and block alone
 DEVICE_CHECKS := tests/cases/devices/devices.toml
 BLOCK_CHECKS := tests/cases/devices/blocks.toml
 

@@ -1,6 +1,18 @@
 * risa 1-of-N decode timing on the mid-scale core
 .include midscale_fixture.spice
 
+* The fixture's cells. A configuration that lists a cell supplies it and drops these copies,
+* and the drawn core's own configuration lists only risa_midscale.
+.include ../cells/risa_clock.spice
+.include ../cells/risa_sampler.spice
+.include ../cells/risa_comparator_p.spice
+.include ../cells/risa_comparator_n.spice
+.include ../cells/risa_latch.spice
+.include ../cells/risa_mux.spice
+.include ../cells/risa_slice_p.spice
+.include ../cells/risa_slice_n.spice
+.include ../cells/risa_encoder.spice
+
 .param lsb={(vrefh-vrefl)/32}
 
 vsupply vdd 0 {vdd}

@@ -203,7 +203,8 @@ def master(layout, variant):
         return cell
     path = gds_path(variant)
     if not path.exists():
-        raise FileNotFoundError(f"{path} is not drawn; call devices.build() with {variant}")
+        # a block drawn on a fresh machine gets its devices one at a time
+        build([variant])
     source = db.Layout()
     source.read(str(path))
     top = source.cell(variant.name)

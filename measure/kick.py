@@ -17,8 +17,8 @@ from .wrdata import MeasureError, main_guard, read, run_folder
 # slice number, probe prefix, input pair
 SLICES = [
     (1, "v(xadc.xs1.", "p"),
-    (15, "v(xadc.xmid.xs15.", "p"),
-    (16, "v(xadc.xmid.xs16.", "n"),
+    (15, "v(xadc.xmid.xs15_", "p"),
+    (16, "v(xadc.xmid.xs16_", "n"),
     (31, "v(xadc.xs31.", "n"),
 ]
 NODES = ["vin_s)", "tap_s)", "outp)", "outm)"]
