@@ -11,7 +11,7 @@ LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 MIDSCALE := build/layout/risa_midscale.gds
 MIDSCALE_LVS := build/lvs/risa_midscale.spice
 
-.PHONY: all setup logic layout test pytest signoff ramp crossings offset-ends clean
+.PHONY: all setup logic layout layout-plot test pytest signoff ramp crossings offset-ends clean
 
 all: logic layout
 
@@ -40,6 +40,10 @@ $(MIDSCALE): layout/*.py $(MIDSCALE_LVS)
 	for cell in risa_sampler risa_latch risa_mux risa_comparator_n risa_comparator_p risa_slice_p; do \
 		$(PYTHON) scripts/lvs_netlist.py $$cell || exit 1; done
 	$(LAYOUT_PYTHON) layout/risa_midscale.py
+
+# the committed picture of the drawn core
+layout-plot: layout
+	$(LAYOUT_PYTHON) scripts/plot_layout.py $(MIDSCALE) doc/risa_midscale_layout.png
 
 signoff: setup logic layout
 	signoff run signoff/risa.toml
