@@ -25,8 +25,8 @@ STUB_WIDTH = 0.14
 RAIL_WIDTH = 0.48
 CHANNEL_MARGIN = 0.7
 PAIR_BOTTOM = 1.0
-INPUT_OFFSET = 1.0      # input trunks outside the pair's ring
 FINGERS = 4             # active fingers a pair device, in each of two rows
+VDD_DROP_OFFSET = 0.6   # vdd drops beside the dummies, their li1 vias clear of the outer buffer rings
 GATE_OFFSET = 0.395     # gate column beside a drain column that has a source column on its far side
 JOG_OFFSET = 0.35       # latch jogs either side of the centre line
 
@@ -63,8 +63,9 @@ def variants(sizes):
             raise ValueError(f"{left} and {right} differ in size, so the halves cannot be mirrored")
     kind, w, l = sizes["xinp"]
     return {
-        # two dummies a row, so each row carries four active fingers between them
-        "pair": device(kind, round(w / FINGERS, 3), l, FINGERS + 2),
+        "pair": device(kind, round(w / FINGERS, 3), l, FINGERS),
+        # one finger of the pair's size at each row end, with its own diffusion and ring
+        "dummy": device(kind, round(w / FINGERS, 3), l),
         # two fingers put the tail's drain on the centre line
         "tail": single("xtail", 2),
         "latch_p": single("xlatpp"),
@@ -166,32 +167,56 @@ def place_pair_of(cell, variant, left_x, y):
 
 # input pair
 def pair_row_wiring(cell, pins, tracks):
-    """Strips left to right: dummy end, outer drain, tail, inner drain, tail, outer drain, dummy end."""
+    """Strips left to right: outer drain, tail, inner drain, tail, outer drain."""
     strips = sorted(pins["source"] + pins["drain"], key=centre_x)
-    if len(strips) != FINGERS + 3:
+    if len(strips) != FINGERS + 1:
         raise ValueError("the pair row has an unexpected number of strips")
 
-    # A dummy's far strip joins the outer drain over the dummy gate, so the dummy is
-    # shorted and both outer drains see the same junction at the row ends.
-    for end, drain in [(strips[0], strips[1]), (strips[-1], strips[-2])]:
-        path(cell, "met1", [(centre_x(end), tracks["outer"]), (centre_x(drain), tracks["outer"])], 0.23)
-
-    groups = {"outer": [strips[1], strips[5]], "tail": [strips[2], strips[4]], "inner": [strips[3]]}
+    groups = {"outer": [strips[0], strips[4]], "tail": [strips[1], strips[3]], "inner": [strips[2]]}
     for net, members in groups.items():
         for strip in members:
             via_stack(cell, centre_x(strip), tracks[net], "met1", "met2")
     return strips
 
 
-def draw_pair(cell, pair, trunk_x):
+def tie_dummy(cell, pins, side, drop_x):
+    """Join a dummy's strips and its gate row on one side to the vdd drop beside the pair."""
+    ring_y = centre_y(devices.ring_side(pins, side))
+    pad = min((p.box for p in pins["gate"]), key=lambda b: abs(b.center().y - ring_y))
+    strips = [p.box for p in pins["source"] + pins["drain"]]
+    for strip in strips:
+        box(cell, "met1", strip.left, min(strip.bottom, pad.bottom), strip.right, max(strip.top, pad.top))
+    far = max(strips, key=lambda b: abs(b.center().x - drop_x))
+    reach = far.right if far.center().x > drop_x else far.left
+    box(cell, "met1", drop_x, pad.bottom, reach, pad.top)
+    ring_x = centre_x(nearest_ring_side(pins, drop_x))
+    via_stack(cell, ring_x, grid(pad.center().y), "li1", "met1")
+
+
+def draw_pair(cell, parts, trunk_x):
     """Two rows of the input pair, ABBA over BAAB; returns the rows' tracks, the top and the inputs."""
     layout = cell.layout()
+    pair, dummy = parts["pair"], parts["dummy"]
     size = size_of(layout, pair)
     row_height = size.height()
-    left = grid(CENTRE - size.width() / 2)
-    lower = devices.place(cell, pair, left, PAIR_BOTTOM)
-    upper = devices.place(cell, pair, left, PAIR_BOTTOM + row_height)
+    if abs(size_of(layout, dummy).height() - row_height) > 1e-6:
+        raise ValueError("the dummies and the pair differ in height")
+    pair_left = grid(CENTRE - size.width() / 2)
+    lower = devices.place(cell, pair, pair_left, PAIR_BOTTOM)
+    upper = devices.place(cell, pair, pair_left, PAIR_BOTTOM + row_height)
     middle = grid(PAIR_BOTTOM + row_height)
+
+    # dummies
+    # Each row end gets a dummy finger of its own, sharing only the ring side with the
+    # pair. Gate, source and drain go to vdd, so neither dp nor dm carries its gate or
+    # junction, and LVS drops it as shorted.
+    dummy_width = size_of(layout, dummy).width()
+    left = grid(pair_left - dummy_width)
+    drop_x = grid(left - VDD_DROP_OFFSET)
+    for y, side in [(PAIR_BOTTOM, "bottom"), (middle, "top")]:
+        near, far = place_pair_of(cell, dummy, left, y)
+        tie_dummy(cell, near, side, drop_x)
+        tie_dummy(cell, far, side, mirror_x(drop_x))
     dp_x, dm_x = trunk_x, mirror_x(trunk_x)
 
     # drains and tail
@@ -209,32 +234,21 @@ def draw_pair(cell, pair, trunk_x):
     rows = []
     for pins, tracks, outer_x, inner_x in [(lower, lower_tracks, dp_x, dm_x), (upper, upper_tracks, dm_x, dp_x)]:
         row_strips = pair_row_wiring(cell, pins, tracks)
-        hrail(cell, "met2", tracks["outer"], 0.3, centre_x(row_strips[1]), centre_x(row_strips[5]))
-        hrail(cell, "met2", tracks["tail"], 0.3, centre_x(row_strips[2]), centre_x(row_strips[4]))
+        hrail(cell, "met2", tracks["outer"], 0.3, centre_x(row_strips[0]), centre_x(row_strips[4]))
+        hrail(cell, "met2", tracks["tail"], 0.3, centre_x(row_strips[1]), centre_x(row_strips[3]))
         hrail(cell, "met2", tracks["inner"], 0.3, dp_x - 0.2, dm_x + 0.2)
         via2(cell, outer_x, tracks["outer"])
         via2(cell, inner_x, tracks["inner"])
         via2(cell, CENTRE, tracks["tail"])
         rows.append(tracks)
 
-    # dummy gates
-    # Each dummy's gate joins its end strip, so gate, source and drain are all the
-    # outer drain net and LVS drops the dummy as shorted. A gate tied to vdd would
-    # leave an off transistor on the drain, which the schematic does not have.
-    for pins, side in [(upper, "top"), (lower, "bottom")]:
-        ring_y = centre_y(devices.ring_side(pins, side))
-        pads = sorted((p.box for p in pins["gate"] if abs(p.box.center().y - ring_y) < 1.0), key=lambda b: b.left)
-        ends = sorted(pins["source"] + pins["drain"], key=centre_x)
-        for pad, end in [(pads[0], ends[0].box), (pads[-1], ends[-1].box)]:
-            inner = end.bottom + 0.3 if side == "bottom" else end.top - 0.3
-            x = pad.left + 0.3 if pad.center().x > end.center().x else pad.right - 0.3
-            box(cell, "met1", min(end.left, x), min(pad.bottom, inner), max(end.right, x), max(pad.top, inner))
-
     # input gates
     # Both inputs are taken from the pads beside the middle ring, which keeps them
     # clear of the tail's clock gate above the pair. The plus wiring is the minus
     # wiring turned by 180 degrees about the pair's centre.
-    plus_x = grid(left - INPUT_OFFSET)
+    # The input trunks run over the dummies, which are tied to vdd and keep them off
+    # the drains. Outside the dummies' rings minus would miss the tap sampler's hold plate.
+    plus_x = grid(left + dummy_width / 2)
     minus_x = mirror_x(plus_x)
 
     def middle_pads(pins):
@@ -242,12 +256,12 @@ def draw_pair(cell, pair, trunk_x):
         return sorted(pads, key=lambda b: b.left)
 
     def wire_row(pads, outer_x, inner_x, drop):
-        pad_y = grid(pads[1].center().y)
-        for pad in [pads[1], pads[4]]:
+        pad_y = grid(pads[0].center().y)
+        for pad in [pads[0], pads[3]]:
             via1(cell, grid(pad.center().x), pad_y, across=True)
         hrail(cell, "met2", pad_y, 0.3, plus_x, minus_x)
         via2(cell, outer_x, pad_y)
-        box(cell, "met1", pads[2].left, pads[2].bottom, pads[3].right, pads[3].top)
+        box(cell, "met1", pads[1].left, pads[1].bottom, pads[2].right, pads[2].top)
         drop_x = grid(drop.center().x)
         path(cell, "met1", [(drop_x, pad_y), (drop_x, middle)], 0.23)
         via1(cell, drop_x, middle, across=True)
@@ -257,13 +271,13 @@ def draw_pair(cell, pair, trunk_x):
 
     lower_pads = middle_pads(lower)
     upper_pads = middle_pads(upper)
-    wire_row(lower_pads, minus_x, plus_x, lower_pads[2])
-    top_y = wire_row(upper_pads, plus_x, minus_x, upper_pads[3])
+    wire_row(lower_pads, minus_x, plus_x, lower_pads[1])
+    top_y = wire_row(upper_pads, plus_x, minus_x, upper_pads[2])
     for x in [plus_x, minus_x]:
         path(cell, "met3", [(x, TRACK_WIDTH / 2), (x, top_y)], TRACK_WIDTH)
 
     return {"lower": lower, "upper": upper, "rows": rows, "top": grid(PAIR_BOTTOM + 2 * row_height),
-            "left": left, "plus_x": plus_x, "minus_x": minus_x}
+            "left": left, "drop_x": drop_x, "plus_x": plus_x, "minus_x": minus_x}
 
 
 def draw_comparator_p(layout, name=NAME, sizes=None):
@@ -303,7 +317,7 @@ def draw_comparator_p(layout, name=NAME, sizes=None):
         raise ValueError("the devices no longer fit the 26 um slice pitch")
 
     # input pair
-    pair = draw_pair(cell, parts["pair"], trunk_x)
+    pair = draw_pair(cell, parts, trunk_x)
     rows = pair["rows"]
     dp_x, dm_x = trunk_x, mirror_x(trunk_x)
 
@@ -334,7 +348,7 @@ def draw_comparator_p(layout, name=NAME, sizes=None):
     pair_top_ring = centre_y(devices.ring_side(pair["upper"], "top"))
     pair_ring = (pair["left"], mirror_x(pair["left"]))
     p_all = [tail] + [pins for both in p_row.values() for pins in both]
-    drop_x = grid(pair["left"] - 0.45)
+    drop_x = pair["drop_x"]
     for pins in p_all:
         x = grid(outline(pins).center().x)
         if pair_ring[0] + 0.3 < x < pair_ring[1] - 0.3:
