@@ -9,11 +9,11 @@
 xsegment below tap vss sky130_fd_pr__res_high_po w=1.41 l=21.5
 xsamplevin vin vin_s track track_b vdd vss risa_sampler
 xsampletap tap tap_s track track_b vdd vss risa_sampler
-xtail tail clk_p vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=1 as=0.435 ad=0.435 ps=3.58 pd=3.58
-xinp dm vin_s tail vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2.5 as=5.8 ad=5.8 ps=40.58 pd=40.58
-xinm dp tap_s tail vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2.5 as=5.8 ad=5.8 ps=40.58 pd=40.58
-xrstdp dp clk_p vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
-xrstdm dm clk_p vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xtail tail clk_p vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xinp dm vin_s tail vdd sky130_fd_pr__pfet_01v8_lvt w=25 l=2 as=7.25 ad=7.25 ps=50.58 pd=50.58
+xinm dp tap_s tail vdd sky130_fd_pr__pfet_01v8_lvt w=25 l=2 as=7.25 ad=7.25 ps=50.58 pd=50.58
+xrstdp dp clk_p vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xrstdm dm clk_p vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
 .ends slice_load_p
 
 .subckt slice_load_n vin below tap track track_b clk_n vdd vss

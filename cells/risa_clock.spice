@@ -35,7 +35,7 @@ xp_clk_n clk_n n_pre vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 as=0.725 ad=0.
 
 * clk_p chain
 xn_p_delay p_delay track vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=3.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ L=3.5 mirrors the clk_n chain
-xp_p_delay p_delay track vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ L=4 matches clk_p to clk_n
+xp_p_delay p_delay track vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ L=2.5 puts clk_p about 1 ns after clk_n at slow_cold
 xn_p_sharp p_sharp p_delay vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ min, squares up the slow edge
 xp_p_sharp p_sharp p_delay vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ min, squares up the slow edge
 xn_p_pre p_pre p_sharp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ taper to the clk_p driver

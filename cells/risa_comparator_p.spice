@@ -4,15 +4,16 @@
 
 * tail switch
 * A long tail limits the current, so the pair runs near moderate inversion with enough
-* gain ahead of the latch that the latch devices add little offset. At 1.5/1 slice 15
-* still decides 12.5 mV in about 22 ns at slow_cold.
-xtail tail clk vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=1 as=0.435 ad=0.435 ps=3.58 pd=3.58
+* gain ahead of the latch that the latch devices add little offset. 2/1 lets the extracted
+* slice 15 decide 12.5 mV within the 30 ns budget at slow_cold.
+xtail tail clk vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
 * input pair
 * the minus device feeds latchp and outp, so outp rises when plus is above minus
-* W/L 20/2.5 (50 um2) for 2.3 mV of pair offset with pfet_01v8_lvt
-xinp dm plus tail vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2.5 as=5.8 ad=5.8 ps=40.58 pd=40.58
-xinm dp minus tail vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2.5 as=5.8 ad=5.8 ps=40.58 pd=40.58
+* 50 um2 for 2.3 mV of pair offset with pfet_01v8_lvt, at 25/2 rather than 20/2.5 for more
+* current at slice 15's 0.7 V of source-gate voltage at slow_cold
+xinp dm plus tail vdd sky130_fd_pr__pfet_01v8_lvt w=25 l=2 as=7.25 ad=7.25 ps=50.58 pd=50.58
+xinm dp minus tail vdd sky130_fd_pr__pfet_01v8_lvt w=25 l=2 as=7.25 ad=7.25 ps=50.58 pd=50.58
 
 * cross-coupled latch
 * 1 um2 each, larger than minimum for matching and still fast enough at slow_cold
@@ -24,8 +25,11 @@ xlatnm latchm latchp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 p
 * reset to vss
 xrstop latchp clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xrstom latchm clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
-xrstdp dp clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
-xrstdm dm clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+* The tail conducts while clk_p falls through most of its swing before these resets let go,
+* so a threshold mismatch between them sets which drain starts first. At minimum size that
+* gave about 4 mV of offset sigma at fast_hot, so they are 1/0.5.
+xrstdp dp clk vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xrstdm dm clk vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * output buffers
 * Two inverters a side keep the slice inverter, the latch and their bit-dependent load

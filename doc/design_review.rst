@@ -28,15 +28,15 @@ done about it and the test or run that now covers it. The runs named here are be
      - Both comparator gates are sampled onto equal kit MIM capacitors behind equal kit resistors
        and transmission gates that open before evaluation starts. The kick then lands on two equal
        floating nodes and is common mode.
-     - ``kick`` bench, row ``kick`` (2.5 mV, every corner, not met yet and on the pending list),
-       and the ramp's code errors (none at any corner).
+     - ``kick`` bench, rows ``kick`` and ``step`` (2.5 mV, every corner), and the ramp's code
+       errors.
    * - The decode bench measured settling, not correctness. With the multiplexer inputs swapped
        every line still reaches a rail on time.
      - medium
      - ``valid_ns`` is the time after which every 1-of-N line stays within 10% of the rail that the
        ideal code calls for. A line on the wrong rail or two hot lines print 1000 ns.
-     - ``decode`` bench and its tests (``tests/test_measure.py``: wrong rail, two hot lines). The
-       planted multiplexer fault is not built yet and is on the pending list.
+     - ``decode`` bench and its tests (``tests/test_measure.py``: wrong rail, two hot lines, line 13
+       left high), and the planted multiplexer fault.
    * - The planted ladder fault does not fail dnl. A 1.5 times longer NMOS segment moves DNL by only
        0.2 LSB but INL at tap 15 by about -2.9 LSB.
      - medium
@@ -61,7 +61,51 @@ done about it and the test or run that now covers it. The runs named here are be
      - The sampled network replaced the RC isolation. Its track time constant is a few
        nanoseconds, and the kick lands while the switches are open.
      - ``kick`` bench, row ``step``: the first decision after steps of up to 31 LSB that land 10 ns
-       after a sampling edge, held to 2.5 mV at every corner. The step adds under 0.2 mV to the
-       steady figure at every corner, but the row is not met yet because of the regeneration kick
-       that also holds up the ``kick`` row (both on the pending list). The model's input pole is
-       not built yet.
+       after a sampling edge, held to 2.5 mV at every corner. The model's input pole is not built
+       yet.
+   * - The kick and step rows read the gates after the decision, where regeneration had coupled
+       the drain swing onto the floating hold capacitors (11 mV at fast_hot), and pushed toward
+       1 pF hold capacitors.
+     - medium
+     - Both rows read the held error where the slice's own comparator clock crosses half the
+       supply. The late figure stays printed as ``regen_kick_mv``. The largest held error was then
+       slice 31 at the top of the range (2.8 mV at fast_hot), from the channel charge that 31 pfet
+       switches dump on the shared vin node, and the sampler's pfet went from 4 to 2 um.
+     - ``kick`` bench, rows ``kick`` and ``step`` at every corner, and its tests (the held error and
+       the late one differ in the test records).
+   * - PMOS offset at fast_hot was 2.5 times the typical one (3.95 mV, one sample at +15.2 mV).
+     - high
+     - Runs with mismatch on one group of devices at a time showed the reset switches as the cause
+       (doc/failures.md). The drain resets grew to 1/0.5 and the pair to 25/2.
+     - ``offset`` bench (30 samples, every corner), and ``make offset-ends`` for slices 1 and 31
+       (doc/offset.md).
+   * - The mid-scale fixture was lighter than the converter: 4 sampler pairs on vin and 4 hold
+       capacitors on the ladder.
+     - medium
+     - The fixture loads vin, the ladder and the clocks with the other 27 slices' ladder segments,
+       both samplers and their comparator's input devices, and slices 1 and 31 are whole.
+     - ``offset`` and ``decode`` figures before and after (doc/offset.md).
+   * - A systematic offset from the drawing is the same in every sample, so no sigma sees it.
+     - medium
+     - Own rows on the mean offset of each drawn slice, 2.5 mV in magnitude.
+     - ``offset`` bench on the extracted core, rows ``offset_mean_slice14`` to ``_slice17``.
+   * - valid can vouch for a load that was never sampled.
+     - low
+     - valid rises on the second load after reset.
+     - Not built yet: the logic and its reset test are on the pending list.
+   * - One bubble gives a half-scale sparkle.
+     - low
+     - None in the circuit. The DNL row keeps thresholds monotonic.
+     - Not built yet: the model's forced-bubble case is on the pending list.
+   * - The sign-off would not fit a two-core CI run once complete.
+     - high
+     - KLU, a 25 ns maximum step in the converter benches and 10 ns in the offset bench (same codes
+       and trip points within the search's resolution), and the encoder left out of the offset
+       fixture.
+     - ``doc/cpu_time.md``, from the clean-clone run.
+   * - Cells were defined several times in one deck, so include order could decide which copy of the
+       drawn core is simulated.
+     - low
+     - No cell file includes another. Every block is listed in the sign-off configuration, and the
+       drawn core's layout is matched against a flattened netlist that defines no child cell.
+     - doc/layout.md, which shows the extracted core in the decks.

@@ -83,3 +83,30 @@ signoff/risa.toml BENCH --corner CORNER` unless a note says otherwise.
   at fast_hot, the worst corner (10.97 and 10.84 with 200 fF; kick bench on a copy of the
   project). The error falls roughly as the capacitance rises but is still above 2.5 mV, and
   the 62 capacitors would take about 30,000 um2, so this is not adopted either.
+
+## PMOS offset at fast_hot set by the reset switches
+
+- Seen: 30 samples of the offset bench at fast_hot gave sigmas of 4.33 and 3.95 mV for
+  slices 14 and 15 (1.62 and 1.57 mV at typical), with one sample at +15.2 mV.
+- Runs: the offset bench at fast_hot, 30 samples, on copies of the project in which every
+  transistor but the ones named below got `mult=1e6`. In the kit's models `mult` only divides
+  the mismatch draw by its square root, so those devices lose their mismatch and nothing else.
+  The fixture was the loaded one, at a 25 ns maximum step.
+
+  | Mismatch on | Slice 14 sigma (mV) | Slice 15 sigma (mV) |
+  |---|---|---|
+  | every device but the PMOS comparator's latch | 4.26 | 4.18 |
+  | the PMOS comparator's four latch devices alone | 1.19 | 1.68 |
+  | its input pair alone | 1.35 | 1.29 |
+  | the samplers' switches alone | 0.36 | 0.35 |
+  | its four reset switches alone | 3.74 | 3.95 |
+
+- Cause: as clk_p falls, the tail switch turns on a threshold below vdd, long before the reset
+  nfets turn off a threshold above ground. At 1.98 V the tail current flows through the pair
+  into the resets for most of the edge, and whichever minimum-size reset (0.42/0.15, about
+  16 mV of threshold sigma) lets go first gives its drain a head start. The latch is not the
+  cause.
+- Fix: the drain resets of the PMOS comparator were enlarged to 1/0.5. With all four resets at
+  1/0.5 the sigmas fell to 1.71 and 1.55 mV, and with only the two drain resets enlarged to 1.77
+  and 1.74 mV (same runs), so only those two were changed, which keeps the latch nodes and
+  clk_p light.
