@@ -19,6 +19,10 @@ CENTRE = WIDTH / 2
 # Neighbouring guard rings of one implant sit 0.8 um apart centre to centre, so
 # their select implants (0.21 um past the centre line) keep nsdm.1 and psdm.1.
 RING_GAP = 0.8
+# Each well edge keeps half the nwell spacing from the block edge, so that two
+# PMOS comparators abut side by side.
+WELL_MARGIN = 1.27 / 2
+WELL_ENCLOSURE = 0.5
 TRACK_PITCH = 0.7
 TRACK_WIDTH = 0.34
 STUB_WIDTH = 0.14
@@ -52,15 +56,18 @@ def read_sizes(netlist=NETLIST):
 
 
 def variants(sizes):
-    def single(name, nf=1):
+    def single(name, nf=1, **options):
         kind, w, l = sizes[name]
-        return device(kind, round(w / nf, 3), l, nf)
+        return device(kind, round(w / nf, 3), l, nf, **options)
 
     for left, right in [("xinp", "xinm"), ("xlatpp", "xlatpm"), ("xlatnp", "xlatnm"), ("xrstop", "xrstom"),
                         ("xrstdp", "xrstdm"), ("xbuf1pp", "xbuf1mp"), ("xbuf1pn", "xbuf1mn"),
                         ("xbuf2pp", "xbuf2mp"), ("xbuf2pn", "xbuf2mn")]:
         if sizes[left] != sizes[right]:
             raise ValueError(f"{left} and {right} differ in size, so the halves cannot be mirrored")
+    # The two resets of a half share one ring side, and the shorter one leaves its
+    # contacts off that side. In the left half the latch reset is the outer one.
+    drain_taller = sizes["xrstdp"][1] >= sizes["xrstop"][1]
     kind, w, l = sizes["xinp"]
     return {
         "pair": device(kind, round(w / FINGERS, 3), l, FINGERS),
@@ -70,8 +77,8 @@ def variants(sizes):
         "tail": single("xtail", 2),
         "latch_p": single("xlatpp"),
         "latch_n": single("xlatnp"),
-        "reset_latch": single("xrstop"),
-        "reset_drain": single("xrstdp"),
+        "reset_latch": single("xrstop", grc=0) if drain_taller else single("xrstop"),
+        "reset_drain": single("xrstdp") if drain_taller else single("xrstdp", glc=0),
         "buffer1_p": single("xbuf1pp"),
         "buffer1_n": single("xbuf1pn"),
         "buffer2_p": single("xbuf2pp"),
@@ -299,7 +306,7 @@ def draw_comparator_p(layout, name=NAME, sizes=None):
     for key in ["reset_drain", "reset_latch"]:
         n_edge = grid(n_edge - size_of(layout, parts[key]).width())
         n_left[key] = n_edge
-        n_edge -= RING_GAP
+    n_edge -= RING_GAP
     p_edge = tail_left - RING_GAP
     p_left = {}
     for column_name in ["latch", "buffer1", "buffer2"]:
@@ -343,7 +350,9 @@ def draw_comparator_p(layout, name=NAME, sizes=None):
              for key, x in n_left.items()}
 
     # well, taps and rails
-    well_left = min(min(outline(pins[0]).left for pins in p_row.values()), pair["left"]) - 0.5
+    well_left = min(min(outline(pins[0]).left for pins in p_row.values()), pair["left"]) - WELL_ENCLOSURE
+    if well_left < WELL_MARGIN - 1e-6:
+        raise ValueError(f"the well comes within {well_left:g} um of the block edge")
     box(cell, "nwell", well_left, PAIR_BOTTOM - 0.3, mirror_x(well_left), p_top + 0.3)
     pair_top_ring = centre_y(devices.ring_side(pair["upper"], "top"))
     pair_ring = (pair["left"], mirror_x(pair["left"]))

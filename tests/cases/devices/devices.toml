@@ -7,16 +7,17 @@ cells = [
     "check_nfet_01v8_w0p42_l0p15",
     "check_nfet_01v8_w0p84_l0p15",
     "check_nfet_01v8_w0p42_l1",
+    "check_nfet_01v8_w1_l0p5",
     "check_nfet_01v8_w2_l0p5",
     "check_nfet_01v8_w2_l1",
     "check_nfet_01v8_w6_l1",
     "check_pfet_01v8_w0p42_l0p15",
     "check_pfet_01v8_w0p84_l0p15",
-    "check_pfet_01v8_w1p5_l1",
     "check_pfet_01v8_w2_l0p5",
+    "check_pfet_01v8_w2_l1",
     "check_nfet_01v8_lvt_w2_l0p15",
-    "check_pfet_01v8_lvt_w4_l0p35",
-    "check_pfet_01v8_lvt_w20_l2p5",
+    "check_pfet_01v8_lvt_w2_l0p35",
+    "check_pfet_01v8_lvt_w25_l2",
     "check_res_high_po_w1p41_l21p5",
     "check_res_high_po_w0p69_l5p3",
     "check_cap_mim_m3_1_w10_l10",

@@ -1,4 +1,0 @@
-* one sky130_fd_pr__pfet_01v8_lvt, w 4 um, l 0.35 um
-.subckt check_pfet_01v8_lvt_w4_l0p35 drain gate source body
-xdevice drain gate source body sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35
-.ends check_pfet_01v8_lvt_w4_l0p35

@@ -1,64 +1,88 @@
 # Layout
 
-The mid-scale core risa_midscale is drawn with klayout.db scripts under layout/. Magic's own
-sky130 device generators draw every transistor, resistor and capacitor, because the kit's KLayout
-PCell library does not work on our machines. `layout/devices.py` runs Magic once in batch, keeps
-one GDS per device size in build/layout/devices/, and places those devices into our cells. Each
-placement returns the device's terminals (gate, drain, source and body of a MOSFET, the two ends and
-body of a resistor, the plates of a MIM capacitor) as metal boxes, so a block script wires to them
-on its own grid with the path, via-stack and label helpers of the same module.
+The mid-scale core risa_midscale (slices 14 and 15 with PMOS-input comparators, 16 and 17 with
+NMOS-input ones) is drawn by klayout.db scripts under layout/, one block a file, and assembled by
+`layout/risa_midscale.py`. `make layout` writes build/layout/risa_midscale.gds and the netlist it
+is matched against, and `make layout-plot` redraws the picture below.
 
-A MOSFET is given with its finger width and finger count, as in Magic (`w 5 nf 4` is a 20 um
-device). A generator option such as `guard=0` leaves the guard ring out where a row of devices shares
-one. Every gate row of a MOSFET needs a met1 strap or a wire, because a lone gate pad is under met1's
-minimum area.
+![risa_midscale](risa_midscale_layout.png)
 
-## Device checks
+## Devices
 
-Every device size of risa_midscale is drawn alone in its own top cell and checked for DRC in both
-decks and for LVS against a one-device schematic in tests/cases/devices/:
+Magic's own sky130 device generators draw every transistor, resistor and capacitor, because the
+kit's KLayout PCell library does not work on our machines. `layout/devices.py` runs Magic in batch
+for each device size that a block asks for, keeps one GDS per size in build/layout/devices/, and
+places those devices into our cells. Each placement returns the device's terminals (gate, drain,
+source and body of a MOSFET, the two ends and body of a resistor, the plates of a MIM capacitor)
+as metal boxes, so a block script wires to them on its own grid with the path, via-stack and label
+helpers of the same module. A MOSFET is given with its finger width and finger count, as in Magic
+(`w 5 nf 4` is a 20 um device). Every gate row needs a met1 strap or a wire, because a lone gate
+pad is under met1's minimum area.
 
-    make layout-devices     # 16 device cells
-    make layout-sampler     # risa_sampler against its flattened schematic
+The block scripts read each device's size from the flattened netlist of their cell, so a size
+changed in cells/ only needs `make layout` again. That netlist is written by
+`scripts/lvs_netlist.py`: the block flattened from cells/ without the wire-load estimates (the
+cw_ capacitors) that the schematic slices carry, because a drawing has no ideal capacitor. Inner
+nets are named as the extraction names them (x1/n becomes x1_n).
 
-## Slice column
+Each device size was drawn alone and matched first, then each block alone:
 
-The four slices of risa_midscale sit side by side at a pitch of 26 um. Each slice is one column,
-from bottom to top:
+    make layout-devices     # 16 device cells, DRC and LVS
+    make layout-blocks      # sampler, latch, multiplexer, inverters, ladder row, both comparators
 
-| Row | Contents | Height (um) |
-|---|---|---|
-| ladder | one res_high_po segment (1.41 x 21.5 um), laid horizontally | 1.4 plus a shared guard ring |
-| samplers | the vin and tap samplers side by side, 13 um each | 18.54 |
-| comparator | input pair in two common-centroid rows (ABBA over BAAB, four 5 um fingers a device, a dummy at each row end), then latch, reset and buffers | to be drawn |
-| logic | set and reset inverters, thermometer latch, multiplexer | to be drawn |
+## Floorplan
 
-We chose 26 um because two things must fit it. A ladder segment without its own guard ring is
-25.66 um long, and all segments form one row with a dummy segment at each end. At 26 um the heads
-of neighbouring segments are 0.34 um apart, and since they are on the same tap net they are strapped
-in met1. A trial row of three segments passed Magic's rules and failed KLayout only on npc.2 and
-psdm.1 across each joint, so the ladder script must fill npc and psdm between the heads. Two
-samplers also fill the pitch exactly, and a common-centroid input pair of two rows of six
-2.79 um fingers is about 17 um wide, which leaves room for the comparator's well ties.
+The core is six columns at a pitch of 26 um, 157 x 65 um in all. The ladder's dummy segments
+take the outer two columns, and slices 14 to 17 the inner four. Each slice column holds, from the
+bottom up:
 
-The sampler's rails (vss, track, track_b, vdd on met2) run across its full width at fixed
-heights, so the samplers of every slice abut into continuous rails. Three samplers placed at 13 um
-passed DRC in both decks. The vin and tap samplers are identical and are placed in the same
-orientation, never mirrored, so both comparator inputs see the same routing.
+| Row | Contents |
+|---|---|
+| ladder | its res_high_po segment (1.41 x 21.5 um) in one row with the other three and a dummy segment at each end |
+| samplers | vin and tap samplers side by side, 13 um each, both unmirrored |
+| comparator | PMOS (26 x 29.6 um) or NMOS (26 x 17.3 um) StrongARM with its own well and substrate rings |
+| logic | output inverters (PMOS slices only, a filler in the NMOS ones), NAND latch and multiplexer, 10.8 um high |
 
-## risa_sampler
+## Matching
 
-The sampler is 13.0 x 18.54 um. The series resistor lies across the bottom with `in` at its left
-end, the transmission gate (pfet left, nfet right) sits above it, and the hold capacitor takes the
-top 10.4 um. The output leaves the drains on a met1 bar and climbs a via stack to the capacitor's
-top plate on met4 (`out`). The stack stays 1.34 um clear of the MIM layer (capm.11), and the bottom
-plate reaches the upper vss rail through a met3 tab below the plate.
+- The vin and tap samplers of a slice are identical and placed in the same orientation, and both
+  sampler inputs climb the same riser, so both comparator inputs see the same routing. The hold
+  nodes drop straight on met4 from the capacitor plates to the comparator inputs, equally long
+  and mirrored about the column's centre, and nothing else runs between them.
+- Each input pair is common-centroid, ABBA over BAAB, with a dummy finger at each row end. The
+  PMOS dummies sit on their own diffusion with gate, drain and source on vdd, and the NMOS ones on
+  vss, so they load neither drain. Everything else in a comparator is mirrored about its centre
+  line, so dp/dm, latchp/latchm and outp/outm see equal wiring (extracted: within 0.1 fF).
+- clk_p and clk_n run along the top edge on met4 and drop on each comparator's axis of symmetry
+  to its clock track, above the hold nodes and at least 4 um from any plus or minus wire.
+- The four ladder segments are one row with a dummy segment at each end, strapped in met1 where
+  neighbours share a tap.
 
-| Port | Layer | Place |
-|---|---|---|
-| in | met1 | series resistor, left end |
-| out | met4 | hold capacitor top plate |
-| track | met2 | rail at y = 3.0 um |
-| track_b | met2 | rail at y = 3.6 um |
-| vdd | met2 | rail at y = 4.4 um, on the pfet's well ring |
-| vss | met2 | rail at y = 0.5 um, on the resistor's guard ring |
+A first assembly tied each PMOS dummy's gate to the neighbouring drain, which LVS accepts because
+it drops a device whose three terminals share one net. The extracted slices 14 and 15 then
+settled their 1-of-N lines in up to 77 ns at slow_cold against 22 ns on the schematic (decode
+bench of `signoff/risa_midscale.toml`), because each dummy hung a 12.5 um2 gate on dp or dm. The
+dummies now have their own diffusion.
+
+## The extracted core is what the benches simulate
+
+No cell file includes another, every block is listed in `signoff/risa.toml`, and the drawn core
+has its layout key there, so signoff puts the core's extraction in the decks and leaves the
+schematic out. The netlist it is matched against is flat and defines no child cell, so no copy
+of a slice from cells/ can stand in for it. Two things show it in a run:
+
+- In each run folder's cells.spice the one definition of risa_midscale starts with
+  "risa_midscale, extracted by Magic" and carries the wiring capacitors (Cw...) that only the
+  extraction has. signoff itself repeats the cells/ definitions of a shared child (risa_sampler,
+  risa_latch) once for each parent that a deck names; those copies come from the same file and
+  cannot differ.
+- Figures move with the drawing: onehot_valid at slow_cold was 22.6 ns on the schematic core and
+  77 ns on the first extraction (decode bench, the same day), and the kick bench's decision time
+  of slice 15 at slow_cold went from 22.0 to 35.9 ns with the same extraction.
+
+## Planted layout fault
+
+`tests/cases/layout_missing_via.patch` leaves out the via stack between an NMOS comparator's tail
+switch and the riser to its input pair. `signoff/risa_midscale.toml` plants it, rebuilds the
+layout with `make layout` and expects the core's LVS to fail, which it does with the tail nets of
+slices 16 and 17 unmatched.
