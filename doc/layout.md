@@ -32,7 +32,7 @@ Each device size was drawn alone and matched first, then each block alone:
 
 ## Floorplan
 
-The core is six columns at a pitch of 26 um, 157 x 65 um in all. The ladder's dummy segments
+The core is six columns at a pitch of 26 um, 157 x 68 um in all (10,640 um2). The ladder's dummy segments
 take the outer two columns, and slices 14 to 17 the inner four. Each slice column holds, from the
 bottom up:
 
@@ -40,7 +40,7 @@ bottom up:
 |---|---|
 | ladder | its res_high_po segment (1.41 x 21.5 um) in one row with the other three and a dummy segment at each end |
 | samplers | vin and tap samplers side by side, 13 um each, both unmirrored |
-| comparator | PMOS (26 x 29.6 um) or NMOS (26 x 17.3 um) StrongARM with its own well and substrate rings |
+| comparator | PMOS (26 x 32.1 um) or NMOS (26 x 17.3 um) StrongARM with its own well and substrate rings |
 | logic | output inverters (PMOS slices only, a filler in the NMOS ones), NAND latch and multiplexer, 10.8 um high |
 
 ## Matching
