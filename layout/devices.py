@@ -459,6 +459,15 @@ TERMINAL_NAMES = {
 }
 
 
+def write_check(layout, cell, name):
+    """Write a block drawn alone to build/layout/check/NAME.gds and print its size."""
+    CHECK.mkdir(parents=True, exist_ok=True)
+    target = CHECK / f"{name}.gds"
+    layout.write(str(target))
+    size = cell.dbbox()
+    print(f"{name}: {size.width():.2f} x {size.height():.2f} um in {target}")
+
+
 def check_name(variant):
     return f"check_{variant.name}"
 

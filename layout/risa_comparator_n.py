@@ -433,11 +433,7 @@ def main():
     layout.dbu = devices.DBU
     devices.build(list(variants(read_sizes()).values()))
     cell = draw_comparator_n(layout)
-    devices.CHECK.mkdir(parents=True, exist_ok=True)
-    target = devices.CHECK / f"{CELL}.gds"
-    layout.write(str(target))
-    size = cell.dbbox()
-    print(f"{CELL}: {size.width():.2f} x {size.height():.2f} um in {target}")
+    devices.write_check(layout, cell, CELL)
 
 
 if __name__ == "__main__":

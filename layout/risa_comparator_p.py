@@ -535,11 +535,7 @@ def main():
     layout = db.Layout()
     layout.dbu = devices.DBU
     cell = draw_comparator_p(layout)
-    devices.CHECK.mkdir(parents=True, exist_ok=True)
-    target = devices.CHECK / f"{NAME}.gds"
-    layout.write(str(target))
-    size = cell.dbbox()
-    print(f"{NAME}: {size.width():.2f} x {size.height():.2f} um in {target}")
+    devices.write_check(layout, cell, NAME)
 
 
 if __name__ == "__main__":

@@ -229,8 +229,4 @@ class Row:
 
 
 def write(layout, cell, name):
-    devices.CHECK.mkdir(parents=True, exist_ok=True)
-    target = devices.CHECK / f"{name}.gds"
-    layout.write(str(target))
-    size = cell.dbbox()
-    print(f"{name}: {size.width():.2f} x {size.height():.2f} um in {target}")
+    devices.write_check(layout, cell, name)

@@ -191,11 +191,7 @@ def main():
     layout = db.Layout()
     layout.dbu = devices.DBU
     cell = draw_sampler(layout, sizes=sizes)
-    devices.CHECK.mkdir(parents=True, exist_ok=True)
-    target = devices.CHECK / f"{CELL}.gds"
-    layout.write(str(target))
-    size = cell.dbbox()
-    print(f"{CELL}: {size.width():.2f} x {size.height():.2f} um in {target}")
+    devices.write_check(layout, cell, CELL)
 
 
 if __name__ == "__main__":

@@ -109,4 +109,34 @@ signoff/risa.toml BENCH --corner CORNER` unless a note says otherwise.
 - Fix: the drain resets of the PMOS comparator were enlarged to 1/0.5. With all four resets at
   1/0.5 the sigmas fell to 1.71 and 1.55 mV, and with only the two drain resets enlarged to 1.77
   and 1.74 mV (same runs), so only those two were changed, which keeps the latch nodes and
-  clk_p light.
+  clk_p light. With the pair at 25/2 and the tail at 2/1 as well (next note) they were 1.73 and
+  1.78 mV, and the sample that had read +15.2 mV read +5.4 mV.
+
+## Extracted PMOS slices too slow at slow_cold
+
+- Seen: with the first drawn core, slice 15 decided 12.5 mV in 35.9 ns at slow_cold (kick bench,
+  row comparator, 30 ns), against 22.0 ns with the same cells as schematic, and the core's 1-of-N
+  lines settled in up to 77 ns (decode bench of the core's own configuration).
+- Cause: first, each PMOS dummy finger had its gate on dp or dm (see doc/layout.md), which took
+  the decode figure to 77 ns; with the dummies moved it was 37 ns. The rest is wiring: the
+  extraction adds about 12 fF to each of dp, dm and the latch nodes, about 1.6 times what the
+  devices alone put there, and at slow_cold slice 15's pair has only about 0.7 V of source-gate
+  voltage to charge them with. The resets above add junction on dp and dm as well.
+- Fix: the pair became 25/2 (the same 50 um2, more current), the tail 2/1, and clk_p now falls
+  about 1 ns after clk_n at slow_cold instead of 2 ns (clk_p delay pfet L = 2.5 in place of 4).
+  On the schematic slice 15 then decided in 18.3 ns at slow_cold (kick bench, `--schematic`),
+  and with the core redrawn and extracted in 28.6 ns. An lvt tail was faster still (18.2 ns with
+  a 1.5/1 lvt tail) but raised the fast_hot offset to about 2.7 mV, so it was not used.
+
+## Switch-off charge on the shared vin node
+
+- Seen: once the kick row read the held error, its worst case was slice 31 with the input half
+  an LSB above its tap, 2.78 mV at fast_hot (2.20 typical, 1.61 slow_cold) against 2.5 mV, and
+  1.3 mV half an LSB below (kick bench, extracted core).
+- Cause: at the top of the range only the sampler's lvt pfet conducts, and at turn-off the 31
+  pfets (4/0.35) on vin all dump channel charge into the one vin node behind 1 kohm, while each
+  tap takes one switch's charge. The difference lands on the held values of the vin side.
+- Fix: the sampler's pfet is 2/0.35. The row then read 1.39 mV at fast_hot on the schematic and
+  1.24 mV with the extracted core (0.80 mV slow_cold, 0.99 mV typical). Tracking is still fast:
+  with 3 kohm in series the held value settles well inside the 500 ns track phase (step row,
+  0.77 to 1.23 mV).
