@@ -61,11 +61,13 @@ ramp: setup logic
 JOBS ?= 6
 CROSSINGS := ss_cold_low,ff_hot_low,sf_hot_low,fs_hot_low,ss_passives_low,ff_passives_high
 
-crossings: setup logic
-	signoff sim records/risa_crossings.toml kick decode offset --corner $(CROSSINGS) \
-		--samples 4 -j $(JOBS) --out build/records/crossings
+crossings: setup logic layout
+	signoff sim records/risa_crossings.toml kick decode --corner $(CROSSINGS) \
+		-j $(JOBS) --out build/records/crossings
+	signoff sim records/risa_crossings.toml offset --corner $(CROSSINGS) \
+		--samples 4 -j $(JOBS) --out build/records/crossings_offset
 
-offset-ends: setup logic
+offset-ends: setup logic layout
 	signoff sim records/risa_offset_ends.toml offset_ends --corner typical,slow_cold,fast_hot \
 		--samples 30 -j $(JOBS) --out build/records/offset_ends
 

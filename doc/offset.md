@@ -1,0 +1,69 @@
+# Comparator offset
+
+The specification holds the offset sigma of the PMOS-input and NMOS-input comparators to 5 mV at
+the worst corner, and the sign-off judges slices 15 and 16 of the extracted core with 30 fixed
+samples at each corner. The linearity rows need more, so we design every comparator to 2.5 mV,
+and hold the mean offset of each drawn slice to 2.5 mV in magnitude, because a systematic offset
+from the drawing is the same in every sample and steps the DNL where drawn slices meet schematic
+ones.
+
+## The fixture
+
+The offset and decode benches run risa_midscale in `benches/midscale_fixture.spice`, which loads
+vin, the ladder and the clocks as the converter does. The other 27 slices are there as their
+ladder segments, both samplers and their comparator's input devices (tail, pair and drain
+resets, copied from the comparator cells), and slices 1 and 31 are whole, so that their trip
+points can be searched as well. The encoder is placed by the decode bench, which reads the 1-of-N
+lines, and left out of the offset bench, whose thermometer bits it does not load.
+
+The first fixture had 4 sampler pairs on vin and 4 hold capacitors on the ladder. With the loads,
+onehot_valid at slow_cold went from 22.74 ns to 22.61 ns (decode bench, one run each, commits
+13239bb and b19a99e, the same cells). The offset sigmas were not rerun on the same draws before
+and after the fixture change, because adding devices changes every later draw; the sign-off's
+figures before (previous release) and after are in the README.
+
+## What set the PMOS offset at fast_hot
+
+doc/failures.md has the runs that split the mismatch by device group. The reset switches, not
+the latch, set the PMOS offset at fast_hot, and the drain resets went from 0.42/0.15 to 1/0.5.
+Slices 14 and 15 then had sigmas of 1.73 and 1.78 mV at fast_hot (30 samples, the loaded fixture
+at a 25 ns maximum step).
+
+## End slices
+
+Slice 1 reads tap 1 (0.525 V), where the PMOS pair has 0.35 V more source-gate voltage than at
+slice 15, and slice 31 reads tap 31 (1.275 V), the NMOS pair's largest drive. `make offset-ends`
+searches both trip points in the same fixture with 30 samples at each corner
+(`records/risa_offset_ends.toml`, bench `benches/offset_ends.sp`). The run below,
+
+    signoff sim records/risa_offset_ends.toml offset_ends --corner typical,slow_cold,fast_hot \
+        --samples 30 -j 4 --schematic --out build/records/offset_ends
+
+used the cells of commit 1eb6acb with the core as its flattened schematic (`--schematic`, since
+the core's layout was being redrawn at the time), which bears little on slices 1 and 31.
+
+| Slice | Row | typical | slow_cold | fast_hot |
+|---|---|---|---|---|
+| 1 (PMOS) | sigma, at most 2.5 mV | 5.12 | 3.20 | 7.49 |
+| 31 (NMOS) | sigma, at most 2.5 mV | 2.39 | 2.48 | 2.37 |
+| 1 (PMOS) | mean, within 2.5 mV | -0.26 | -0.06 | -0.12 |
+| 31 (NMOS) | mean, within 2.5 mV | -1.24 | -1.10 | -1.34 |
+
+Slice 31 meets the design target. Slice 1 misses it at every corner and exceeds even the
+specification's 5 mV at typical and fast_hot, although the specification's row judges slices 15
+and 16 only. It stays on the pending list.
+
+Two changes were tried against slice 1 at fast_hot, 30 samples each:
+
+| Attempt | Slice 1 sigma (mV) | Slice 31 sigma (mV) |
+|---|---|---|
+| comparator of the previous release (tail 1.5/1, pair 20/2.5, minimum resets) | ORIGINAL_SLICE1 | ORIGINAL_SLICE31 |
+| this release (tail 2/1, pair 25/2, drain resets 1/0.5) | 7.49 | 2.37 |
+| resets driven by track and track_b, so that they let go before the tail conducts | 7.47 | 2.36 |
+
+Taking the reset overlap away changed nothing at slice 1, so there the reset switches are not the
+cause. At 0.525 V the pair carries the whole tail current in strong inversion, where the pair's
+current-factor mismatch and the latch devices count for more and the pair has less gain ahead of
+the latch. A pair with more width for its current, or a tail sized for the lower slices, are the
+next things to try. The reset change was not adopted, since it also narrowed the clock gap at
+fast_hot from 1.05 to 0.77 ns.
