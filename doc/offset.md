@@ -57,12 +57,13 @@ Two changes were tried against slice 1 at fast_hot, 30 samples each:
 
 | Attempt | Slice 1 sigma (mV) | Slice 31 sigma (mV) |
 |---|---|---|
-| comparator of the previous release (tail 1.5/1, pair 20/2.5, minimum resets) | ORIGINAL_SLICE1 | ORIGINAL_SLICE31 |
+| comparator of the previous release (tail 1.5/1, pair 20/2.5, minimum resets) | 7.30 | 2.34 |
 | this release (tail 2/1, pair 25/2, drain resets 1/0.5) | 7.49 | 2.37 |
 | resets driven by track and track_b, so that they let go before the tail conducts | 7.47 | 2.36 |
 
-Taking the reset overlap away changed nothing at slice 1, so there the reset switches are not the
-cause. At 0.525 V the pair carries the whole tail current in strong inversion, where the pair's
+Slice 1 was as far off with the previous release's comparator, so this release neither caused nor
+cured it, and taking the reset overlap away changed nothing, so there the reset switches are not
+the cause. At 0.525 V the pair carries the whole tail current in strong inversion, where the pair's
 current-factor mismatch and the latch devices count for more and the pair has less gain ahead of
 the latch. A pair with more width for its current, or a tail sized for the lower slices, are the
 next things to try. The reset change was not adopted, since it also narrowed the clock gap at
