@@ -34,32 +34,24 @@ on a clean thermometer code.
 
 ## Results
 
-Every figure below is from the schematic (estimated wire loads, no layout yet) and from one run
-of `signoff sim signoff/risa.toml BENCH --corner CORNER` per bench and corner, on the design
-as committed here. The whole sign-off (`signoff run signoff/risa.toml`) runs the same benches
-in CI.
+The mid-scale core (slices 14 to 17) is drawn and extracted, and every bench simulates the
+extraction in its place; the other slices, the clock, the encoder and the logic are schematics
+with estimated wire loads. The figures below are from the clean-clone CI run of this release
+(`signoff run signoff/risa.toml` and `signoff run signoff/risa_midscale.toml`), one run per bench,
+corner and sample.
 
-| Row | Limit | typical | slow_cold | fast_hot | Bench |
-|---|---|---|---|---|---|
-| Missing codes, full-scale ramp | 0 | 0 | 0 | 0 | ramp |
-| Conversions more than one code from ideal | 0 | 0 | 0 | 0 | ramp |
-| Power at 1.8 V, 27 C, 1 MS/s | 35 uW (stretch 20 uW) | 17.3 uW | | | ramp |
-| PMOS comparator offset sigma, 30 samples | 5 mV | 1.57 mV | 1.54 mV | 3.95 mV | offset |
-| NMOS comparator offset sigma, 30 samples | 5 mV | 1.91 mV | 1.89 mV | 1.94 mV | offset |
-| 1-of-N outputs valid after the sampling edge | 100 ns | | 22.7 ns | | decode |
-| Decision time at 0.5 LSB, slices 1, 15, 16, 31 (own row) | 30 ns | 10.8 ns | 21.9 ns | 8.3 ns | kick |
-| Gate error at the decision instant (own row, not met) | 2.5 mV | 7.59 mV | 5.43 mV | 10.97 mV | kick |
-| Same, first decision after a step (own row, not met) | 2.5 mV | 7.73 mV | 5.49 mV | 10.84 mV | kick |
+RESULTS_TABLE
 
-The PMOS offset at fast_hot meets the specification but not our design target of 2.5 mV,
-which the linearity rows will need. The kick and step rows are not met yet (see
-`doc/failures.md`). The linearity, spectrum and agreement rows need the real-number model,
-which is not written yet, and the logic rows need its bench and the flow script.
+The linearity, spectrum and agreement rows need the real-number model, which is not written
+yet, and the logic rows need its bench and the flow script. Slice 1's comparator misses our
+2.5 mV offset target (doc/offset.md). Rows that are not met yet, and every part that is not
+built yet, are listed in `signoff/pending`, which CI prints after each run.
 
 ![Code against input, ramp bench at typical](doc/ramp_typical.png)
 
-Rows that are not met yet, and every part that is not built yet, are listed in
-`signoff/pending`, which CI prints after each run.
+The drawn core, 157 x 68 um (doc/layout.md):
+
+![risa_midscale](doc/risa_midscale_layout.png)
 
 ## Pins
 
@@ -89,7 +81,8 @@ The second runs the measurement tests and then the whole sign-off:
     make test
 
 risa needs these tools on the machine: `signoff` (the project's sign-off command), ngspice,
-Yosys and Icarus Verilog, and Python 3 with venv. The Makefile puts numpy, scipy, pytest and
+Yosys, Icarus Verilog, Magic, Netgen and KLayout with its Python module (`$PYTHON_EXE`), the
+sky130A kit under `$PDK_ROOT`, and Python 3 with venv. The Makefile puts numpy, scipy, pytest and
 matplotlib in `.venv`. Only a last line of `SIGNOFF PASS` from `signoff run` is a sign-off.
 `SIGNOFF OPEN` means that every failing item is on the pending list.
 
@@ -99,8 +92,10 @@ matplotlib in `.venv`. Only a last line of `SIGNOFF PASS` from `signoff run` is 
 |---|---|
 | cells/ | one SPICE subcircuit per block, and the top level risa_adc |
 | rtl/risa_logic.sv | output register, synthesised by `scripts/synth_logic.py` into kit standard cells (build/risa_logic.spice), which the transistor runs simulate |
-| benches/ | ngspice decks: ramp, kick, decode and offset |
+| benches/ | ngspice decks: ramp, kick, decode, offset (and offset_ends outside CI), and the mid-scale fixture |
 | measure/ | Python that reads what the decks write and prints the figures |
 | tests/ | pytest tests of the measurements, on records in tests/cases/ with known answers |
-| signoff/ | sign-off configuration, the locked limits and the pending list |
-| doc/ | design review, design failures, CPU times and plots |
+| layout/ | klayout.db scripts that draw the core, one block a file, on devices that Magic's generators draw |
+| signoff/ | sign-off configurations (risa, and risa_midscale for the drawn core), the locked limits and the pending list |
+| records/ | configurations of runs too long for CI (`make crossings`, `make offset-ends`), recorded in doc/ |
+| doc/ | design review, design failures, layout, offset, crossings, CPU times and plots |
