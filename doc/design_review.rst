@@ -76,7 +76,9 @@ done about it and the test or run that now covers it. The runs named here are be
    * - PMOS offset at fast_hot was 2.5 times the typical one (3.95 mV, one sample at +15.2 mV).
      - high
      - Runs with mismatch on one group of devices at a time showed the reset switches as the cause
-       (doc/failures.md). The drain resets grew to 1/0.5 and the pair to 25/2.
+       (doc/failures.md). The drain resets grew to 1/0.5 and the pair to 25/2. The 2.5 mV target
+       is not met everywhere yet: slice 1 (7.5 mV at fast_hot) and, extracted, slices 14 and 16
+       at fast_hot are above it, and the item is on the pending list.
      - ``offset`` bench (30 samples, every corner), and ``make offset-ends`` for slices 1 and 31
        (doc/offset.md).
    * - The mid-scale fixture was lighter than the converter: 4 sampler pairs on vin and 4 hold

@@ -36,11 +36,26 @@ on a clean thermometer code.
 
 The mid-scale core (slices 14 to 17) is drawn and extracted, and every bench simulates the
 extraction in its place; the other slices, the clock, the encoder and the logic are schematics
-with estimated wire loads. The figures below are from the clean-clone CI run of this release
-(`signoff run signoff/risa.toml` and `signoff run signoff/risa_midscale.toml`), one run per bench,
-corner and sample.
+with estimated wire loads. The figures below are from `signoff sim signoff/risa.toml BENCH --corner CORNERS` on the design
+as committed, one run per bench, corner and sample, with the extracted core; the CI run of the
+same release runs every bench again (`signoff run signoff/risa.toml` and `signoff run
+signoff/risa_midscale.toml`).
 
-RESULTS_TABLE
+| Row | Limit | typical | slow_cold | fast_hot | Bench | Core |
+|---|---|---|---|---|---|---|
+| Missing codes, full-scale ramp | 0 | 0 | 0 | 0 | ramp | extracted |
+| Conversions more than one code from ideal | 0 | 0 | 0 | 0 | ramp | extracted |
+| Power at 1.8 V, 27 C, 1 MS/s | 35 uW (stretch 20 uW) | 18.6 uW | | | ramp | extracted |
+| PMOS comparator offset sigma (slice 15), 30 samples | 5 mV | CI_P_T | CI_P_S | 2.19 mV | offset | extracted |
+| NMOS comparator offset sigma (slice 16), 30 samples | 5 mV | CI_N_T | CI_N_S | 2.65 mV | offset | extracted |
+| Mean offset of slices 14 to 17 (own rows) | 2.5 mV | CI_M_T | CI_M_S | 0.96 mV | offset | extracted |
+| 1-of-N outputs valid after the sampling edge | 100 ns | | 30.0 ns | | decode | extracted |
+| Same, the core's own configuration (own row) | 100 ns | CI_D_T | CI_D_S | CI_D_F | decode | extracted |
+| Decision time at 0.5 LSB, slices 1, 15, 16, 31 (own row) | 30 ns | 11.3 ns | 28.6 ns | 8.0 ns | kick | extracted |
+| Gate error when evaluation starts (own row) | 2.5 mV | 0.99 mV | 0.80 mV | 1.24 mV | kick | extracted |
+| Same, first conversion after a step (own row) | 2.5 mV | 0.97 mV | 0.77 mV | 1.23 mV | kick | extracted |
+| Switches open to the first comparator clock (own row) | at least 0.5 ns | 1.30 ns | 1.96 ns | 1.05 ns | kick | extracted |
+| Area of the drawn core (own row) | 11,700 um2 | 10,640 um2 | | | layout | drawn |
 
 The linearity, spectrum and agreement rows need the real-number model, which is not written
 yet, and the logic rows need its bench and the flow script. Slice 1's comparator misses our
