@@ -2,7 +2,7 @@
 
 risa is a 5-bit, 1 MS/s flash ADC on SKY130 for the pacing-pulse and artifact detector of
 wearable biopotential chips. It converts 0.5 to 1.3 V (25 mV a code) from a 1 kohm source and
-draws 17.3 uW at 1.8 V (ramp bench, typical). Its 31 comparators are clocked StrongARM latches with no static
+draws 18.6 uW at 1.8 V (ramp bench, typical). Its 31 comparators are clocked StrongARM latches with no static
 current, PMOS-input below mid-scale and NMOS-input from mid-scale up, so every input pair keeps
 gate drive at 1.62 V in the slow corner at 0 C. Each comparator sets a NAND SR latch, a 2:1
 transmission-gate multiplexer in every slice turns the thermometer code into a 1-of-N code, a
@@ -36,30 +36,35 @@ on a clean thermometer code.
 
 The mid-scale core (slices 14 to 17) is drawn and extracted, and every bench simulates the
 extraction in its place; the other slices, the clock, the encoder and the logic are schematics
-with estimated wire loads. The figures below are from `signoff sim signoff/risa.toml BENCH --corner CORNERS` on the design
-as committed, one run per bench, corner and sample, with the extracted core; the CI run of the
-same release runs every bench again (`signoff run signoff/risa.toml` and `signoff run
-signoff/risa_midscale.toml`).
+with estimated wire loads. The figures below are from one clean-clone run of the sign-off on this release (`make test`,
+which runs `signoff run signoff/risa.toml` and `signoff run signoff/risa_midscale.toml`), one
+run per bench, corner and sample. The extracted 1-of-N figures at typical and fast_hot come from
+the core's own configuration, the slow_cold one from the converter's. The schematic rows are
+from `signoff sim signoff/risa.toml offset decode --schematic` on the same cells, with the core
+as its flattened schematic.
 
-| Row | Limit | typical | slow_cold | fast_hot | Bench | Core |
-|---|---|---|---|---|---|---|
-| Missing codes, full-scale ramp | 0 | 0 | 0 | 0 | ramp | extracted |
-| Conversions more than one code from ideal | 0 | 0 | 0 | 0 | ramp | extracted |
-| Power at 1.8 V, 27 C, 1 MS/s | 35 uW (stretch 20 uW) | 18.6 uW | | | ramp | extracted |
-| PMOS comparator offset sigma (slice 15), 30 samples | 5 mV | CI_P_T | CI_P_S | 2.19 mV | offset | extracted |
-| NMOS comparator offset sigma (slice 16), 30 samples | 5 mV | CI_N_T | CI_N_S | 2.65 mV | offset | extracted |
-| Mean offset of slices 14 to 17 (own rows) | 2.5 mV | CI_M_T | CI_M_S | 0.96 mV | offset | extracted |
-| 1-of-N outputs valid after the sampling edge | 100 ns | | 30.0 ns | | decode | extracted |
-| Same, the core's own configuration (own row) | 100 ns | CI_D_T | CI_D_S | CI_D_F | decode | extracted |
-| Decision time at 0.5 LSB, slices 1, 15, 16, 31 (own row) | 30 ns | 11.3 ns | 28.6 ns | 8.0 ns | kick | extracted |
-| Gate error when evaluation starts (own row) | 2.5 mV | 0.99 mV | 0.80 mV | 1.24 mV | kick | extracted |
-| Same, first conversion after a step (own row) | 2.5 mV | 0.97 mV | 0.77 mV | 1.23 mV | kick | extracted |
-| Switches open to the first comparator clock (own row) | at least 0.5 ns | 1.30 ns | 1.96 ns | 1.05 ns | kick | extracted |
-| Area of the drawn core (own row) | 11,700 um2 | 10,640 um2 | | | layout | drawn |
+| Row | Limit | typical | slow_cold | fast_hot | Bench |
+|---|---|---|---|---|---|
+| Missing codes, full-scale ramp | 0 | 0 | 0 | 0 | ramp |
+| Conversions more than one code from ideal | 0 | 0 | 0 | 0 | ramp |
+| Power at 1.8 V, 27 C, 1 MS/s | 35 uW (stretch 20 uW) | 18.6 uW | | | ramp |
+| PMOS comparator offset sigma (slice 15), 30 samples, schematic | 5 mV | SCH_P_T | SCH_P_S | SCH_P_F | offset |
+| Same, extracted | 5 mV | 1.66 mV | 1.60 mV | 2.19 mV | offset |
+| NMOS comparator offset sigma (slice 16), 30 samples, schematic | 5 mV | SCH_N_T | SCH_N_S | SCH_N_F | offset |
+| Same, extracted | 5 mV | 2.58 mV | 2.60 mV | 2.65 mV | offset |
+| Largest mean offset of slices 14 to 17, extracted (own rows) | 2.5 mV | 0.80 mV | 0.72 mV | 0.96 mV | offset |
+| 1-of-N outputs valid after the sampling edge, schematic | 100 ns | | SCH_D | | decode |
+| Same, extracted | 100 ns | 12.2 ns | 30.0 ns | 8.9 ns | decode |
+| Decision time at 0.5 LSB, slices 1, 15, 16, 31 (own row) | 30 ns | 11.3 ns | 28.6 ns | 8.0 ns | kick |
+| Gate error when evaluation starts (own row) | 2.5 mV | 0.99 mV | 0.80 mV | 1.24 mV | kick |
+| Same, first conversion after a step (own row) | 2.5 mV | 0.97 mV | 0.77 mV | 1.23 mV | kick |
+| Switches open to the first comparator clock (own row) | at least 0.5 ns | 1.30 ns | 1.96 ns | 1.05 ns | kick |
+| Area of the drawn core (own row) | 11,700 um2 | 10,640 um2 | | | layout |
 
 The linearity, spectrum and agreement rows need the real-number model, which is not written
-yet, and the logic rows need its bench and the flow script. Slice 1's comparator misses our
-2.5 mV offset target (doc/offset.md). Rows that are not met yet, and every part that is not
+yet, and the logic rows need its bench and the flow script. Our 2.5 mV offset target, which the
+linearity rows will need, is missed by slice 1 (doc/offset.md) and, extracted, by slices 14 and
+16, although the specification's 5 mV rows are met. Rows that are not met yet, and every part that is not
 built yet, are listed in `signoff/pending`, which CI prints after each run.
 
 ![Code against input, ramp bench at typical](doc/ramp_typical.png)
@@ -87,7 +92,7 @@ The ideal code is floor((vin - vrefl) / 25 mV), clipped to 0 to 31.
 ## Use
 
 Two commands do all the set-up on a fresh machine. The first runs the converter's ramp at the
-typical corner (about 35 CPU-minutes) and draws `doc/ramp_typical.png`, code against input:
+typical corner (about 26 CPU-minutes) and draws `doc/ramp_typical.png`, code against input:
 
     make ramp
 

@@ -33,4 +33,32 @@ offset bench at 10 ns, all with KLU.
 
 ## Whole sign-off
 
-CI_TABLE
+The clean-clone run of this release (`../shared/bin/ci-clean-clone` on commit 13924b5 of main,
+8 cores, empty HOME) took 33.3 minutes from clone to the last verdict. Each figure is the sum of
+its runs' times, taken from the run folders' files (deck written to log closed), with the runs
+beside them that signoff starts on 8 cores.
+
+| Bench | Circuit | Runs | Time of one run | CPU-minutes | Plan's budget |
+|---|---|---|---|---|---|
+| ramp | risa_adc with the extracted core, 163 us | 3 | 25.7 (fast_hot), 26.3 (typical), 28.3 (slow_cold) min | 80.3 | 60 |
+| offset | extracted core in the loaded fixture, 34.7 us | 90 | 59 to 116 s | 121.3 | 52 |
+| kick | risa_adc with the extracted core, 23.6 us | 3 | 3.4 to 4.1 min | 11.2 | 12 |
+| decode | extracted core in the loaded fixture, 15 us | 1 | 84 s | 1.4 | 0.5 |
+| multiplexer fault | the decode run, patched | 1 | 118 s | 2.0 | |
+| decode, core's own configuration | the same, every corner | 3 | 108 to 121 s | 5.7 | |
+| layout | DRC, LVS and extraction of the core, the layout fault | | | under 1 | 5 |
+| build | venv, synthesis, layout | | | about 1 | |
+| whole sign-off | | | | about 223 | 150 |
+
+The whole sign-off is about 223 CPU-minutes against the 150 that the plan allows with the layout
+in, so it would take about two hours on two cores, and it is on the pending list. Two changes
+made it heavier than the first circuit's 206 minutes even after KLU and the larger steps: the
+fixture now loads vin, the ladder and the clocks with the other 27 slices (about twice the
+devices), and the drawn core splits each input pair into fingers and dummies and adds 607
+wiring capacitors. The ramps took 26 to 28 minutes against 20 minutes for the same deck with the
+schematic core on the day's first run, and the offset runs 59 to 116 s against 49 s on the first
+fixture.
+
+Where the time could come from next: the offset bench's 90 runs (each fixture run expands and
+evaluates about 430 transistors for 34 conversions), and the ramp's 160 conversions of the whole
+converter. Neither can lose conversions, samples or edge speed.

@@ -76,6 +76,8 @@ of a slice from cells/ can stand in for it. Two things show it in a run:
   extraction has. signoff itself repeats the cells/ definitions of a shared child (risa_sampler,
   risa_latch) once for each parent that a deck names; those copies come from the same file and
   cannot differ.
+- In the clean-clone CI run of this release, the cells.spice of the ramp, kick and offset runs
+  each hold that one extracted definition, and no deck (run.sp) defines risa_midscale.
 - Figures move with the drawing: onehot_valid at slow_cold was 22.6 ns on the schematic core and
   77 ns on the first extraction (decode bench, the same day), and the kick bench's decision time
   of slice 15 at slow_cold went from 22.0 to 35.9 ns with the same extraction.

@@ -68,3 +68,21 @@ current-factor mismatch and the latch devices count for more and the pair has le
 the latch. A pair with more width for its current, or a tail sized for the lower slices, are the
 next things to try. The reset change was not adopted, since it also narrowed the clock gap at
 fast_hot from 1.05 to 0.77 ns.
+
+## The extracted core
+
+The CI run of this release judged slices 14 to 17 of the extracted core with 30 samples at each
+corner (offset sigma and mean, mV):
+
+| Slice | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| 14 (PMOS) | 2.45, mean 0.03 | 2.14, mean -0.09 | 3.14, mean 0.18 |
+| 15 (PMOS) | 1.66, mean 0.80 | 1.60, mean 0.72 | 2.19, mean 0.96 |
+| 16 (NMOS) | 2.58, mean 0.39 | 2.60, mean 0.35 | 2.65, mean 0.43 |
+| 17 (NMOS) | 2.32, mean 0.44 | 2.28, mean 0.39 | 2.34, mean 0.53 |
+
+Every mean is within 1 mV, so the drawing adds no systematic offset that the rows can see. The
+sigmas are higher than the schematic's (README), and slice 16 at every corner and slice 14 at
+fast_hot are above the 2.5 mV target. The drawn pairs are split into fingers (four 1.5/1 fingers
+a device in the NMOS pair), and the kit's mismatch grows a little for narrow fingers; the rest is
+not yet explained.
