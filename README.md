@@ -40,20 +40,20 @@ with estimated wire loads. The figures below are from one clean-clone run of the
 which runs `signoff run signoff/risa.toml` and `signoff run signoff/risa_midscale.toml`), one
 run per bench, corner and sample. The extracted 1-of-N figures at typical and fast_hot come from
 the core's own configuration, the slow_cold one from the converter's. The schematic rows are
-from `signoff sim signoff/risa.toml offset decode --schematic` on the same cells, with the core
-as its flattened schematic.
+from `signoff sim signoff/risa.toml offset decode --schematic -j 8` on the committed cells, with
+the core as the flattened netlist that its layout is matched against (no wire estimates).
 
 | Row | Limit | typical | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
 | Missing codes, full-scale ramp | 0 | 0 | 0 | 0 | ramp |
 | Conversions more than one code from ideal | 0 | 0 | 0 | 0 | ramp |
 | Power at 1.8 V, 27 C, 1 MS/s | 35 uW (stretch 20 uW) | 18.6 uW | | | ramp |
-| PMOS comparator offset sigma (slice 15), 30 samples, schematic | 5 mV | SCH_P_T | SCH_P_S | SCH_P_F | offset |
+| PMOS comparator offset sigma (slice 15), 30 samples, schematic | 5 mV | 1.55 mV | 1.60 mV | 1.79 mV | offset |
 | Same, extracted | 5 mV | 1.66 mV | 1.60 mV | 2.19 mV | offset |
-| NMOS comparator offset sigma (slice 16), 30 samples, schematic | 5 mV | SCH_N_T | SCH_N_S | SCH_N_F | offset |
+| NMOS comparator offset sigma (slice 16), 30 samples, schematic | 5 mV | 1.90 mV | 1.91 mV | 1.97 mV | offset |
 | Same, extracted | 5 mV | 2.58 mV | 2.60 mV | 2.65 mV | offset |
 | Largest mean offset of slices 14 to 17, extracted (own rows) | 2.5 mV | 0.80 mV | 0.72 mV | 0.96 mV | offset |
-| 1-of-N outputs valid after the sampling edge, schematic | 100 ns | | SCH_D | | decode |
+| 1-of-N outputs valid after the sampling edge, schematic | 100 ns | | 18.6 ns | | decode |
 | Same, extracted | 100 ns | 12.2 ns | 30.0 ns | 8.9 ns | decode |
 | Decision time at 0.5 LSB, slices 1, 15, 16, 31 (own row) | 30 ns | 11.3 ns | 28.6 ns | 8.0 ns | kick |
 | Gate error when evaluation starts (own row) | 2.5 mV | 0.99 mV | 0.80 mV | 1.24 mV | kick |

@@ -81,8 +81,11 @@ corner (offset sigma and mean, mV):
 | 16 (NMOS) | 2.58, mean 0.39 | 2.60, mean 0.35 | 2.65, mean 0.43 |
 | 17 (NMOS) | 2.32, mean 0.44 | 2.28, mean 0.39 | 2.34, mean 0.53 |
 
-Every mean is within 1 mV, so the drawing adds no systematic offset that the rows can see. The
-sigmas are higher than the schematic's (README), and slice 16 at every corner and slice 14 at
-fast_hot are above the 2.5 mV target. The drawn pairs are split into fingers (four 1.5/1 fingers
+Every mean is within 1 mV, so the drawing adds no systematic offset that the rows can see; on
+the schematic core the means are within 0.9 mV as well (slice 15 at 0.83 to 0.88 mV), so slice
+15's mean comes from the circuit, not the drawing. The sigmas are higher than the schematic
+core's, which are 1.55 to 1.97 mV for slices 15 and 16 and at most 1.82 mV for slices 14 and 17
+at every corner (`signoff sim signoff/risa.toml offset decode --schematic -j 8`, same cells), and
+slice 16 at every corner and slice 14 at fast_hot are above the 2.5 mV target. The drawn pairs are split into fingers (four 1.5/1 fingers
 a device in the NMOS pair), and the kit's mismatch grows a little for narrow fingers; the rest is
 not yet explained.
