@@ -50,8 +50,13 @@ beside them that signoff starts on 8 cores.
 | build | venv, synthesis, layout | | | about 1 | |
 | whole sign-off | | | | about 223 | 150 |
 
-The whole sign-off is about 223 CPU-minutes against the 150 that the plan allows with the layout
-in, so it would take about two hours on two cores, and it is on the pending list. Two changes
+A second clean-clone run, on commit 192f948 (the same circuits, with the mean-offset rows judged
+at every corner), took 28.7 minutes, and its simulations 196.6 CPU-minutes: ramp 70.9, offset
+110.2, kick 8.7, decode 0.9, the multiplexer fault 1.3 and the core's own decode 4.6. The spread
+between the two runs is the machine's load, not the design.
+
+The whole sign-off is about 200 to 223 CPU-minutes against the 150 that the plan allows with the
+layout in, so it would take about two hours on two cores, and it is on the pending list. Two changes
 made it heavier than the first circuit's 206 minutes even after KLU and the larger steps: the
 fixture now loads vin, the ladder and the clocks with the other 27 slices (about twice the
 devices), and the drawn core splits each input pair into fingers and dummies and adds 607
