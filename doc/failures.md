@@ -140,3 +140,15 @@ signoff/risa.toml BENCH --corner CORNER` unless a note says otherwise.
   1.24 mV with the extracted core (0.80 mV slow_cold, 0.99 mV typical). Tracking is still fast:
   with 3 kohm in series the held value settles well inside the 500 ns track phase (step row,
   0.77 to 1.23 mV).
+
+## Slice 1 offset far above the target (open)
+
+- Seen: slice 1's comparator has an offset sigma of 7.49 mV at fast_hot, 5.12 mV at typical and
+  3.20 mV at slow_cold (make offset-ends, schematic, 30 samples), against 2.5 mV, while slices
+  14 and 15 stay under 1.8 mV on the schematic.
+- Cause, as far as it is known: not the reset switches (driving them from track, so that they let
+  go before the tail conducts, gave 7.47 mV), and not this release's resizing (the previous
+  comparator gave 7.30 mV). At 0.525 V the pair carries the whole tail current in strong
+  inversion, so its current-factor mismatch and the latch count for more.
+- Attempts: the two above, recorded in doc/offset.md. A pair with more width for its current or a
+  tail sized for the lower slices is next.
