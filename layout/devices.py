@@ -140,6 +140,24 @@ def device(kind, w, l, nf=1, **options):
     return Device(kind, w, l, nf, tuple(sorted(options.items())))
 
 
+# sizes from the flattened schematics
+def netlist_sizes(cell):
+    """Model, w and l of every device of build/lvs/CELL.spice, by instance name."""
+    netlist = ROOT / "build" / "lvs" / f"{cell}.spice"
+    schematic = ROOT / "cells" / f"{cell}.spice"
+    if not netlist.exists() or netlist.stat().st_mtime < schematic.stat().st_mtime:
+        subprocess.run([sys.executable, str(ROOT / "scripts" / "lvs_netlist.py"), cell], check=True)
+    sizes = {}
+    for line in netlist.read_text().splitlines():
+        words = line.split()
+        if not words or not words[0].lower().startswith("x"):
+            continue
+        values = dict(word.split("=", 1) for word in words if "=" in word)
+        model = [word for word in words if "=" not in word][-1]
+        sizes[words[0].lower()] = (model.removeprefix("sky130_fd_pr__"), float(values["w"]), float(values["l"]))
+    return sizes
+
+
 # every size in risa_midscale, as one piece each
 MIDSCALE = [
     device("nfet_01v8", 0.42, 0.15),
@@ -459,6 +477,12 @@ TERMINAL_NAMES = {
 }
 
 
+def new_layout():
+    layout = db.Layout()
+    layout.dbu = DBU
+    return layout
+
+
 def write_check(layout, cell, name):
     """Write a block drawn alone to build/layout/check/NAME.gds and print its size."""
     CHECK.mkdir(parents=True, exist_ok=True)
@@ -474,8 +498,7 @@ def check_name(variant):
 
 def check_cell(variant):
     """The device alone in a top cell, gates strapped, every terminal labelled."""
-    layout = db.Layout()
-    layout.dbu = DBU
+    layout = new_layout()
     top = layout.create_cell(check_name(variant))
     pins = place(top, variant, 0, 0)
     if variant.is_mos:

@@ -1,11 +1,7 @@
 """risa_comparator_n: NMOS-input StrongARM comparator, 26 um wide, mirror-symmetric about x = 13 um."""
 
-import re
-import subprocess
 import sys
 from pathlib import Path
-
-import klayout.db as db
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import devices  # noqa: E402
@@ -14,7 +10,6 @@ from devices import box, device, label, path, via_stack  # noqa: E402
 CELL = "risa_comparator_n"
 WIDTH = 26.0
 CENTRE = WIDTH / 2
-NETLIST = devices.ROOT / "build" / "lvs" / f"{CELL}.spice"
 
 # Each input device is four fingers, ABBA over BAAB.
 FINGERS = 4
@@ -41,19 +36,8 @@ INPUT_X = 6.5
 SUPPLY_LINK_X = 1.0
 
 
-# sizes from the flattened schematic
-def read_sizes(netlist=NETLIST):
-    """w and l of every device in the layout-versus-schematic netlist, by instance name."""
-    if not netlist.exists():
-        subprocess.run([sys.executable, str(devices.ROOT / "scripts" / "lvs_netlist.py"), CELL], check=True)
-    sizes = {}
-    for line in netlist.read_text().splitlines():
-        words = line.split()
-        if not words or not words[0].lower().startswith("x"):
-            continue
-        values = dict(re.findall(r"(\w+)=([\d.eE+-]+)", line))
-        sizes[words[0].lower()] = (float(values["w"]), float(values["l"]))
-    return sizes
+def read_sizes():
+    return {name: (w, l) for name, (kind, w, l) in devices.netlist_sizes(CELL).items()}
 
 
 def variants(sizes):
@@ -429,8 +413,7 @@ def draw_comparator_n(layout, name=CELL):
 
 
 def main():
-    layout = db.Layout()
-    layout.dbu = devices.DBU
+    layout = devices.new_layout()
     devices.build(list(variants(read_sizes()).values()))
     cell = draw_comparator_n(layout)
     devices.write_check(layout, cell, CELL)

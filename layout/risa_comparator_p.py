@@ -3,14 +3,11 @@
 import sys
 from pathlib import Path
 
-import klayout.db as db
-
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import devices  # noqa: E402
 from devices import Pin, box, device, label, path, via_stack  # noqa: E402
 
 NAME = "risa_comparator_p"
-NETLIST = devices.ROOT / "build" / "lvs" / f"{NAME}.spice"
 
 WIDTH = 26.0
 CENTRE = WIDTH / 2
@@ -39,20 +36,6 @@ GRID = devices.GRID
 
 def grid(value):
     return round(round(value / GRID) * GRID, 3)
-
-
-# sizes
-def read_sizes(netlist=NETLIST):
-    """Model, w and l of every instance in the flattened block."""
-    sizes = {}
-    for line in netlist.read_text().splitlines():
-        words = line.split()
-        if not words or not words[0].lower().startswith("x"):
-            continue
-        values = dict(word.split("=", 1) for word in words if "=" in word)
-        model = next(word for word in words[1:] if word.startswith("sky130_fd_pr__"))
-        sizes[words[0].lower()] = (model.replace("sky130_fd_pr__", ""), float(values["w"]), float(values["l"]))
-    return sizes
 
 
 def variants(sizes):
@@ -289,7 +272,7 @@ def draw_pair(cell, parts, trunk_x):
 
 def draw_comparator_p(layout, name=NAME, sizes=None):
     """Draw the comparator into a new cell of layout and return the cell."""
-    sizes = sizes or read_sizes()
+    sizes = sizes or devices.netlist_sizes(NAME)
     parts = variants(sizes)
     devices.build(list(parts.values()))
     cell = layout.create_cell(name)
@@ -532,8 +515,7 @@ def draw_comparator_p(layout, name=NAME, sizes=None):
 
 
 def main():
-    layout = db.Layout()
-    layout.dbu = devices.DBU
+    layout = devices.new_layout()
     cell = draw_comparator_p(layout)
     devices.write_check(layout, cell, NAME)
 

@@ -115,8 +115,7 @@ def draw_ladder(layout, name="risa_ladder"):
 
 def main():
     devices.build([segment_variant()])
-    layout = db.Layout()
-    layout.dbu = devices.DBU
+    layout = devices.new_layout()
     cell = draw_ladder(layout)
     row.write(layout, cell, "risa_ladder")
 

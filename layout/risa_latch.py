@@ -3,8 +3,6 @@
 import sys
 from pathlib import Path
 
-import klayout.db as db
-
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import devices  # noqa: E402
 import risa_logic_row as row  # noqa: E402
@@ -80,8 +78,7 @@ def draw_latch(layout, name="risa_latch"):
 
 def main():
     row.build("risa_latch", INSTANCES)
-    layout = db.Layout()
-    layout.dbu = devices.DBU
+    layout = devices.new_layout()
     cell = draw_latch(layout)
     row.write(layout, cell, "risa_latch")
 

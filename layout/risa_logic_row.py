@@ -1,6 +1,5 @@
 """Logic row of a slice column: shared rails, device columns and met3 tracks."""
 
-import re
 import sys
 from pathlib import Path
 
@@ -8,23 +7,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import devices  # noqa: E402
 from devices import box, device, label, path, via_stack  # noqa: E402
 
-ROOT = Path(__file__).resolve().parents[1]
-LVS = ROOT / "build" / "lvs"
 
-
-# sizes from the flattened schematics
 def read_sizes(cell):
-    """Model, w and l of every device in build/lvs/CELL.spice, by instance name."""
-    found = {}
-    for line in (LVS / f"{cell}.spice").read_text().splitlines():
-        words = line.split()
-        if not words or not words[0].lower().startswith("x"):
-            continue
-        values = dict(word.split("=", 1) for word in words if "=" in word)
-        model = [word for word in words if "=" not in word][-1]
-        kind = re.sub(r"^sky130_fd_pr__", "", model)
-        found[words[0].lower()] = device(kind, float(values["w"]), float(values["l"]))
-    return found
+    return {name: device(*size) for name, size in devices.netlist_sizes(cell).items()}
 
 
 def pick(sizes, name):

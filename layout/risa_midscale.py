@@ -412,8 +412,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--without-comparators", action="store_true", help="leave the comparator places empty")
     arguments = parser.parse_args()
-    layout = db.Layout()
-    layout.dbu = devices.DBU
+    layout = devices.new_layout()
     cell = draw_midscale(layout, comparators=not arguments.without_comparators)
     TARGET.parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(TARGET))

@@ -3,8 +3,6 @@
 import sys
 from pathlib import Path
 
-import klayout.db as db
-
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import devices  # noqa: E402
 import risa_logic_row as row  # noqa: E402
@@ -68,8 +66,7 @@ def draw_mux(layout, name="risa_mux"):
 
 def main():
     row.build("risa_mux", INSTANCES)
-    layout = db.Layout()
-    layout.dbu = devices.DBU
+    layout = devices.new_layout()
     cell = draw_mux(layout)
     row.write(layout, cell, "risa_mux")
 

@@ -1,11 +1,7 @@
 """risa_sampler: series resistor, lvt transmission gate and 10 x 10 um hold capacitor, 13 um wide."""
 
-import re
-import subprocess
 import sys
 from pathlib import Path
-
-import klayout.db as db
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import devices  # noqa: E402
@@ -13,8 +9,6 @@ from devices import box, device, label, label_pin, path, via_stack  # noqa: E402
 
 CELL = "risa_sampler"
 WIDTH = 13.0
-NETLIST = devices.ROOT / "build" / "lvs" / f"{CELL}.spice"
-SCHEMATIC = devices.ROOT / "cells" / f"{CELL}.spice"
 
 # rail centres (um)
 VSS_LOW = 0.5
@@ -43,28 +37,15 @@ TIE_MARGIN = 0.8
 SWITCH_GAP = 1.0
 
 
-# sizes from the flattened schematic
-def read_sizes(netlist=NETLIST):
-    """Device variant of every instance in the layout-versus-schematic netlist, by instance name."""
-    if not netlist.exists() or netlist.stat().st_mtime < SCHEMATIC.stat().st_mtime:
-        subprocess.run([sys.executable, str(devices.ROOT / "scripts" / "lvs_netlist.py"), CELL], check=True)
-    sizes = {}
-    for line in netlist.read_text().splitlines():
-        words = line.split()
-        if not words or not words[0].lower().startswith("x"):
-            continue
-        values = dict(re.findall(r"(\w+)=([\d.eE+-]+)", line))
-        model = [word for word in words if "=" not in word][-1]
-        kind = model.replace("sky130_fd_pr__", "")
-        sizes[words[0].lower()] = device(kind, float(values["w"]), float(values["l"]))
-    return sizes
+def read_sizes():
+    return {name: device(*size) for name, size in devices.netlist_sizes(CELL).items()}
 
 
 def variants(sizes):
     found = {}
     for part, name in [("series", "xseries"), ("pass_n", "xpassn"), ("pass_p", "xpassp"), ("hold", "xhold")]:
         if name not in sizes:
-            raise KeyError(f"no instance {name} in {NETLIST}")
+            raise KeyError(f"no instance {name} in the flattened {CELL}")
         found[part] = sizes[name]
     return found
 
@@ -188,8 +169,7 @@ def draw_sampler(layout, name=CELL, sizes=None):
 def main():
     sizes = read_sizes()
     devices.build(list(variants(sizes).values()))
-    layout = db.Layout()
-    layout.dbu = devices.DBU
+    layout = devices.new_layout()
     cell = draw_sampler(layout, sizes=sizes)
     devices.write_check(layout, cell, CELL)
 
