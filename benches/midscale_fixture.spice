@@ -21,8 +21,8 @@ xsegment below tap vss sky130_fd_pr__res_high_po w=1.41 l=21.5
 xsamplevin vin vin_s track track_b vdd vss risa_sampler
 xsampletap tap tap_s track track_b vdd vss risa_sampler
 xtail tail clk_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xinp dp vin_s tail vss sky130_fd_pr__nfet_01v8 w=6 l=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
-xinm dm tap_s tail vss sky130_fd_pr__nfet_01v8 w=6 l=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
+xinp dp vin_s tail vss sky130_fd_pr__nfet_01v8 w=8 l=1 as=2.32 ad=2.32 ps=16.58 pd=16.58
+xinm dm tap_s tail vss sky130_fd_pr__nfet_01v8 w=8 l=1 as=2.32 ad=2.32 ps=16.58 pd=16.58
 xrstdp dp clk_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xrstdm dm clk_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
 .ends slice_load_n

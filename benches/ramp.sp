@@ -34,6 +34,11 @@ cd3 d3 0 2f
 cd4 d4 0 2f
 cvalid valid 0 2f
 
+* Device bypass skips re-evaluating a transistor whose terminal voltages have not moved
+* within the tolerances, which is most of them most of the time in a flash converter. It
+* gave the same codes as a full evaluation at every corner and a third less run time; the
+* offset and kick benches read sub-millivolt gate voltages and do not use it.
+.option bypass=1
 .tran 10n 163.2u 0 25n
 .save v(vin_src) v(clk) v(d0) v(d1) v(d2) v(d3) v(d4) v(valid) v(vdd) v(vrefh_src) v(vrefl_src)
 + i(vsupply) i(vrh) i(vrl)

@@ -8,9 +8,11 @@
 xtail tail clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
 * input pair
-* WL=6 um2 a device gives about 2 mV of pair offset
-xinp dp plus tail vss sky130_fd_pr__nfet_01v8 w=6 l=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
-xinm dm minus tail vss sky130_fd_pr__nfet_01v8 w=6 l=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
+* WL=8 um2 a device. It is drawn as four 2/1 fingers, and the kit's mismatch grows
+* for narrow devices: four 1.5/1 fingers gave 2.5 mV of pair offset against 2.0 mV
+* for one 6/1 device, and four 2/1 fingers give 2.0 mV.
+xinp dp plus tail vss sky130_fd_pr__nfet_01v8 w=8 l=1 as=2.32 ad=2.32 ps=16.58 pd=16.58
+xinm dm minus tail vss sky130_fd_pr__nfet_01v8 w=8 l=1 as=2.32 ad=2.32 ps=16.58 pd=16.58
 
 * cross-coupled latch
 * the nfets sit on the pair's drains, so their matching counts most (2 um2)

@@ -166,7 +166,7 @@ MIDSCALE = [
     device("nfet_01v8", 1, 0.5),
     device("nfet_01v8", 2, 0.5),
     device("nfet_01v8", 2, 1),
-    device("nfet_01v8", 6, 1),
+    device("nfet_01v8", 8, 1),
     device("pfet_01v8", 0.42, 0.15),
     device("pfet_01v8", 0.84, 0.15),
     device("pfet_01v8", 2, 0.5),

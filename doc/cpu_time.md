@@ -31,6 +31,45 @@ bench is different: at 25 ns its trip points moved by up to 0.37 mV, more than t
 gave the 5 ns figures exactly (sample 1 at typical). So the whole converter runs at 25 ns and the
 offset bench at 10 ns, all with KLU.
 
+## Options tried on the offset and ramp benches
+
+The offset bench's trip points are the most sensitive figures of the sign-off, so every option
+was judged against a tight reference: the same deck with `trtol=1` and a 5 ns maximum step, whose
+trip points agree with `trtol=1` at 10 ns within 0.004 mV. Two samples at typical (the first
+two of `signoff sim signoff/risa.toml offset --corner typical --samples 2`, commit 06fa0e3), with
+the search's resolution of 0.16 mV in mind:
+
+| Offset deck | Iterations (sample 1) | Accepted points | Worst trip-point change against the reference |
+|---|---|---|---|
+| in use: KLU, 10 ns, default tolerances | 43,931 | 8,589 | 0.22 mV |
+| 20 ns maximum step | 40,681 | 6,988 | 0.10 mV (sample 1 only) |
+| `reltol=2e-3` | 34,565 | 6,937 | 0.65 mV |
+| `reltol=2e-3`, 20 ns | 31,279 | 5,325 | 0.55 mV |
+| `bypass=1` | 43,263 | 8,547 | 0.41 mV (sample 1 only) |
+| `abstol=1e-10` | 43,695 | 8,589 | 0.17 mV (sample 1 only) |
+| `vntol=1e-5` | 42,817 | 8,578 | 0.04 mV (sample 1 only) |
+| `chgtol=1e-13` | 29,829 | 5,644 | 4.1 mV (sample 1 only) |
+| the sparse solver in place of KLU | 43,736 | 8,588 | as in use |
+| slices 1 and 31 as load slices | 41,401 | 8,447 | 0.30 mV (sample 1 only) |
+
+The deck in use already sits 0.22 mV from the reference, so the simulator's own error is about
+the search's resolution. Every option that saves more than a few percent of the iterations moves
+a trip point by more than that, and the few that do not save nothing worth having, so the offset
+bench is unchanged. Its time goes into device evaluation at the clock edges: of about 250 accepted
+points a conversion, about 90 fall in the 20 ns after the rising edge and about 55 in the 5 ns
+after the falling edge, at four to six iterations each.
+
+The ramp is different: it judges codes with every input a tenth of an LSB (2.5 mV) from a code
+edge, and power. Device bypass (`.option bypass=1`, in the ramp deck alone) re-evaluates only the
+transistors whose terminal voltages moved, which in a flash converter is a small part of them at
+any instant. On the first 20 us of the ramp at typical it took 112 s of analysis against 167 s
+(27,220 against 26,973 iterations, five runs side by side), and over the whole ramp it gave the
+same 160 codes as the deck without it at every corner, with power 18.625 against 18.625 uW at
+typical, 13.296 against 13.295 uW at slow_cold and 31.161 against 31.172 uW at fast_hot (`signoff sim signoff/risa.toml ramp`, cells of
+commit 06fa0e3, one run each). `reltol=2e-3` cut iterations by a quarter and also kept the codes
+on those 20 us, but together with bypass it moved one conversion by a code, so it is not used.
+A larger maximum step saved little (8% at 100 ns), since the edges set the step.
+
 ## Whole sign-off
 
 The clean-clone run of this release (`../shared/bin/ci-clean-clone` on commit 13924b5 of main,

@@ -152,3 +152,21 @@ signoff/risa.toml BENCH --corner CORNER` unless a note says otherwise.
   inversion, so its current-factor mismatch and the latch count for more.
 - Attempts: the two above, recorded in doc/offset.md. A pair with more width for its current or a
   tail sized for the lower slices is next.
+
+## Extracted NMOS slices above the offset target
+
+- Seen: slices 16 and 17 of the extracted core had offset sigmas of 2.58 and 2.32 mV at typical
+  (2.60 and 2.28 slow_cold, 2.65 and 2.34 fast_hot; clean-clone run of commit 192f948, 30
+  samples), against 1.90 mV for slice 16 with the schematic core.
+- Cause: the drawn NMOS pair splits each 6/1 device into four 1.5/1 fingers, and the kit's
+  mismatch grows for narrow devices. An operating-point deck with 300 copies of each shape at the
+  pair's bias (0.75 V gate, 0.6 V drain, typical, one mismatch draw per copy) gave a
+  threshold-equivalent sigma of 1.38 mV for one 6/1 device and 1.76 mV for four 1.5/1 fingers,
+  so 1.95 mV of pair offset became 2.48 mV. The PMOS pair's four 6.25/2 fingers showed no such
+  growth (1.18 against 1.19 mV).
+- Fix: the NMOS pair is 8/1, drawn as four 2/1 fingers (2.00 mV of pair offset in the same deck,
+  the 6/1 device's figure). With the same outline, DRC and LVS clean, the offset bench at
+  typical gave sigmas of 1.47 mV for slice 16 and 2.04 mV for slice 17 (30 samples, extracted).
+  The new extraction orders its devices differently, so each sample draws differently from the
+  earlier run: slice 15, whose devices did not change, read 2.18 mV against 1.66 mV, which is
+  within what 30 samples can spread.
