@@ -93,8 +93,9 @@ done about it and the test or run that now covers it. The runs named here are be
      - ``offset`` bench on the extracted core, rows ``offset_mean_slice14`` to ``_slice17``.
    * - valid can vouch for a load that was never sampled.
      - low
-     - valid rises on the second load after reset.
-     - Not built yet: the logic and its reset test are on the pending list.
+     - valid rises on the second load after reset, and d stays 0 until then.
+     - ``logic`` bench, rows ``logic_bench`` and ``logic_reset``, and the reset test on the
+       earlier register (doc/failures.md).
    * - One bubble gives a half-scale sparkle.
      - low
      - None in the circuit. The DNL row keeps thresholds monotonic.

@@ -61,11 +61,12 @@ the core as the flattened netlist that its layout is matched against (no wire es
 | Switches open to the first comparator clock (own row) | at least 0.5 ns | 1.30 ns | 1.96 ns | 1.05 ns | kick |
 | Area of the drawn core (own row) | 11,700 um2 | 10,640 um2 | | | layout |
 
-The linearity, spectrum and agreement rows need the real-number model, which is not written
-yet, and the logic rows need its bench and the flow script. Our 2.5 mV offset target, which the
-linearity rows will need, is missed by slice 1 (doc/offset.md) and, extracted, by slices 14 and
-16, although the specification's 5 mV rows are met. Rows that are not met yet, and every part that is not
-built yet, are listed in `signoff/pending`, which CI prints after each run.
+The linearity, spectrum and agreement rows need the model bench, which feeds the real-number
+model (model/risa_model.sv) from block simulations and is not built yet. The logic rows come from the logic and flow benches, which were added after that run. Our
+2.5 mV offset target, which the linearity rows will need, is missed by slice 1 (doc/offset.md)
+and, extracted, by slices 14 and 16, although the specification's 5 mV rows are met. Rows that
+are not met yet, and every part that is not built yet, are listed in `signoff/pending`, which CI
+prints after each run.
 
 ![Code against input, ramp bench at typical](doc/ramp_typical.png)
 
@@ -82,7 +83,7 @@ The drawn core, 157 x 68 um (doc/layout.md):
 | clk | in | 1 MHz, 50% duty; the rising edge samples vin |
 | rst_n | in | asynchronous reset of the output register, active low |
 | d0 to d4 | out | output code, loaded on the falling edge of clk |
-| valid | out | high from the first load after reset |
+| valid | out | high from the second load after reset, while d stays 0 until then |
 | vdd, vss | supply | 1.62 to 1.98 V, 0 to 70 C |
 
 The code of the sample taken at a rising edge appears on d at the next falling edge and is
@@ -101,10 +102,11 @@ The second runs the measurement tests and then the whole sign-off:
     make test
 
 risa needs these tools on the machine: `signoff` (the project's sign-off command), ngspice,
-Yosys, Icarus Verilog, Magic, Netgen and KLayout with its Python module (`$PYTHON_EXE`), the
-sky130A kit under `$PDK_ROOT`, and Python 3 with venv. The Makefile puts numpy, scipy, pytest and
-matplotlib in `.venv`. Only a last line of `SIGNOFF PASS` from `signoff run` is a sign-off.
-`SIGNOFF OPEN` means that every failing item is on the pending list.
+Yosys, Icarus Verilog, Magic, Netgen, KLayout with its Python module (`$PYTHON_EXE`), OpenROAD
+with OpenROAD-flow-scripts under `$FLOW_HOME`, the sky130A kit under `$PDK_ROOT`, and Python 3
+with venv. The Makefile puts numpy, scipy, pytest and matplotlib in `.venv`. Only a last line of
+`SIGNOFF PASS` from `signoff run` is a sign-off. `SIGNOFF OPEN` means that every failing item is
+on the pending list.
 
 ## Layout of the project
 
@@ -112,9 +114,10 @@ matplotlib in `.venv`. Only a last line of `SIGNOFF PASS` from `signoff run` is 
 |---|---|
 | cells/ | one SPICE subcircuit per block, and the top level risa_adc |
 | rtl/risa_logic.sv | output register, synthesised by `scripts/synth_logic.py` into kit standard cells (build/risa_logic.spice), which the transistor runs simulate |
-| benches/ | ngspice decks: ramp, kick, decode, offset (and offset_ends outside CI), and the mid-scale fixture |
+| flow/ | settings and constraints of the output register in the stock OpenROAD flow, which `scripts/flow.py` runs |
+| benches/ | ngspice decks: ramp, kick, decode, offset (and offset_ends outside CI), and the mid-scale fixture; the Icarus testbench and reset test of the output logic, which `scripts/logic_bench.py` runs |
 | measure/ | Python that reads what the decks write and prints the figures |
-| tests/ | pytest tests of the measurements, on records in tests/cases/ with known answers |
+| tests/ | pytest tests of the measurements and of the flow's report reader, on records in tests/cases/ with known answers |
 | layout/ | klayout.db scripts that draw the core, one block a file, on devices that Magic's generators draw |
 | signoff/ | sign-off configurations (risa, and risa_midscale for the drawn core), the locked limits and the pending list |
 | records/ | configurations of runs too long for CI (`make crossings`, `make offset-ends`), recorded in doc/ |

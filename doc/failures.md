@@ -170,3 +170,14 @@ signoff/risa.toml BENCH --corner CORNER` unless a note says otherwise.
   The new extraction orders its devices differently, so each sample draws differently from the
   earlier run: slice 15, whose devices did not change, read 2.18 mV against 1.66 mV, which is
   within what 30 samples can spread.
+
+## valid vouched for unknown codes after power-up
+
+- Seen: the reset test counted 60 unknown output bits on the register that raised valid at the
+  first load after reset (`python3 scripts/logic_bench.py --rtl FILE`, with FILE the earlier
+  rtl/risa_logic.sv). All of them were in the copies powered up with clk high and released
+  before the first falling edge, where d was unknown for one period while valid was high.
+- Cause: that first load encodes hold nodes that were never tracked and latch states from
+  power-up.
+- Fix: the first load after reset only arms the register, so d stays 0 and valid low until the
+  second load. The same test counts no unknown bit now.
