@@ -71,21 +71,38 @@ fast_hot from 1.05 to 0.77 ns.
 
 ## The extracted core
 
-The CI run of this release judged slices 14 to 17 of the extracted core with 30 samples at each
-corner (offset sigma and mean, mV):
+The first drawing of the core missed the target on the NMOS slices. Its pair split each 6/1
+device into four 1.5/1 fingers, and the kit's mismatch grows for narrow devices (doc/failures.md
+has the operating-point deck that showed it), so the clean-clone run of commit 192f948 read 2.58,
+2.60 and 2.65 mV for slice 16 at typical, slow_cold and fast_hot. The pair is now 8/1, four 2/1
+fingers, and the same bench on the new drawing (commit e520f9c, `signoff sim signoff/risa.toml
+offset --corner C --samples 30`) gave:
 
-| Slice | typical | slow_cold | fast_hot |
-|---|---|---|---|
-| 14 (PMOS) | 2.45, mean 0.03 | 2.14, mean -0.09 | 3.14, mean 0.18 |
-| 15 (PMOS) | 1.66, mean 0.80 | 1.60, mean 0.72 | 2.19, mean 0.96 |
-| 16 (NMOS) | 2.58, mean 0.39 | 2.60, mean 0.35 | 2.65, mean 0.43 |
-| 17 (NMOS) | 2.32, mean 0.44 | 2.28, mean 0.39 | 2.34, mean 0.53 |
+| Slice | typical | fast_hot |
+|---|---|---|
+| 14 (PMOS) | 2.40, mean -0.37 | 3.27, mean -0.71 |
+| 15 (PMOS) | 2.18, mean 0.28 | 2.94, mean 0.21 |
+| 16 (NMOS) | 1.47, mean 0.35 | 1.49, mean 0.37 |
+| 17 (NMOS) | 2.04, mean 0.01 | 2.08, mean 0.06 |
 
-Every mean is within 1 mV, so the drawing adds no systematic offset that the rows can see; on
-the schematic core the means are within 0.9 mV as well (slice 15 at 0.83 to 0.88 mV), so slice
-15's mean comes from the circuit, not the drawing. The sigmas are higher than the schematic
-core's, which are 1.55 to 1.97 mV for slices 15 and 16 and at most 1.82 mV for slices 14 and 17
-at every corner (`signoff sim signoff/risa.toml offset decode --schematic -j 8`, same cells), and
-slice 16 at every corner and slice 14 at fast_hot are above the 2.5 mV target. The drawn pairs are split into fingers (four 1.5/1 fingers
-a device in the NMOS pair), and the kit's mismatch grows a little for narrow fingers; the rest is
-not yet explained.
+The NMOS slices now meet the target. The PMOS slices miss it at fast_hot, where on the schematic
+they read 1.79 mV. To find out why, the extraction's capacitances at the comparator's inner
+nodes (slice 15: about 1.2 fF from clk_p to each of dp and dm, 2.4 fF from clk_p to each latch
+node, and 0.6 to 3.1 fF from these nodes to the rails) were added to the schematic comparator on
+a copy of the project, and the offset bench ran on the flattened schematic core at fast_hot with
+30 samples. The added capacitors draw no random numbers, so the three runs share their draws
+(the NMOS slices read 1.69 mV in all three):
+
+| Capacitance added to the schematic PMOS comparator | Slice 14 | Slice 15 |
+|---|---|---|
+| none | 1.78 | 1.77 |
+| all of the above | 2.14 | 3.22 |
+| only clk_p to dp, dm and the latch nodes | 2.51 | 3.82 |
+
+So the edge of clk_p, coupled into dp, dm and the latch nodes, raises the fast_hot offset; the
+rail capacitances dilute it. In the drawing, clk_p runs on a met3 track between the dp/dm track
+and the latch track. Spacing it one empty track from each (a second try, not kept) lowered the
+extracted coupling only from 1.20 to 1.02 fF and from 2.40 to 2.04 fF, so most of it sits in the
+reset switches themselves, whose gates are clk_p and whose drains are these nodes. The next step
+is a change to the reset switches (smaller gate overlap for their drive, or a clock of their own
+that settles before the tail turns on), which also bears on slice 1.
