@@ -11,7 +11,7 @@ LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 MIDSCALE := build/layout/risa_midscale.gds
 MIDSCALE_LVS := build/lvs/risa_midscale.spice
 
-.PHONY: all setup logic layout layout-plot test pytest signoff ramp crossings offset-ends clean
+.PHONY: all setup logic layout layout-plot test pytest signoff ramp crossings offset-ends overrange clean
 
 all: logic layout
 
@@ -66,6 +66,10 @@ crossings: setup logic layout
 		-j $(JOBS) --out build/records/crossings
 	signoff sim records/risa_crossings.toml offset --corner $(CROSSINGS) \
 		--samples 4 -j $(JOBS) --out build/records/crossings_offset
+
+overrange: setup logic layout
+	signoff sim records/risa_overrange.toml overrange --corner typical,slow_cold,fast_hot \
+		-j $(JOBS) --out build/records/overrange
 
 offset-ends: setup logic layout
 	signoff sim records/risa_offset_ends.toml offset_ends --corner typical,slow_cold,fast_hot \

@@ -2,7 +2,7 @@ import os
 
 import pytest
 
-from measure import decode, kick, offset, ramp
+from measure import decode, kick, offset, overrange, ramp
 from measure.wrdata import MeasureError, read
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
@@ -50,6 +50,37 @@ def test_ideal_code_edges_and_clipping():
     assert ramp.ideal_codes(0.5 + 0.025 * 7 - 1e-6, 0.5, 1.3) == 6
     assert ramp.ideal_codes(0.2, 0.5, 1.3) == 0
     assert ramp.ideal_codes(1.5, 0.5, 1.3) == 31
+
+
+# overrange, on the ramp records read as 32 levels of two conversions
+LEVELS = [round(0.5 + 0.025 * (code + 0.25), 5) for code in range(32)]
+
+
+def test_overrange_code_of_each_level():
+    table = ramp.analyse(load("ramp_clean.txt", ramp.REQUIRED), warmup=2)["table"]
+    result = overrange.codes_at_levels(table, LEVELS, per_level=2)
+    assert result["code_at_0v50625"] == 0
+    assert result["code_at_0v80625"] == 12
+    assert result["code_at_1v28125"] == 31
+
+
+def test_overrange_disagreeing_conversions_are_a_penalty():
+    table = ramp.analyse(load("ramp_error.txt", ramp.REQUIRED), warmup=2)["table"]
+    result = overrange.codes_at_levels(table, LEVELS, per_level=2)
+    assert result["code_at_1v00625"] == overrange.PENALTY_CODE
+    assert result["code_at_0v98125"] == 19
+
+
+def test_overrange_codes_while_valid_is_low_are_a_penalty():
+    table = ramp.analyse(load("ramp_valid_low.txt", ramp.REQUIRED), warmup=2)["table"]
+    result = overrange.codes_at_levels(table, LEVELS, per_level=2)
+    assert set(result.values()) == {overrange.PENALTY_CODE}
+
+
+def test_overrange_needs_every_level():
+    table = ramp.analyse(load("ramp_clean.txt", ramp.REQUIRED), warmup=2)["table"]
+    with pytest.raises(MeasureError):
+        overrange.codes_at_levels(table, LEVELS[:31], per_level=2)
 
 
 # kick

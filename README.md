@@ -32,6 +32,10 @@ rising edge of clk, once the sampling switches are open. The multiplexer of slic
 between its own t and tb with the bit of slice k+1, so onehot k is high for exactly one slice
 on a clean thermometer code.
 
+The datasheet (doc/datasheet.md) is the reference for placing risa: pins, operating conditions,
+timing, every figure at every corner with its source, and what the converter does outside normal
+use.
+
 ## Results
 
 The mid-scale core (slices 14 to 17) is drawn and extracted, and every bench simulates the
@@ -115,7 +119,7 @@ on the pending list.
 | cells/ | one SPICE subcircuit per block, and the top level risa_adc |
 | rtl/risa_logic.sv | output register, synthesised by `scripts/synth_logic.py` into kit standard cells (build/risa_logic.spice), which the transistor runs simulate |
 | flow/ | settings and constraints of the output register in the stock OpenROAD flow, which `scripts/flow.py` runs |
-| benches/ | ngspice decks: ramp, kick, decode, offset (and offset_ends outside CI), and the mid-scale fixture; the Icarus testbench and reset test of the output logic, which `scripts/logic_bench.py` runs |
+| benches/ | ngspice decks: ramp, kick, decode, offset (and offset_ends and overrange outside CI), and the mid-scale fixture; the Icarus testbench and reset test of the output logic, which `scripts/logic_bench.py` runs |
 | measure/ | Python that reads what the decks write and prints the figures |
 | tests/ | pytest tests of the measurements and of the flow's report reader, on records in tests/cases/ with known answers |
 | layout/ | klayout.db scripts that draw the core, one block a file, on devices that Magic's generators draw |

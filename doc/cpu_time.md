@@ -106,3 +106,8 @@ fixture.
 Where the time could come from next: the offset bench's 90 runs (each fixture run expands and
 evaluates about 430 transistors for 34 conversions), and the ramp's 160 conversions of the whole
 converter. Neither can lose conversions, samples or edge speed.
+
+The overrange bench of the datasheet converts 14 times on the whole converter (15.2 us), and
+took 84 CPU-seconds at typical and 159 CPU-seconds for slow_cold and fast_hot side by side (91 and
+67 s from deck to record). It runs outside CI (`make overrange`, records/risa_overrange.toml),
+since the sign-off is already over its budget.
