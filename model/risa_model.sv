@@ -111,6 +111,9 @@ module risa_comparator_model #(
     end
     overdrive = held + noise_v * $dist_normal(draw, 0, 1000000) / 1.0e6 - trip;
     delay_ns = t0_ns + tau_ns * $ln(vdd / ((overdrive < 0 ? -overdrive : overdrive) + 1.0e-9));
+    // A fitted t0 below zero makes the delay negative at large overdrive, and Icarus takes a
+    // negative delay as a huge unsigned one, so the decision never reached the latch.
+    if (delay_ns < 0.0) delay_ns = 0.0;
     decision = sampled ? (overdrive > 0.0) : 1'bx;
     set_b <= #(delay_ns) ~decision;
     reset_b <= #(delay_ns) decision;
@@ -162,11 +165,13 @@ module risa_encoder_model (
   output logic [4:0]  code
 );
 
+  // One pass over the lines, each ORing its own index into code. Icarus runs this block at
+  // every change of a line, about 48 times a conversion near Nyquist, and a nested loop over
+  // lines and bits took 13 ms a conversion there.
   always_comb begin
     code = '0;
     for (int k = 1; k <= 31; k++)
-      for (int b = 0; b < 5; b++)
-        if (k[b]) code[b] = code[b] | onehot[k];
+      code = code | ({5{onehot[k]}} & 5'(k));
   end
 
 endmodule

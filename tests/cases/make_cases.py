@@ -234,7 +234,60 @@ def offset_case(filename, trips, overlap=None, slices=OFFSET_SLICES):
     record.write(filename)
 
 
+def code_record(filename, inputs, codes, valid_low_row=None, garble_row=None):
+    """A code record as the model testbench writes it, one line a conversion."""
+    with open(os.path.join(HERE, filename), "w") as handle:
+        handle.write("conversion vin_v code valid\n")
+        for row, (vin, code) in enumerate(zip(inputs, codes)):
+            ok = int(row != valid_low_row)
+            text = f"{row + 1} {vin:.9f} {code} {ok}\n"
+            if row == garble_row:
+                text = f"{row + 1} {vin:.9f} 1O {ok}\n"
+            handle.write(text)
+
+
+def quantise(vin, levels):
+    """Code of each input against transition levels T1 to T31."""
+    return np.searchsorted(np.asarray(levels), vin, side="right")
+
+
+MODEL_WARMUP = 3
+STEPS_PER_CODE = 64
+SINE_CONVERSIONS, SINE_CYCLES = 4096, 2039
+
+
+def model_ramp_case(filename, levels, **options):
+    """Staircase from vrefl - 1 LSB to vrefh + 1 LSB, 64 levels a code, after three warm-up conversions."""
+    step = LSB / STEPS_PER_CODE
+    count = int(round((VREFH - VREFL + 2 * LSB) / step)) + 1
+    inputs = VREFL - LSB + step * (np.arange(count + MODEL_WARMUP) - MODEL_WARMUP)
+    codes = quantise(inputs, levels)
+    codes[0] = -1
+    code_record(filename, inputs, codes, **options)
+
+
+def model_sine_case(filename, levels):
+    index = np.arange(SINE_CONVERSIONS + MODEL_WARMUP)
+    inputs = (VREFH + VREFL) / 2 + 0.49 * (VREFH - VREFL) * np.sin(2 * np.pi * SINE_CYCLES * index / SINE_CONVERSIONS)
+    codes = quantise(inputs, levels)
+    codes[0] = -1
+    code_record(filename, inputs, codes)
+
+
 def main():
+    # model code records: ideal transitions, and transition 16 moved up by 0.4 LSB
+    ideal = VREFL + LSB * np.arange(1, 32)
+    moved = ideal.copy()
+    moved[15] += 0.4 * LSB
+    model_ramp_case("model_ramp_ideal.txt", ideal)
+    model_ramp_case("model_ramp_moved.txt", moved)
+    # a gain error of 5% about mid-scale, which the endpoint line takes out
+    model_ramp_case("model_ramp_gain.txt", (VREFH + VREFL) / 2 + 1.05 * (ideal - (VREFH + VREFL) / 2))
+    model_ramp_case("model_ramp_valid_low.txt", ideal, valid_low_row=1000)
+    model_ramp_case("model_ramp_garbled.txt", ideal, garble_row=500)
+    model_sine_case("model_sine_ideal.txt", ideal)
+    model_sine_case("model_sine_moved.txt", moved)
+
     ramp_case("ramp_clean.txt")
     ramp_case("ramp_missing.txt", codes_override={18: 10, 19: 10})
     ramp_case("ramp_error.txt", codes_override={40: 22})

@@ -1,0 +1,73 @@
+"""Agreement bench: the model's mid-scale transitions against the drawn core in the loaded fixture."""
+import argparse
+import os
+import re
+
+import numpy as np
+
+from measure import offset
+from measure.wrdata import MeasureError, main_guard, read
+
+from . import bench, blocks
+
+SEARCH = os.path.join(blocks.ROOT, "benches", "offset.sp")
+
+
+def search_deck(run):
+    """The offset bench's deck, with the corner's models and cells in place of signoff's."""
+    with open(SEARCH) as handle:
+        lines = handle.read().split("\n")
+    body = [line for line in lines[1:] if not re.match(r"(?i)^\.include\s+midscale_fixture\.spice\s*$", line)]
+    if len(body) != len(lines) - 2:
+        raise MeasureError(f"{SEARCH}: expected one include of the fixture after its title")
+    head = [
+        "* risa trip points of slices 14 to 17 in the loaded fixture (offset bench search)",
+        f".include {run.header}",
+        f".include {run.netlist}",
+        f".include {blocks.FIXTURE}",
+    ]
+    return "\n".join(head + body) + "\n"
+
+
+def fixture_trips(run):
+    """Trip points of slices 14 to 17 in volts, from the search's waveforms."""
+    run.simulate("fixture", search_deck(run))
+    data = read(run.path("offset.txt"), offset.REQUIRED)
+    found = offset.analyse(data, warmup=2)
+    time = data["time"]
+    _, edges = offset.sampling_edges(data)
+    trips = {}
+    for k, figure in zip((14, 15, 16, 17), ("slice14_mv", "pmos_mv", "nmos_mv", "slice17_mv")):
+        if found[figure] == offset.PENALTY_MV:
+            raise MeasureError(f"the fixture search did not bracket the trip point of slice {k}")
+        tap_name = offset.CORE[figure][1]
+        tap = float(np.median(offset.sample(time, data[tap_name], edges[2:-1] - offset.TAP_BEFORE)))
+        trips[k] = tap + found[figure] * 1e-3
+    return trips
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.parse_args()
+
+    # The model side comes from the bench's own block runs, as in the model bench, and the
+    # transistor side is the offset bench's search on the extracted core in the loaded fixture,
+    # where the four slices share one vin net. Nothing passes from one side to the other.
+    run = blocks.Run()
+    model, _, _, figures = bench.build(run)
+    levels = model.ramp(run.vrefl - run.lsb, run.vrefh + run.lsb, run.lsb)
+    transistors = fixture_trips(run)
+
+    differences = {k: levels[k - 1] - transistors[k] for k in transistors}
+    worst = max(abs(value) for value in differences.values()) / run.lsb
+    print(f"Model transitions against the drawn core's trip points in the loaded fixture, in LSB of {run.lsb * 1e3:g} mV")
+    print(f"midscale_lsb = {worst:.4f}")
+    for k, value in differences.items():
+        print(f"difference_slice{k}_mv = {value * 1e3:.4f}")
+        print(f"fixture_trip_slice{k}_v = {transistors[k]:.6f}")
+        print(f"model_transition_slice{k}_v = {levels[k - 1]:.6f}")
+    bench.report(figures, run, model)
+
+
+if __name__ == "__main__":
+    main_guard(main)

@@ -1,0 +1,453 @@
+"""Block simulations on transistors behind the real-number model's parameters."""
+import math
+import os
+import re
+import resource
+import subprocess
+
+import numpy as np
+
+from measure import trips
+from measure.signals import crossings, sampling_edges
+from measure.wrdata import MeasureError, read
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+FIXTURE = os.path.join(ROOT, "benches", "midscale_fixture.spice")
+CONVERTER = os.path.join(ROOT, "cells", "risa_adc.spice")
+
+WARMUP = 2
+STEPS = 7
+SEARCH_V = 20e-3
+RESOLUTION_V = 2 * SEARCH_V / 2 ** STEPS
+
+# lines of an ngspice log that void its results
+FAILED = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|"
+                    r"interrupted due to error|Timestep too small|no such command|Unable to open input file|"
+                    r"^Undefined parameter|^Too (few|many) parameters for subcircuit|is not a valid .* line, ignored", re.M)
+
+
+class Run:
+    """The corner, seed and folders that signoff gives a command bench."""
+
+    def __init__(self):
+        try:
+            self.folder = os.environ["SIGNOFF_DIR"]
+            self.header = os.environ["SIGNOFF_HEADER"]
+            self.netlist = os.environ["SIGNOFF_NETLIST"]
+            self.vdd = float(os.environ["SIGNOFF_VDD"])
+            self.vrefh = float(os.environ["SIGNOFF_VREFH"])
+            self.vrefl = float(os.environ["SIGNOFF_VREFL"])
+        except KeyError as missing:
+            raise MeasureError(f"{missing.args[0]} is not set") from None
+        self.seed = int(os.environ.get("SIGNOFF_SEED") or 0)
+        self.lsb = (self.vrefh - self.vrefl) / 32
+        self.cpu_s = {}
+
+    def path(self, name):
+        return os.path.join(self.folder, name)
+
+    def simulate(self, name, deck):
+        """Write and run one deck in the run folder; its CPU time is kept under its name."""
+        deck_path, log_path = self.path(f"{name}.sp"), self.path(f"{name}.log")
+        with open(deck_path, "w") as handle:
+            handle.write(deck)
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        with open(log_path, "w") as log:
+            done = subprocess.run(["ngspice", "-b", deck_path], cwd=self.folder, stdout=log,
+                                  stderr=subprocess.STDOUT, env=os.environ | {"OMP_NUM_THREADS": "1"})
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        self.cpu_s[name] = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+        with open(log_path, errors="replace") as handle:
+            text = handle.read()
+        failed = FAILED.search(text)
+        if done.returncode != 0 or failed:
+            reason = failed[0].strip() if failed else f"exit code {done.returncode}"
+            raise MeasureError(f"ngspice {name}: {reason}; see {log_path}")
+        return text
+
+
+def subcircuit(text, name):
+    found = re.search(rf"(?ims)^\.subckt\s+{name}\s.*?^\.ends\b[^\n]*", text)
+    if not found:
+        raise MeasureError(f"no subcircuit {name} in the netlist")
+    return found[0]
+
+
+def split_core(netlist_text):
+    """The core with the series resistor of each slice's vin sampler on a port of its own.
+
+    Inside the drawn core the four slices share one vin net. Each resistor's vin terminal is
+    moved to a new port vin14 to vin17, and the wiring capacitance stays on the old vin net.
+    """
+    core = subcircuit(netlist_text, "risa_midscale")
+    moved = set()
+    core = re.sub(r"(?im)^x.*res_high_po.*$", lambda match: reroute_line(match[0], moved), core)
+    if moved != {"14", "15", "16", "17"}:
+        raise MeasureError(f"the core's vin sampler resistors found for slices {sorted(moved)}, not 14 to 17")
+    header = re.match(r"(?is)\.subckt\s+risa_midscale\s+([^\n]*(?:\n\+[^\n]*)*)", core)
+    ports = " ".join(header[1].replace("\n+", " ").split())
+    body = core[header.end():]
+    return f".subckt risa_midscale_split {ports} vin14 vin15 vin16 vin17{body}\n"
+
+
+def reroute_line(line, moved):
+    """The line with its vin terminal renamed, where it is the series resistor of a slice's vin sampler."""
+    words = line.split()
+    nodes = words[1:3]
+    series = [re.fullmatch(r"xs(\d+)_xsamplevin_series", node) for node in nodes]
+    found = [match[1] for match in series if match]
+    if "vin" not in nodes or not found:
+        return line
+    moved.add(found[0])
+    return " ".join([words[0], *(f"vin{found[0]}" if node == "vin" else node for node in nodes), *words[3:]])
+
+
+def converter_lines(pattern):
+    """Lines of the converter's own netlist, so the bench follows its top segment and wire loads."""
+    with open(CONVERTER) as handle:
+        found = [line.strip() for line in handle if re.match(pattern, line)]
+    if not found:
+        raise MeasureError(f"no line {pattern} in {CONVERTER}")
+    return found
+
+
+# supply, references behind 100 ohm, and clk with 1 ns edges and its 50% points on whole microseconds
+REFERENCES = [
+    "vsupply vdd 0 {vdd}",
+    "vrh vrefh_src 0 {vrefh}",
+    "rrh vrefh_src vrefh 100",
+    "vrl vrefl_src 0 {vrefl}",
+    "rrl vrefl_src vrefl 100",
+]
+CLOCK = [
+    "vclk clk_src 0 pulse(0 {vdd} 0.9995u 1n 1n 499n 1u)",
+    "rclk clk_src clk 50",
+]
+
+
+def write_vectors(name, vectors, per_file=24):
+    """wrdata lines, a few vectors a file so that no control line grows too long."""
+    lines = ["set wr_singlescale", "set wr_vecnames", "option numdgt=9"]
+    files = []
+    for start in range(0, len(vectors), per_file):
+        files.append(f"{name}{start // per_file}.txt")
+        lines.append(f"wrdata {files[-1]} " + " ".join(vectors[start:start + per_file]))
+    return lines, files
+
+
+def read_vectors(run, files, required):
+    data = {}
+    for name in files:
+        part = read(run.path(name))
+        if "time" in data and not np.array_equal(part["time"], data["time"]):
+            raise MeasureError(f"{name}: another time axis than its companions")
+        data |= part
+    missing = [name for name in required if name.lower() not in data]
+    if missing:
+        raise MeasureError(f"missing vectors {', '.join(missing)}")
+    return data
+
+
+# trip points of the 31 slices at once
+
+def warmup_step(slice_number):
+    """Half the input swing between the two warm-up conversions of a slice.
+
+    The search moves t mostly at 10 mV and near the trip point, so the warm-up conversions
+    swing each slice across its tap by its own amount, from 0.7 to 20 mV over the slices of
+    each kind, and the second one adds a decision at that overdrive to the fit.
+    """
+    first, count = (1, 15) if slice_number <= 15 else (16, 16)
+    return 0.7e-3 * (SEARCH_V / 0.7e-3) ** ((slice_number - first) / (count - 1))
+
+
+def trip_deck(run, core_file, name, bypass, max_step):
+    lsb, vrefl = run.lsb, run.vrefl
+    lines = [
+        "* risa trip points and decision times of the 31 slices, each on its own input",
+        f".include {run.header}",
+        f".include {run.netlist}",
+        f".include {core_file}",
+    ]
+    if bypass:
+        lines.append(".option bypass=1")
+    lines += REFERENCES + CLOCK
+    lines += ["xclock clk track track_b clk_n clk_p vdd 0 risa_clock", ""]
+
+    lines.append("* Each slice's vin sampler has its own source, which the loop below sets between")
+    lines.append("* conversions. The converter's wiring estimate on vin stays out with the shared net.")
+    for k in trips.SLICES:
+        lines += [f"vin{k} vin{k}_src 0 dc {vrefl + k * lsb + warmup_step(k):.6f}", f"rin{k} vin{k}_src vin{k} 1k"]
+    lines.append("vin_core vin_core_src 0 dc {(vrefh+vrefl)/2}")
+    lines.append("rin_core vin_core_src vin_core 1k")
+
+    for k in trips.SLICES:
+        below = "vrefl" if k == 1 else f"tap{k - 1}"
+        select = "0 vdd" if k == 31 else f"t{k + 1} tb{k + 1}"
+        if k <= 13:
+            lines.append(f"xs{k} vin{k} {below} tap{k} track track_b clk_p {select} t{k} tb{k} onehot{k} vdd 0 risa_slice_p")
+        elif k >= 18:
+            lines.append(f"xs{k} vin{k} {below} tap{k} track track_b clk_n {select} t{k} tb{k} onehot{k} vdd 0 risa_slice_n")
+        elif k == 14:
+            lines.append("* drawn core, the old vin net held by vin_core for its wiring capacitance")
+            lines.append("xmid vin_core tap13 tap17 track track_b clk_n clk_p t18 tb18 t14 tb14 onehot14 onehot15 "
+                         "onehot16 onehot17 vdd 0 vin14 vin15 vin16 vin17 risa_midscale_split")
+    lines += [re.sub(r"\bvss\b", "0", line) for line in converter_lines(r"^xtop\s")]
+    lines += [re.sub(r"\bvss\b", "0", line) for line in converter_lines(r"^cw_(track|track_b|clk_n|clk_p)\s")]
+
+    vectors = trips.REQUIRED
+    lines.append(".save " + " ".join(vectors))
+
+    control = [
+        ".control",
+        f"let warm = {WARMUP}",
+        f"let total = {WARMUP + STEPS}",
+        "let n = 1",
+        "while n le total",
+        "  let when = n * 1u + 0.6u",
+        "  stop when time = $&when",
+        "  let n = n + 1",
+        "end",
+        "let tstop = total * 1u + 0.7u",
+        f"tran 5n $&tstop 0 {max_step}",
+        "let lo = vector(31)",
+        "let hi = vector(31)",
+        "let n = 1",
+        "while n le total",
+        "  let last = length(time) - 1",
+        "  let half = v(vdd)[last] / 2",
+        "  if n eq 1",
+    ]
+    for k in trips.SLICES:
+        control.append(f"    alter vin{k} dc = {vrefl + k * lsb - warmup_step(k):.6f}")
+    control += [
+        "  end",
+        "  if n eq warm",
+    ]
+    for k in trips.SLICES:
+        tap = trips.tap_name(k)
+        control += [f"    let lo[{k - 1}] = {tap}[last] - {SEARCH_V}", f"    let hi[{k - 1}] = {tap}[last] + {SEARCH_V}"]
+    control += ["  end", "  if n gt warm"]
+    for k in trips.SLICES:
+        control += [
+            f"    let mid = (lo[{k - 1}] + hi[{k - 1}]) / 2",
+            f"    if {trips.bit_name(k)}[last] gt half",
+            f"      let hi[{k - 1}] = mid",
+            "    else",
+            f"      let lo[{k - 1}] = mid",
+            "    end",
+        ]
+    control += ["  end", "  if n ge warm", "    if n lt total"]
+    for k in trips.SLICES:
+        control += [f"      let next = (lo[{k - 1}] + hi[{k - 1}]) / 2", f"      alter vin{k} dc = $&next"]
+    control += ["    end", "  end", "  if n lt total", "    resume", "  end", "  let n = n + 1", "end"]
+    written, files = write_vectors(name, vectors)
+    control += written + [".endc", ".end", ""]
+    return "\n".join(lines + control), files
+
+
+def trip_block(run, bypass=True, max_step="10n"):
+    with open(run.netlist) as handle:
+        netlist_text = handle.read()
+    core_file = run.path("risa_midscale_split.spice")
+    with open(core_file, "w") as handle:
+        handle.write(split_core(netlist_text))
+    name = "trips_bypass" if bypass else "trips"
+    deck, files = trip_deck(run, core_file, name, bypass, max_step)
+    run.simulate(name, deck)
+    data = read_vectors(run, files, trips.REQUIRED)
+    vdd, edges = sampling_edges(data)
+    if edges.size != WARMUP + STEPS:
+        raise MeasureError(f"trip search: {edges.size} sampling edges, {WARMUP + STEPS} expected")
+    found = trips.trip_points(data, vdd, edges, WARMUP)
+    missing = [k for k, (trip, _) in found.items() if trip is None]
+    if missing:
+        raise MeasureError(f"the search did not bracket the trip point of slices {missing}")
+    trip = {k: value for k, (value, _) in found.items()}
+    taps = {k: tap for k, (_, tap) in found.items()}
+    decisions = trips.decision_samples(data, vdd, edges, trip)
+    fits = {}
+    for kind, members in (("p", trips.PMOS_SLICES), ("n", range(16, 32))):
+        chosen = [sample for sample in decisions if sample[0] in members]
+        fits[kind] = trips.fit_decision(chosen, vdd, 2 * RESOLUTION_V)
+    integration = {kind: trips.integration_time(data, vdd, edges[WARMUP:], kind) for kind in ("p", "n")}
+    return {"trip": trip, "tap": taps, "fits": fits, "integration_s": integration}
+
+
+# settling of the shared input onto the hold nodes, and the aperture
+
+def settling_deck(run, low, high):
+    lines = [
+        "* risa hold-node settling after an input step at the start of a track phase",
+        f".include {run.header}",
+        f".include {run.netlist}",
+        f".include {FIXTURE}",
+        *REFERENCES,
+        "* A short run: one hold phase from 0.1 us, then the step at the start of the track phase",
+        "* at 0.6 us, and the sampling edge at 1.1 us for the aperture.",
+        "vclk clk_src 0 pulse(0 {vdd} 0.0995u 1n 1n 499n 1u)",
+        "rclk clk_src clk 50",
+        f"vin vin_src 0 pwl(0 {low:.6f} 0.5995u {low:.6f} 0.6005u {high:.6f})",
+        "rin vin_src vin 1k",
+        "xfixture vin clk vrefl vrefh onehot13 onehot14 onehot15 onehot16 onehot17 vdd 0 midscale_fixture",
+    ]
+    vectors = ["v(clk)", "v(vdd)", "v(vin_src)", "v(xfixture.track)", "v(xfixture.track_b)"] + [
+        f"v(xfixture.xdut.xs{k}_vin_s)" for k in trips.CORE]
+    lines.append(".save " + " ".join(vectors))
+    written, files = write_vectors("settling", vectors)
+    lines += [".control", "tran 0.05n 1.15u 0 2n"] + written + [".endc", ".end", ""]
+    return "\n".join(lines), files, vectors
+
+
+def settling_fit(time, hold, start, stop):
+    """Time constant of the hold node's last approach to its settled value.
+
+    The error against the value at stop is fitted as an exponential from the last time it
+    exceeds half the step to where it falls below 2% of it. At the start of a track phase the
+    shared vin net first shares charge between hold nodes that start from different levels,
+    some of them kicked by their comparator's evaluation, so the error need not fall steadily
+    before that.
+    """
+    window = (time >= start) & (time <= stop)
+    t, v = time[window], hold[window]
+    final = v[-1]
+    if v[0] == final:
+        raise MeasureError("the hold node did not move")
+    error = (v - final) / (v[0] - final)
+    high = np.nonzero(np.abs(error) >= 0.5)[0]
+    first = high[-1] + 1
+    low = np.nonzero(np.abs(error[first:]) <= 0.02)[0]
+    last = first + low[0] if low.size else error.size
+    if last - first < 5 or np.any(error[first:last] <= 0):
+        raise MeasureError("the hold node does not settle steadily to the input")
+    slope, _ = np.polyfit(t[first:last], np.log(error[first:last]), 1)
+    if slope >= 0:
+        raise MeasureError("the hold node does not settle towards the input")
+    return -1.0 / slope
+
+
+def settling_block(run):
+    low, high = run.vrefl + 4 * run.lsb, run.vrefh - 4 * run.lsb
+    deck, files, vectors = settling_deck(run, low, high)
+    run.simulate("settling", deck)
+    data = read_vectors(run, files, vectors)
+    vdd, edges = sampling_edges(data)
+    time = data["time"]
+    if edges.size != 2:
+        raise MeasureError(f"settling run: {edges.size} sampling edges, 2 expected")
+    falling = crossings(time, data["v(clk)"], vdd / 2, -1)
+    start = falling[(falling > edges[0]) & (falling < edges[1])]
+    if start.size != 1:
+        raise MeasureError("settling run: no falling clk edge between the two sampling edges")
+    # the fit ends before the switch-off kick of the next sampling edge
+    taus = {k: settling_fit(time, data[f"v(xfixture.xdut.xs{k}_vin_s)"], start[0], edges[1] - 10e-9)
+            for k in trips.CORE}
+    renamed = {"v(track)": data["v(xfixture.track)"], "v(track_b)": data["v(xfixture.track_b)"], "time": time}
+    apertures = trips.sampling_instants(renamed, vdd, edges) - edges
+    return {"tau_s": float(np.mean(list(taus.values()))), "taus": taus, "aperture_s": float(np.max(apertures))}
+
+
+# noise estimate
+
+def pair_lines(netlist_text, comparator):
+    """The tail and input-pair devices of a comparator, as its schematic has them."""
+    body = subcircuit(netlist_text, comparator)
+    found = [line.strip() for line in body.split("\n") if re.match(r"(?i)x(tail|inp|inm)\s", line)]
+    if len(found) != 3:
+        raise MeasureError(f"{comparator}: tail and pair devices not found")
+    return found
+
+
+def noise_deck(run, integration_s):
+    with open(run.netlist) as handle:
+        netlist_text = handle.read()
+    tap_p, tap_n = run.vrefl + 15 * run.lsb, run.vrefl + 16 * run.lsb
+    lines = [
+        "* risa noise estimate: hold-node kT/C and the comparator pairs while they integrate",
+        f".include {run.header}",
+        f".include {run.netlist}",
+        "* ngspice's noise analysis does not run with the KLU solver of the sign-off options",
+        ".option sparse",
+        "vsupply vdd 0 {vdd}",
+        "vtrack track 0 {vdd}",
+        "vtrack_b track_b 0 0",
+        "vclk_high clk_high 0 {vdd}",
+        "",
+        "* one sampler in track onto a comparator gate in reset, as at the sampling instant",
+        f"vhold_p in_p 0 dc {tap_p:.6f} ac 1",
+        "xsample_p in_p hold_p track track_b vdd 0 risa_sampler",
+        f"vother_p other_p 0 {tap_p:.6f}",
+        "xcomparator_p hold_p other_p clk_high outp_p outm_p vdd 0 risa_comparator_p",
+        f"vhold_n in_n 0 dc {tap_n:.6f} ac 1",
+        "xsample_n in_n hold_n track track_b vdd 0 risa_sampler",
+        f"vother_n other_n 0 {tap_n:.6f}",
+        "xcomparator_n hold_n other_n 0 outp_n outm_n vdd 0 risa_comparator_n",
+        "",
+        "* input pairs with their tails on and the drains at their reset rail, as evaluation starts",
+        "* The drains reach their bias through large inductors, which leave them free at the",
+        "* frequencies that the noise is integrated over.",
+    ]
+    for kind, comparator, tap, clock, rail in (("p", "risa_comparator_p", tap_p, "0", "0"),
+                                               ("n", "risa_comparator_n", tap_n, "clk_high", "vdd")):
+        lines.append(f".subckt pair_{kind} plus minus clk dp dm vdd vss")
+        lines += pair_lines(netlist_text, comparator)
+        lines.append(".ends")
+        lines += [
+            f"vplus_{kind} plus_{kind} 0 dc {tap:.6f} ac 1",
+            f"vminus_{kind} minus_{kind} 0 {tap:.6f}",
+            f"xpair_{kind} plus_{kind} minus_{kind} {clock} dp_{kind} dm_{kind} vdd 0 pair_{kind}",
+            f"lbias_dp_{kind} dp_{kind} {rail} 1e6",
+            f"lbias_dm_{kind} dm_{kind} {rail} 1e6",
+        ]
+    # A pair that integrates white noise onto its drains for a time T has an equivalent noise
+    # bandwidth of 1/(2T), and T ends where the latch takes over. The sweep starts at 1 kHz,
+    # since slower drift over a 4 ms record acts as offset.
+    bandwidth = {kind: 1.0 / (2.0 * integration_s[kind]) for kind in ("p", "n")}
+    lines += [
+        ".control",
+        "noise v(hold_p) vhold_p dec 20 1 1e12",
+        "let ktc_p_total = onoise_total",
+        "print ktc_p_total",
+        "noise v(hold_n) vhold_n dec 20 1 1e12",
+        "let ktc_n_total = onoise_total",
+        "print ktc_n_total",
+        f"noise v(dp_p, dm_p) vplus_p dec 20 1k {bandwidth['p']:.6e}",
+        "let pair_p_total = inoise_total",
+        "print pair_p_total",
+        f"noise v(dp_n, dm_n) vplus_n dec 20 1k {bandwidth['n']:.6e}",
+        "let pair_n_total = inoise_total",
+        "print pair_n_total",
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines), bandwidth
+
+
+def printed(text, name):
+    found = re.findall(rf"(?im)^\s*{name}\s*=\s*(\S+)", text)
+    if len(found) != 1:
+        raise MeasureError(f"noise run: {name} printed {len(found)} times")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise MeasureError(f"noise run: {name} = {found[0]}") from None
+    if not math.isfinite(value) or value <= 0:
+        raise MeasureError(f"noise run: {name} = {found[0]}")
+    return value
+
+
+def noise_block(run, integration_s):
+    deck, bandwidth = noise_deck(run, integration_s)
+    text = run.simulate("noise", deck)
+    result = {"bandwidth_hz": bandwidth}
+    for kind in ("p", "n"):
+        hold = printed(text, f"ktc_{kind}_total")
+        pair = printed(text, f"pair_{kind}_total")
+        result[f"ktc_{kind}_v"] = hold
+        result[f"pair_{kind}_v"] = pair
+        # both gates are sampled, each with its own kT/C
+        result[f"total_{kind}_v"] = math.sqrt(2 * hold ** 2 + pair ** 2)
+    # the model has one noise figure for both kinds of slice
+    result["noise_v"] = max(result["total_p_v"], result["total_n_v"])
+    return result

@@ -65,12 +65,12 @@ the core as the flattened netlist that its layout is matched against (no wire es
 | Switches open to the first comparator clock (own row) | at least 0.5 ns | 1.30 ns | 1.96 ns | 1.05 ns | kick |
 | Area of the drawn core (own row) | 11,700 um2 | 10,640 um2 | | | layout |
 
-The linearity, spectrum and agreement rows need the model bench, which feeds the real-number
-model (model/risa_model.sv) from block simulations and is not built yet. The logic rows come from the logic and flow benches, which were added after that run. Our
-2.5 mV offset target, which the linearity rows will need, is missed by slice 1 (doc/offset.md)
-and, extracted, by slices 14 and 16, although the specification's 5 mV rows are met. Rows that
-are not met yet, and every part that is not built yet, are listed in `signoff/pending`, which CI
-prints after each run.
+The linearity, spectrum and agreement rows come from the model bench, which feeds the
+real-number model (model/risa_model.sv, doc/model.md) from block simulations, and the logic rows
+from the logic and flow benches; all of them were added after that run. Our 2.5 mV offset
+target is missed by slice 1 and, extracted, by the PMOS slices at fast_hot (doc/offset.md),
+although the specification's 5 mV rows are met. Rows that are not met yet, and every part that
+is not built yet, are listed in `signoff/pending`, which CI prints after each run.
 
 ![Code against input, ramp bench at typical](doc/ramp_typical.png)
 

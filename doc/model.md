@@ -1,0 +1,121 @@
+# Real-number model and its benches
+
+The real-number model of risa (`model/risa_model.sv`) converts with the trip points, sampler
+time constant, aperture, decision times and noise of the circuit itself. Nothing in its
+parameter file is typed in: the model bench simulates the blocks on transistors at the corner
+and mismatch sample of its own run, writes the file, and then runs the model in Icarus for the
+DNL, INL and SNDR rows. The agreement bench makes the same block runs and checks the model
+against the drawn core in the loaded fixture.
+
+## Parameter file
+
+| Key | Meaning | Where it comes from |
+|---|---|---|
+| `vdd` | supply | the corner |
+| `tap k`, `trip k` | tap of slice k, and the input at which it flips | trip-point search of all 31 slices |
+| `t0_p_s`, `tau_p_s` | PMOS decision delay t0 + tau ln(vdd / \|overdrive\|) | the same run |
+| `t0_n_s`, `tau_n_s` | the same for the NMOS slices | the same run |
+| `tau_s` | time constant of a hold node tracking vin | step on the shared vin in the loaded fixture |
+| `aperture_s` | clk rising at 50% to the sampling instant | the same run |
+| `noise_v` | input-referred noise of one decision (an estimate) | noise analysis |
+
+## Trip points and decision times
+
+One deck holds the 31 slices, the ladder, the clock cell and the converter's top segment and
+clock wire loads. Each slice's vin sampler has its own source behind 1 kohm, so all 31 trip
+points are searched at once: two warm-up conversions, then seven steps of successive
+approximation over +-20 mV about each slice's tap (0.31 mV at the end). Slices 1 to 13 and 18
+to 31 are whole slice cells. Slices 14 to 17 are the extracted core, where the four slices share
+one vin net, so the bench copies the extracted subcircuit and moves the vin terminal of each
+slice's vin-sampler series resistor to a port of its own. The old vin net keeps its wiring
+capacitance and is held by a source of its own.
+
+A tap is read 5 ns before each sampling edge. While the switches open, the charge of the 31 tap
+samplers kicks the ladder by up to about 40 mV in the middle (typical), and it recovers in about
+20 ns, so the tap at the switch-open instant is not the level that the hold capacitor tracked.
+The offsets that the bench prints (`offset_slice1_mv` and so on) are trip minus tap.
+
+Each conversion whose decision moved t gives a decision time, from clk at 50% to t at half the
+supply, against the overdrive that the conversion had relative to the trip point found. The
+search moves t mostly at 10 mV and near the trip point, so the two warm-up conversions swing
+each slice across its tap by its own amount (0.7 to 20 mV over the slices of each kind) to fill
+in the overdrives between. Decisions below 0.625 mV are left out. The slices of one kind differ
+in speed by up to a factor of two, so each slice gets its own intercept in the fit, tau is the
+slope that they share and t0 the mean of the intercepts. The model starts a decision at its
+sampling instant, so the parameter file holds t0 less the aperture.
+
+Device bypass moved the 31 trip points by 0.35 mV at most against a full evaluation, for a
+quarter less CPU time (typical, no mismatch, 10 ns maximum step). A 25 ns maximum step moved
+slices 29 to 31 by 0.6 mV with or without bypass, so the deck runs with bypass at 10 ns.
+
+## Sampler and aperture
+
+The model's sampler tracks vin as one RC. In the converter all 31 vin samplers hang on vin behind
+the 1 kohm source, so the time constant is taken in the loaded fixture with the extracted core:
+vin steps from 4 LSB above vrefl to 4 LSB below vrefh at the start of a track phase, and the
+settling of the four core hold nodes is fitted from the last time their error exceeds half the
+step until it falls below 2%. Before that the shared vin net shares charge between hold nodes
+that start from different levels, some of them kicked by their comparator's evaluation, so the
+error does not fall steadily at first (fast_hot showed a PMOS hold node 0.5 V from its sampled
+level at the start of the track phase). The aperture is the time from clk at 50% to the later
+of track_b at 90% and track at 10%.
+
+## Noise estimate
+
+The noise figure is an estimate, and the bench prints its parts. Each hold node gives kT/C,
+integrated from the noise of one sampler in track onto a comparator gate in reset, and both
+gates are sampled. The comparator part is the input-referred noise of its own tail and input
+pair (copied from the comparator cell at run time) with the tail on and the drains at their
+reset rail, as evaluation starts. A pair that integrates white noise for a time T has an
+equivalent noise bandwidth of 1/(2T), so the noise is integrated from 1 kHz to 1/(2T). T is
+taken from the trip-point run as the time from the comparator clock at half the supply until
+the latch nodes of slice 8 (PMOS) or slice 24 (NMOS) leave their reset rail by 10%, where the
+cross-coupled devices take over. The larger of the PMOS and NMOS totals goes into the model.
+
+## Linearity and SNDR
+
+The transition levels come from a staircase of 64 levels a code from 1 LSB below vrefl to 1 LSB
+above vrefh, by code density: transition k lies half a step below the level reached after as
+many conversions as had codes below k. DNL and INL are in LSB of the endpoint line through the
+first and last transitions. SNDR is taken from 4096 conversions of a coherent sine with 2039
+cycles (498 kHz), 0.98 of full scale, against every other bin up to half the rate. The sine
+moves in steps of half the sampler's time constant over the eight time constants before each
+sampling instant, so the held value is the sampler's response to a moving input.
+
+## Agreement with the drawn core
+
+The agreement bench runs the offset bench's search on the extracted core in the loaded fixture,
+where slices 14 to 17 share vin as in the converter, and compares each trip point with the
+model's transition of the same slice from the ramp above. The model side comes from the bench's
+own block runs and nothing passes between the two sides. It prints the worst difference in LSB.
+
+## Ladder fault
+
+`tests/cases/ladder_segment_long.patch` makes the NMOS slices' ladder segment 1.5 times longer.
+The drawn slices 16 and 17 keep their drawn segments, so the fault reaches slices 18 to 31.
+
+## Figures
+
+Two mismatch samples at each corner (`signoff sim signoff/risa.toml model --corner
+typical,slow_cold,fast_hot --samples 2 -j 2`), and the agreement bench at each corner without
+mismatch (`signoff sim signoff/risa.toml agreement --corner typical,slow_cold,fast_hot -j 1`),
+on the cells of commit 028dd26 with this bench:
+
+| Figure | Limit | typical | slow_cold | fast_hot |
+|---|---|---|---|---|
+| Worst \|DNL\| (LSB), samples 1 and 2 | 0.8 | 0.255, 0.362 | 0.234, 0.283 | 0.382, 0.455 |
+| Worst \|INL\| (LSB) | 0.7 | 0.240, 0.211 | 0.213, 0.175 | 0.378, 0.352 |
+| SNDR (dB) | 28 (stretch) | 31.56, 31.71 | 31.76, 31.82 | 31.20, 31.44 |
+| Mid-scale agreement (LSB) | 0.3 | 0.008 | 0.020 | 0.036 |
+| Sampler time constant (ns) | | 10.07 | 11.86 | 8.21 |
+| Aperture (ns) | | 0.58 | 0.79 | 0.49 |
+| Noise estimate (uV rms) | | 444, 447 | 373, 375 | 502, 505 |
+
+With the ladder fault planted at typical, the same two samples gave an INL of 2.97 and 2.93 LSB,
+a DNL of 0.46 and 0.43 LSB and an SNDR of 20.9 and 21.1 dB, so the fault fails the inl row alone
+of the two locked rows.
+
+One model bench run took 60 to 70 s of CPU time (trip-point search 43 to 54 s, settling 4 to
+5 s, noise 0.3 s, the model in Icarus 10 to 12 s), and one agreement run 101 to 120 s, of which
+the fixture search was 53 to 70 s, on an 8-core machine with a load average of 5 to 7. Most of the model's own time is the sine, whose codes swing across most slices at
+every conversion.
