@@ -58,3 +58,39 @@ which the sign-off's slow_cold corner judges on the extraction.
 That command also started kick runs with mismatch samples, which no kick row asks for. They
 were stopped before they finished, and `make crossings` now runs the kick and decode benches
 without samples and the offset bench with four.
+
+## The extracted core
+
+`make crossings` ran again on the cells of commit 028dd26 (the 8/1 NMOS pair and the output
+register that arms on its first load), this time with the drawn core extracted:
+
+    signoff sim records/risa_crossings.toml kick decode --corner CROSSINGS -j 4 --out build/records/crossings
+    signoff sim records/risa_crossings.toml offset --corner CROSSINGS --samples 4 -j 4 --out build/records/crossings_offset
+
+with CROSSINGS the six corners above. Every block works at every crossing and every figure meets
+its row:
+
+| Corner | Decision (ns) | Held error (mV) | After a step (mV) | Clock gap (ns) | 1-of-N valid (ns) |
+|---|---|---|---|---|---|
+| row | at most 30 | at most 2.5 | at most 2.5 | at least 0.5 | at most 100 |
+| ss_cold_low | 29.1 | 0.91 | 0.89 | 1.97 | 30.1 |
+| ff_hot_low | 13.4 | 1.41 | 1.39 | 1.40 | 14.3 |
+| sf_hot_low | 21.5 | 0.89 | 0.86 | 1.77 | 22.4 |
+| fs_hot_low | 14.0 | 1.57 | 1.54 | 1.44 | 15.0 |
+| ss_passives_low | 29.2 | 1.08 | 1.07 | 2.00 | 30.5 |
+| ff_passives_high | 8.0 | 0.89 | 0.85 | 1.05 | 8.7 |
+
+Offset sigma of slices 14 to 17 over the four samples (mV), every mean within 2.5 mV:
+
+| Corner | Slice 14 | Slice 15 | Slice 16 | Slice 17 |
+|---|---|---|---|---|
+| ss_cold_low | 2.16 | 1.50 | 2.51 | 0.30 |
+| ff_hot_low | 2.94 | 1.59 | 2.60 | 0.30 |
+| sf_hot_low | 2.41 | 1.38 | 2.59 | 0.30 |
+| fs_hot_low | 3.07 | 1.54 | 2.62 | 0.30 |
+| ss_passives_low | 2.06 | 1.61 | 2.55 | 0.29 |
+| ff_passives_high | 3.28 | 1.40 | 2.54 | 0.32 |
+
+The slowest decision is 29.2 ns at ss_passives_low, against 29.1 ns at ss_cold_low and the
+row's 30 ns, so the extracted PMOS slices have under a nanosecond to spare at the slow, cold end.
+Four samples say little about a sigma; they show that no crossing breaks a comparator.
