@@ -38,39 +38,40 @@ use.
 
 ## Results
 
-The mid-scale core (slices 14 to 17) is drawn and extracted, and every bench simulates the
-extraction in its place; the other slices, the clock, the encoder and the logic are schematics
-with estimated wire loads. The figures below are from one clean-clone run of the sign-off on this release (`make test`,
-which runs `signoff run signoff/risa.toml` and `signoff run signoff/risa_midscale.toml`), one
-run per bench, corner and sample. The extracted 1-of-N figures at typical and fast_hot come from
-the core's own configuration, the slow_cold one from the converter's. The schematic rows are
-from `signoff sim signoff/risa.toml offset decode --schematic -j 8` on the committed cells, with
-the core as the flattened netlist that its layout is matched against (no wire estimates).
+The mid-scale core (slices 14 to 17) is drawn and extracted, and every transistor bench
+simulates the extraction in its place; the other slices, the clock, the encoder and the logic
+are schematics with estimated wire loads. The figures below are from the clean-clone run of
+commit c9fce8c (`make test`, which runs `signoff run signoff/risa.toml` and `signoff run
+signoff/risa_midscale.toml`), one run per bench, corner and sample. Both configurations ended
+SIGNOFF PASS, and the four planted faults (multiplexer, ladder, register, layout) were caught.
+The extracted 1-of-N figures at typical and fast_hot come from the core's own configuration, the
+slow_cold one from the converter's. doc/datasheet.md has every row with its source.
 
 | Row | Limit | typical | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
 | Missing codes, full-scale ramp | 0 | 0 | 0 | 0 | ramp |
 | Conversions more than one code from ideal | 0 | 0 | 0 | 0 | ramp |
-| Power at 1.8 V, 27 C, 1 MS/s | 35 uW (stretch 20 uW) | 18.6 uW | | | ramp |
-| PMOS comparator offset sigma (slice 15), 30 samples, schematic | 5 mV | 1.55 mV | 1.60 mV | 1.79 mV | offset |
-| Same, extracted | 5 mV | 1.66 mV | 1.60 mV | 2.19 mV | offset |
-| NMOS comparator offset sigma (slice 16), 30 samples, schematic | 5 mV | 1.90 mV | 1.91 mV | 1.97 mV | offset |
-| Same, extracted | 5 mV | 2.58 mV | 2.60 mV | 2.65 mV | offset |
-| Largest mean offset of slices 14 to 17, extracted (own rows) | 2.5 mV | 0.80 mV | 0.72 mV | 0.96 mV | offset |
-| 1-of-N outputs valid after the sampling edge, schematic | 100 ns | | 18.6 ns | | decode |
-| Same, extracted | 100 ns | 12.2 ns | 30.0 ns | 8.9 ns | decode |
-| Decision time at 0.5 LSB, slices 1, 15, 16, 31 (own row) | 30 ns | 11.3 ns | 28.6 ns | 8.0 ns | kick |
-| Gate error when evaluation starts (own row) | 2.5 mV | 0.99 mV | 0.80 mV | 1.24 mV | kick |
-| Same, first conversion after a step (own row) | 2.5 mV | 0.97 mV | 0.77 mV | 1.23 mV | kick |
-| Switches open to the first comparator clock (own row) | at least 0.5 ns | 1.30 ns | 1.96 ns | 1.05 ns | kick |
+| Power at 1.8 V, 27 C, 1 MS/s | 35 uW (stretch 20 uW) | 19.2 uW | | | ramp |
+| PMOS comparator offset sigma (slice 15), 30 samples, extracted | 5 mV | 2.18 mV | 1.74 mV | 2.94 mV | offset |
+| NMOS comparator offset sigma (slice 16), 30 samples, extracted | 5 mV | 1.47 mV | 1.46 mV | 1.49 mV | offset |
+| Largest mean offset of slices 14 to 17, extracted (own rows) | 2.5 mV | 0.37 mV | 0.31 mV | 0.71 mV | offset |
+| 1-of-N outputs valid after the sampling edge, extracted | 100 ns | 12.3 ns | 30.0 ns | 8.9 ns | decode |
+| Worst DNL, 10 seeds a corner | 0.8 LSB | 0.44 LSB | 0.37 LSB | 0.53 LSB | model |
+| Worst INL (endpoint), 10 seeds a corner | 0.7 LSB | 0.37 LSB | 0.23 LSB | 0.53 LSB | model |
+| SNDR near Nyquist, worst of 10 seeds (stretch) | 28 dB | 31.6 dB | 31.7 dB | 31.2 dB | model |
+| Model against transistors, mid-scale transitions | 0.3 LSB | 0.008 LSB | 0.020 LSB | 0.036 LSB | agreement |
+| Self-checking bench and reset test, failures and unknown bits | 0 | 0, 0 | | | logic |
+| Stock OpenROAD flow: route violations, setup and hold slack | 0, 0 ns, 0 ns | 0, 349 ns, 0.22 ns | | | flow |
+| Decision time at 0.5 LSB, slices 1, 15, 16, 31 (own row) | 30 ns | 11.3 ns | 28.7 ns | 8.0 ns | kick |
+| Gate error when evaluation starts (own row) | 2.5 mV | 0.97 mV | 0.78 mV | 1.21 mV | kick |
+| Same, first conversion after a step (own row) | 2.5 mV | 0.96 mV | 0.75 mV | 1.20 mV | kick |
+| Switches open to the first comparator clock (own row) | at least 0.5 ns | 1.31 ns | 1.97 ns | 1.05 ns | kick |
 | Area of the drawn core (own row) | 11,700 um2 | 10,640 um2 | | | layout |
 
-The linearity, spectrum and agreement rows come from the model bench, which feeds the
-real-number model (model/risa_model.sv, doc/model.md) from block simulations, and the logic rows
-from the logic and flow benches; all of them were added after that run. Our 2.5 mV offset
-target is missed by slice 1 and, extracted, by the PMOS slices at fast_hot (doc/offset.md),
-although the specification's 5 mV rows are met. Rows that are not met yet, and every part that
-is not built yet, are listed in `signoff/pending`, which CI prints after each run.
+Our 2.5 mV offset design target is missed by slice 1 and, extracted, by the PMOS slices at
+fast_hot (doc/offset.md), although the specification's 5 mV rows are met, and the sign-off takes
+more CPU time than the plan allows (doc/cpu_time.md). Both are listed in `signoff/pending`, which
+CI prints after each run.
 
 ![Code against input, ramp bench at typical](doc/ramp_typical.png)
 
@@ -97,7 +98,7 @@ The ideal code is floor((vin - vrefl) / 25 mV), clipped to 0 to 31.
 ## Use
 
 Two commands do all the set-up on a fresh machine. The first runs the converter's ramp at the
-typical corner (about 26 CPU-minutes) and draws `doc/ramp_typical.png`, code against input:
+typical corner (about 15 to 24 CPU-minutes, with the machine's load) and draws `doc/ramp_typical.png`, code against input:
 
     make ramp
 

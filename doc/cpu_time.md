@@ -72,42 +72,40 @@ A larger maximum step saved little (8% at 100 ns), since the edges set the step.
 
 ## Whole sign-off
 
-The clean-clone run of this release (`../shared/bin/ci-clean-clone` on commit 13924b5 of main,
-8 cores, empty HOME) took 33.3 minutes from clone to the last verdict. Each figure is the sum of
-its runs' times, taken from the run folders' files (deck written to log closed), with the runs
-beside them that signoff starts on 8 cores.
+The clean-clone run of this release (`../shared/bin/ci-clean-clone` on commit c9fce8c of main, 8
+cores, empty HOME) took 55 minutes from clone to the last verdict: the risa configuration's rows
+36 minutes, its four planted faults 17 minutes, and risa_midscale's checks under 2 minutes. For
+part of the run three offset simulations of a design experiment ran beside it on the same
+machine, so its times are somewhat high. Each figure below is the sum of its runs' times, taken
+from the run folders' files (deck or command written to its last file closed), with the runs
+beside them.
 
 | Bench | Circuit | Runs | Time of one run | CPU-minutes | Plan's budget |
 |---|---|---|---|---|---|
-| ramp | risa_adc with the extracted core, 163 us | 3 | 25.7 (fast_hot), 26.3 (typical), 28.3 (slow_cold) min | 80.3 | 60 |
-| offset | extracted core in the loaded fixture, 34.7 us | 90 | 59 to 116 s | 121.3 | 52 |
-| kick | risa_adc with the extracted core, 23.6 us | 3 | 3.4 to 4.1 min | 11.2 | 12 |
-| decode | extracted core in the loaded fixture, 15 us | 1 | 84 s | 1.4 | 0.5 |
-| multiplexer fault | the decode run, patched | 1 | 118 s | 2.0 | |
-| decode, core's own configuration | the same, every corner | 3 | 108 to 121 s | 5.7 | |
+| ramp | risa_adc with the extracted core, 163 us, device bypass | 3 | 19.7 to 24.0 min | 63.7 | 60 |
+| offset | extracted core in the loaded fixture, 34.7 us | 90 | 53 to 153 s | 137.9 | 52 |
+| kick | risa_adc with the extracted core, 23.6 us | 3 | 166 to 197 s | 9.0 | 12 |
+| decode | extracted core in the loaded fixture, 15 us | 1 | 145 s | 2.4 | 1 with the multiplexer fault |
+| model | trip points of 31 slices, settling, noise, the model in Icarus | 30 | 71 to 156 s | 55.7 | 40 with the ladder fault |
+| agreement | the core's search in the fixture and the model's block runs | 3 | 109 to 120 s | 5.8 | 9 |
+| logic | Icarus | 1 | 4 s | 0.1 | 0.3 with the register fault |
+| flow | stock OpenROAD flow | 1 | 58 s | 1.0 | 5 |
+| ladder fault | the model bench, patched | 30 | 47 to 80 s | 33.2 | (in model) |
+| multiplexer and register faults | decode and logic, patched | 2 | 62 and 4 s | 1.1 | |
+| decode, core's own configuration | the same, every corner | 3 | 67 to 74 s | 3.5 | |
 | layout | DRC, LVS and extraction of the core, the layout fault | | | under 1 | 5 |
 | build | venv, synthesis, layout | | | about 1 | |
-| whole sign-off | | | | about 223 | 150 |
+| whole sign-off | | | | about 315 | 190 |
 
-A second clean-clone run, on commit 192f948 (the same circuits, with the mean-offset rows judged
-at every corner), took 28.7 minutes, and its simulations 196.6 CPU-minutes: ramp 70.9, offset
-110.2, kick 8.7, decode 0.9, the multiplexer fault 1.3 and the core's own decode 4.6. The spread
-between the two runs is the machine's load, not the design.
+The plan allows 190 CPU-minutes and about 30 minutes on 8 cores for the whole sign-off with the
+model, the flow and the faults. This run took about 315 and 55, so the budget stays on the
+pending list. Device bypass took a third off each ramp run on its own (above), but with eight
+runs side by side a ramp run still took 20 to 24 minutes. The offset bench is the largest part:
+its 90 runs in the loaded fixture found no option that saves time without moving the trip points
+(above). On a two-core machine the runs would not slow each other as much; with each run at about
+its time alone (offset about 55 s, ramp about 15 minutes, model about 55 s) the sign-off would
+take about 210 CPU-minutes, close to 110 minutes on two cores, too near CI's 120-minute limit.
 
-The whole sign-off is about 200 to 223 CPU-minutes against the 150 that the plan allows with the
-layout in, so it would take about two hours on two cores, and it is on the pending list. Two changes
-made it heavier than the first circuit's 206 minutes even after KLU and the larger steps: the
-fixture now loads vin, the ladder and the clocks with the other 27 slices (about twice the
-devices), and the drawn core splits each input pair into fingers and dummies and adds 607
-wiring capacitors. The ramps took 26 to 28 minutes against 20 minutes for the same deck with the
-schematic core on the day's first run, and the offset runs 59 to 116 s against 49 s on the first
-fixture.
-
-Where the time could come from next: the offset bench's 90 runs (each fixture run expands and
-evaluates about 430 transistors for 34 conversions), and the ramp's 160 conversions of the whole
-converter. Neither can lose conversions, samples or edge speed.
-
-The overrange bench of the datasheet converts 14 times on the whole converter (15.2 us), and
-took 84 CPU-seconds at typical and 159 CPU-seconds for slow_cold and fast_hot side by side (91 and
-67 s from deck to record). It runs outside CI (`make overrange`, records/risa_overrange.toml),
-since the sign-off is already over its budget.
+The two previous clean-clone runs, before the model, the logic and the flow were in, took 33.3
+minutes and about 223 CPU-minutes (commit 13924b5) and 28.7 minutes and 196.6 CPU-minutes of
+simulation (commit 192f948).

@@ -119,3 +119,9 @@ One model bench run took 60 to 70 s of CPU time (trip-point search 43 to 54 s, s
 5 s, noise 0.3 s, the model in Icarus 10 to 12 s), and one agreement run 101 to 120 s, of which
 the fixture search was 53 to 70 s, on an 8-core machine with a load average of 5 to 7. Most of the model's own time is the sine, whose codes swing across most slices at
 every conversion.
+
+In the clean-clone run of commit c9fce8c, with the locked rows' 10 seeds at each corner, the worst
+|DNL| was 0.44, 0.37 and 0.53 LSB and the worst |INL| 0.37, 0.23 and 0.53 LSB at typical,
+slow_cold and fast_hot, the lowest SNDR 31.6, 31.7 and 31.2 dB, and the agreement 0.008, 0.020
+and 0.036 LSB. The ladder fault was caught by the inl row. A model run took 71 to 156 s there,
+with eight runs side by side (doc/cpu_time.md).
