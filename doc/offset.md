@@ -53,6 +53,21 @@ Slice 31 meets the design target. Slice 1 misses it at every corner and exceeds 
 specification's 5 mV at typical and fast_hot, although the specification's row judges slices 15
 and 16 only. It stays on the pending list.
 
+`make offset-ends` ran again on the cells of commit 0f76038 (the 8/1 NMOS pair, which slice 31
+uses, and the core extracted):
+
+| Slice | Row | typical | slow_cold | fast_hot |
+|---|---|---|---|---|
+| 1 (PMOS) | sigma, at most 2.5 mV | 3.45 | 2.63 | 4.82 |
+| 31 (NMOS) | sigma, at most 2.5 mV | 2.27 | 2.34 | 2.27 |
+| 1 (PMOS) | mean, within 2.5 mV | -0.06 | 0.36 | -0.53 |
+| 31 (NMOS) | mean, within 2.5 mV | -1.16 | -1.03 | -1.36 |
+
+The netlist changed, so each sample draws differently from the first record. Slice 1's
+comparator did not change, yet its fast_hot sigma read 4.82 against 7.49 mV, so its spread rests
+on a few far samples (-12.2 and +9.5 mV here), and 30 samples pin it down only roughly. It still
+misses the target at every corner.
+
 Two changes were tried against slice 1 at fast_hot, 30 samples each:
 
 | Attempt | Slice 1 sigma (mV) | Slice 31 sigma (mV) |
