@@ -141,7 +141,7 @@ signoff/risa.toml BENCH --corner CORNER` unless a note says otherwise.
   with 3 kohm in series the held value settles well inside the 500 ns track phase (step row,
   0.77 to 1.23 mV).
 
-## Slice 1 offset far above the target (open)
+## Slice 1 offset far above the target (cause found, fix not yet in)
 
 - Seen: slice 1's comparator has an offset sigma of 7.49 mV at fast_hot, 5.12 mV at typical and
   3.20 mV at slow_cold (make offset-ends, schematic, 30 samples), against 2.5 mV, while slices
@@ -150,8 +150,14 @@ signoff/risa.toml BENCH --corner CORNER` unless a note says otherwise.
   go before the tail conducts, gave 7.47 mV), and not this release's resizing (the previous
   comparator gave 7.30 mV). At 0.525 V the pair carries the whole tail current in strong
   inversion, so its current-factor mismatch and the latch count for more.
-- Attempts: the two above, recorded in doc/offset.md. A pair with more width for its current or a
-  tail sized for the lower slices is next.
+- Attempts: the two above, recorded in doc/offset.md, and a third that found the cause: with
+  mismatch on one device group at a time (30 samples, fast_hot, schematic core), the latch's four
+  devices alone gave 6.78 mV and the pair alone 1.63 mV. At tap 1 the lvt pair leaves saturation
+  before dp and dm reach the regular-Vt latch pfets' threshold, so the latch decides with little
+  gain ahead of it.
+- Fix found, not yet built in: slices 1 to 7 with lvt latch pfets of 4/1 and an lvt pair of 50/2
+  gave 1.39 mV at fast_hot and 18.1 ns of decision time at slow_cold on a copy of the project
+  (doc/offset.md).
 
 ## Extracted NMOS slices above the offset target
 

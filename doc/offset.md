@@ -63,6 +63,29 @@ uses, and the core extracted):
 | 1 (PMOS) | mean, within 2.5 mV | -0.06 | 0.36 | -0.53 |
 | 31 (NMOS) | mean, within 2.5 mV | -1.16 | -1.03 | -1.36 |
 
+A third attempt split slice 1's fast_hot mismatch by device group on copies of the project
+(`mult=1e6` on every transistor outside the group, schematic core, 30 samples each, offset_ends
+bench): every device 7.49 mV, the latch's four devices alone 6.78 mV, the input pair alone 1.63,
+the reset switches 0.99, the tail 0.68 and the samplers and buffers 0.79. So at tap 1, unlike
+slices 14 and 15, the latch sets the offset: the lvt pair leaves saturation while dp and dm are
+still below the threshold of the regular-Vt latch pfets, which then decide with little gain ahead
+of them. Comparators of their own for slices 1 to 7, tried on a copy, on the schematic at fast_hot
+with 30 samples:
+
+| Slices 1 to 7 | Slice 1 sigma (mV) | Decision at slow_cold (kick bench) |
+|---|---|---|
+| as now | 7.49 | 18.2 ns |
+| regular-Vt pair 25/2 | 2.29 | 80.7 ns, over the row's 30 ns |
+| lvt latch pfets 4/1 | 1.80 | not run |
+| lvt latch pfets 4/1 and an lvt pair of 50/2 | 1.39 | 18.1 ns |
+
+The last one meets the target with the same decision time, and slices 14 to 17 kept their
+sigmas (1.83, 1.79, 1.98 and 1.73 mV, offset bench, fast_hot, schematic). It is not in the
+converter yet: it adds a comparator and slice cell for slices 1 to 7, a load-slice copy in the
+fixture, and the model bench's trip deck must use it, and then the ramp, kick, offset-ends and
+model runs must be repeated, which did not fit this release. These runs used the 6/1 NMOS pair
+of the time, which bears on slice 31 only.
+
 The netlist changed, so each sample draws differently from the first record. Slice 1's
 comparator did not change, yet its fast_hot sigma read 4.82 against 7.49 mV, so its spread rests
 on a few far samples (-12.2 and +9.5 mV here), and 30 samples pin it down only roughly. It still
