@@ -76,9 +76,10 @@ done about it and the test or run that now covers it. The runs named here are be
    * - PMOS offset at fast_hot was 2.5 times the typical one (3.95 mV, one sample at +15.2 mV).
      - high
      - Runs with mismatch on one group of devices at a time showed the reset switches as the cause
-       (doc/failures.md). The drain resets grew to 1/0.5 and the pair to 25/2. The 2.5 mV target
-       is not met everywhere yet: slice 1 (7.5 mV at fast_hot) and, extracted, slices 14 and 16
-       at fast_hot are above it, and the item is on the pending list.
+       (doc/failures.md). The drain resets grew to 1/0.5 and the pair to 25/2, and the drawn NMOS
+       pair to four 2/1 fingers. The 2.5 mV target is not met everywhere yet: slice 1 (4.8 mV at
+       fast_hot, set by its latch, with a fix found on a copy) and, extracted, slices 14 and 15 at
+       fast_hot (3.3 and 2.9 mV, raised by clk_p's coupling) are above it, on the pending list.
      - ``offset`` bench (30 samples, every corner), and ``make offset-ends`` for slices 1 and 31
        (doc/offset.md).
    * - The mid-scale fixture was lighter than the converter: 4 sampler pairs on vin and 4 hold
@@ -105,9 +106,10 @@ done about it and the test or run that now covers it. The runs named here are be
    * - The sign-off would not fit a two-core CI run once complete.
      - high
      - KLU, a 25 ns maximum step in the converter benches and 10 ns in the offset bench (same codes
-       and trip points within the search's resolution), and the encoder left out of the offset
-       fixture.
-     - ``doc/cpu_time.md``, from the clean-clone run.
+       and trip points within the search's resolution), device bypass in the ramp and the model's
+       trip deck, and the encoder left out of the offset fixture. Still over the plan's budget
+       (about 315 against 190 CPU-minutes), on the pending list.
+     - ``doc/cpu_time.md``, from the clean-clone run of commit c9fce8c.
    * - Cells were defined several times in one deck, so include order could decide which copy of the
        drawn core is simulated.
      - low
