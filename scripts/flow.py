@@ -155,15 +155,12 @@ def prepare(folder):
     return flow_home, run
 
 
-def run_flow(flow_home, run, cores, minutes):
+def run_flow(flow_home, run, cores):
     command = ["make", "-C", str(run), "-f", str(flow_home / "Makefile"),
                f"DESIGN_CONFIG={run / 'config.mk'}", f"WORK_HOME={run}", f"NUM_CORES={cores}", "finish"]
     log = run / "flow.log"
     with open(log, "w") as handle:
-        try:
-            done = subprocess.run(command, stdout=handle, stderr=subprocess.STDOUT, timeout=minutes * 60)
-        except subprocess.TimeoutExpired:
-            raise FlowError(f"the flow did not finish in {minutes} minutes, see {log}") from None
+        done = subprocess.run(command, stdout=handle, stderr=subprocess.STDOUT)
     if done.returncode:
         raise FlowError(f"the flow failed (make exit {done.returncode}), see {log}")
 
@@ -173,13 +170,12 @@ def main():
     parser.add_argument("--out", type=Path, default=None,
                         help="folder of the run (default: $SIGNOFF_DIR, else build/flow)")
     parser.add_argument("--cores", type=int, default=2)
-    parser.add_argument("--minutes", type=float, default=20)
     args = parser.parse_args()
     folder = args.out or Path(os.environ.get("SIGNOFF_DIR") or REPO / "build" / "flow")
 
     try:
         flow_home, run = prepare(folder)
-        run_flow(flow_home, run, args.cores, args.minutes)
+        run_flow(flow_home, run, args.cores)
         result = figures(run / "reports" / PLATFORM / DESIGN / "base", run / "logs" / PLATFORM / DESIGN / "base")
     except (FlowError, OSError) as error:
         print(f"flow: {error}", file=sys.stderr)

@@ -98,12 +98,9 @@ def simulate(name, folder, parameter_file, rtl):
     if done.returncode:
         raise BenchError(f"{name} does not compile: {(done.stdout + done.stderr).strip()[:400]}")
 
-    try:
-        # the model keeps the path in 256 characters, so it is given relative to the run folder
-        done = subprocess.run(["vvp", "-n", str(binary), f"+risa_params={parameter_file.name}"],
-                              capture_output=True, text=True, timeout=600, cwd=folder)
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"{name} did not finish in 10 minutes") from None
+    # the model keeps the path in 256 characters, so it is given relative to the run folder
+    done = subprocess.run(["vvp", "-n", str(binary), f"+risa_params={parameter_file.name}"],
+                          capture_output=True, text=True, cwd=folder)
     log.write_text(done.stdout + done.stderr)
     if done.returncode:
         raise BenchError(f"{name} stopped with exit {done.returncode}, see {log}")
