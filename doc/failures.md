@@ -187,3 +187,25 @@ signoff/risa.toml BENCH --corner CORNER` unless a note says otherwise.
   power-up.
 - Fix: the first load after reset only arms the register, so d stays 0 and valid low until the
   second load. The same test counts no unknown bit now.
+
+## Extracted PMOS slices above the offset target at fast_hot (open)
+
+- Seen: slices 14 and 15 of the extracted core read 3.27 and 2.94 mV at fast_hot against 1.8 mV
+  on the schematic core (clean-clone run of commit c9fce8c, 30 samples).
+- Cause: the edge of clk_p coupled into dp, dm and the latch nodes. On the schematic core at
+  fast_hot, with shared draws, slice 15 read 1.77 mV as drawn in the schematic, 3.22 mV with the
+  extraction's capacitances at those nodes added and 3.82 mV with only their four capacitors to
+  clk_p (doc/offset.md).
+- Attempt: one empty met3 track on each side of the clk track in the comparator lowered the
+  extracted coupling only from 1.20 to 1.02 fF (dp, dm) and 2.40 to 2.04 fF (latch nodes), since
+  most of it sits in the reset switches, so it was not kept. The reset switches are next.
+
+## Model decisions lost at large overdrive, and a slow encoder
+
+- Seen: with a fitted t0 below zero, 199 of 299 conversions of the model came out unknown, and
+  the 4099-conversion sine took 45 s in Icarus (model bench, while it was built).
+- Cause: Icarus takes a negative delay as a huge unsigned one, so the latch never saw the
+  decision. The encoder's loop over lines and bits ran at every change of a line, about 48 times
+  a conversion near Nyquist.
+- Fix: the decision delay is clamped at zero, and the encoder ORs each line's index in one pass
+  (the same codes on a ramp and a sine record), which brought the sine to 10 s.
