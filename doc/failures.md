@@ -193,9 +193,9 @@ signoff/risa.toml BENCH --corner CORNER` unless a note says otherwise.
 - Seen: slices 14 and 15 of the extracted core read 3.27 and 2.94 mV at fast_hot against 1.8 mV
   on the schematic core (clean-clone run of commit c9fce8c, 30 samples).
 - Cause: the edge of clk_p coupled into dp, dm and the latch nodes. On the schematic core at
-  fast_hot, with shared draws, slice 15 read 1.77 mV as drawn in the schematic, 3.22 mV with the
-  extraction's capacitances at those nodes added and 3.82 mV with only their four capacitors to
-  clk_p (doc/offset.md).
+  fast_hot, with shared draws, slice 15 read 1.77 mV as it stands, 3.22 mV with the extraction's
+  capacitances at those nodes added and 3.82 mV with only their four capacitors to clk_p
+  (doc/offset.md).
 - Attempt: one empty met3 track on each side of the clk track in the comparator lowered the
   extracted coupling only from 1.20 to 1.02 fF (dp, dm) and 2.40 to 2.04 fF (latch nodes), since
   most of it sits in the reset switches, so it was not kept. The reset switches are next.
