@@ -72,19 +72,27 @@ still below the threshold of the regular-Vt latch pfets, which then decide with 
 of them. Comparators of their own for slices 1 to 7, tried on a copy, on the schematic at fast_hot
 with 30 samples:
 
-| Slices 1 to 7 | Slice 1 sigma (mV) | Decision at slow_cold (kick bench) |
-|---|---|---|
-| as now | 7.49 | 18.2 ns |
-| regular-Vt pair 25/2 | 2.29 | 80.7 ns, over the row's 30 ns |
-| lvt latch pfets 4/1 | 1.80 | not run |
-| lvt latch pfets 4/1 and an lvt pair of 50/2 | 1.39 | 18.1 ns |
+| Slices 1 to 7 | Slice 1 sigma, typical / slow_cold / fast_hot (mV) | Decision at slow_cold (kick bench) | Power at typical (ramp) |
+|---|---|---|---|
+| as now | 5.12 / 3.20 / 7.49 | 18.2 ns | 17.65 uW |
+| regular-Vt pair 25/2 | not run / not run / 2.29 | 80.7 ns, over the row's 30 ns | not run |
+| lvt latch pfets 4/1 | 1.95 / 2.08 / 1.80 | 18.1 ns | 18.20 uW |
+| lvt latch pfets 4/1 and an lvt pair of 50/2 | 1.53 / 1.54 / 1.39 | 18.1 ns | 20.11 uW |
 
-The last one meets the target with the same decision time, and slices 14 to 17 kept their
-sigmas (1.83, 1.79, 1.98 and 1.73 mV, offset bench, fast_hot, schematic). It is not in the
-converter yet: it adds a comparator and slice cell for slices 1 to 7, a load-slice copy in the
-fixture, and the model bench's trip deck must use it, and then the ramp, kick, offset-ends and
-model runs must be repeated, which did not fit this release. These runs used the 6/1 NMOS pair
-of the time, which bears on slice 31 only.
+The power column is from the ramp at typical on that copy (schematic core, the register before
+its arming stage). The last variant meets the target at every corner with margin, with kick
+figures within 0.02 mV of the present design (kick bench at every corner), and slices 14 to 17
+kept their sigmas (1.83, 1.79, 1.98 and 1.73 mV, offset bench, fast_hot, schematic); the ramp at
+typical had no missing codes and no code errors. It costs about 2.5 uW, which takes the converter
+just over the 20 uW stretch goal, while the latch change alone costs 0.55 uW with a thinner
+margin (2.08 mV at slow_cold). Sensitivity decks without mismatch predict slices 7, 8 and 13 at
+about 3.5, 3.3 and 2.7 mV at fast_hot with the present comparator and about 1.7 mV with the new
+one, so the variant may be worth extending to slice 13; these are predictions, not 30-sample
+figures. Neither variant is in the converter yet: each adds a comparator and slice cell for the
+low slices, a load-slice copy in the fixture (for the pair change), and the model bench's trip
+deck must use it, after which the ramp, kick, offset-ends and model runs must be repeated, which
+did not fit this release. These runs used the 6/1 NMOS pair of the time, which bears on slice 31
+only (1.89 to 2.47 mV there across the variants, from the changed draws alone).
 
 The netlist changed, so each sample draws differently from the first record. Slice 1's
 comparator did not change, yet its fast_hot sigma read 4.82 against 7.49 mV, so its spread rests
