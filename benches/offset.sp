@@ -20,14 +20,17 @@ xfixture vin clk vrefl vrefh onehot13 onehot14 onehot15 onehot16 onehot17 vdd 0 
 + v(xfixture.xdut.t17) v(xfixture.xdut.tap14) v(xfixture.xdut.tap15) v(xfixture.xdut.tap16)
 + v(xfixture.tap17)
 
-* Two warm-up conversions at 0.85 V, then eight steps of successive approximation for each
-* of slices 14, 15, 16 and 17 in turn, over +-20 mV about the tap that the slice reads
-* (0.16 mV at the end). The loop stops the run 600 ns after each sampling edge, in the
-* track phase, reads the slice's thermometer bit and sets the input of the next conversion.
-* The measure reads only the waveforms: every conversion brackets each trip point.
+* Two warm-up conversions at 0.85 V, then six steps of successive approximation for each
+* of slices 14, 15, 16 and 17 in turn, over +-20 mV about the tap that the slice reads.
+* The last step is 0.625 mV, which adds 0.18 mV rms to a trip point against the 1.5 to 3.3 mV
+* sigma that the rows judge; eight steps took a third more time. Against eight steps the
+* trip points moved by 0.16 to 0.47 mV (two samples, typical). The loop stops the run 600 ns
+* after each sampling edge, in the track phase, reads the slice's thermometer bit and sets the
+* input of the next conversion. The measure reads only the waveforms: every conversion
+* brackets each trip point.
 .control
 let warm = 2
-let steps = 8
+let steps = 6
 let total = warm + 4 * steps
 let n = 1
 while n le total

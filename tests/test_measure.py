@@ -156,23 +156,23 @@ def test_decode_line_13_left_high_is_a_penalty():
 def test_offset_signs_and_sizes():
     result = offset.analyse(load("offset_clean.txt", offset.REQUIRED), warmup=2)
     # trips 0.8531, 0.8772, 0.8981 and 0.9210 V against taps 0.85, 0.875, 0.9 and 0.925 V,
-    # found to within the last 0.16 mV step
-    assert result["slice14_mv"] == pytest.approx(3.1, abs=0.2)
-    assert result["pmos_mv"] == pytest.approx(2.2, abs=0.2)
-    assert result["nmos_mv"] == pytest.approx(-1.9, abs=0.2)
-    assert result["slice17_mv"] == pytest.approx(-4.0, abs=0.2)
+    # found to within the last 0.625 mV step
+    assert result["slice14_mv"] == pytest.approx(3.1, abs=0.32)
+    assert result["pmos_mv"] == pytest.approx(2.2, abs=0.32)
+    assert result["nmos_mv"] == pytest.approx(-1.9, abs=0.32)
+    assert result["slice17_mv"] == pytest.approx(-4.0, abs=0.32)
 
 
 def test_offset_zero_above_a_one_is_a_penalty():
     result = offset.analyse(load("offset_overlap.txt", offset.REQUIRED), warmup=2)
     assert result["nmos_mv"] == offset.PENALTY_MV
-    assert result["pmos_mv"] == pytest.approx(2.2, abs=0.2)
+    assert result["pmos_mv"] == pytest.approx(2.2, abs=0.32)
 
 
 def test_offset_trip_outside_the_search_is_a_penalty():
     result = offset.analyse(load("offset_outside.txt", offset.REQUIRED), warmup=2)
     assert result["slice17_mv"] == offset.PENALTY_MV
-    assert result["slice14_mv"] == pytest.approx(3.1, abs=0.2)
+    assert result["slice14_mv"] == pytest.approx(3.1, abs=0.32)
 
 
 def test_offset_end_slices():

@@ -188,7 +188,8 @@ def decode_case(filename, codes, moves, line13_falls=True):
     record.write(filename)
 
 
-# offset: 2 warm-up edges, then 8 steps of successive approximation for each of slices 14 to 17
+# offset: 2 warm-up edges, then 6 steps of successive approximation for each of slices 14 to 17
+# (the end slices' search outside the sign-off takes 8)
 OFFSET_SLICES = (("v(xfixture.t14)", "v(xfixture.xdut.tap14)", 14),
                  ("v(xfixture.xdut.t15)", "v(xfixture.xdut.tap15)", 15),
                  ("v(xfixture.xdut.t16)", "v(xfixture.xdut.tap16)", 16),
@@ -198,13 +199,13 @@ END_SLICES = (("v(xfixture.t1)", "v(xfixture.tap1)", 1),
               ("v(xfixture.t31)", "v(xfixture.tap31)", 31))
 
 
-def offset_case(filename, trips, overlap=None, slices=OFFSET_SLICES):
+def offset_case(filename, trips, overlap=None, slices=OFFSET_SLICES, steps=6):
     """The bench's search over +-20 mV about each tap against known trip points (volts, by slice).
 
     overlap names a slice whose bit reads wrong in the first step of its own search, at its
     tap, 1.9 mV from the trip, which leaves a 0 above a 1.
     """
-    warm, steps = 2, 8
+    warm = 2
     total = warm + len(slices) * steps
     edges = [(1 + n) * US for n in range(total + 1)]
     stop = edges[-1] + 0.2 * US
@@ -321,7 +322,7 @@ def main():
     offset_case("offset_clean.txt", trips)
     offset_case("offset_overlap.txt", trips, overlap=16)
     offset_case("offset_outside.txt", {**trips, 17: 0.9500})
-    offset_case("offset_ends.txt", {1: 0.5227, 31: 1.2781}, slices=END_SLICES)
+    offset_case("offset_ends.txt", {1: 0.5227, 31: 1.2781}, slices=END_SLICES, steps=8)
 
 
 if __name__ == "__main__":
