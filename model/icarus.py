@@ -72,16 +72,17 @@ class Model:
     def sine(self, vrefl, vrefh, aperture_s, tau_s):
         """SNDR of a coherent sine near Nyquist and near full scale.
 
-        The input moves in steps of half the sampler's time constant over the eight time
-        constants before each sampling instant, so the held value is the sampler's RC response
-        to a moving input there.
+        The input moves in steps of one sampler time constant over the six time constants
+        before each sampling instant, so the held value is the sampler's RC response to a
+        moving input there. Half-constant steps over eight constants gave 31.555 against
+        31.561 dB (typical, seed 1) in twice the time.
         """
         tau_ns = tau_s * 1e9
         _, codes = self._simulate("sine", SINE_CONVERSIONS + WARMUP, [
             "+stimulus=sine", f"+center={(vrefh + vrefl) / 2:.9f}",
             f"+amplitude={SINE_AMPLITUDE * (vrefh - vrefl):.9f}", f"+cycles={SINE_CYCLES}", f"+record={SINE_CONVERSIONS}",
-            f"+aperture_ns={aperture_s * 1e9:.6f}", f"+fine_ns={tau_ns / 2:.6f}",
-            f"+window_ns={8 * tau_ns:.6f}"])
+            f"+aperture_ns={aperture_s * 1e9:.6f}", f"+fine_ns={tau_ns:.6f}",
+            f"+window_ns={6 * tau_ns:.6f}"])
         np.savetxt(os.path.join(self.folder, "codes_sine.csv"), codes, fmt="%d",
                    header=f"codes of {SINE_CONVERSIONS} conversions of a sine with {SINE_CYCLES} cycles")
         return linearity.sndr_db(codes, SINE_CYCLES)

@@ -165,13 +165,18 @@ module risa_encoder_model (
   output logic [4:0]  code
 );
 
-  // One pass over the lines, each ORing its own index into code. Icarus runs this block at
-  // every change of a line, about 48 times a conversion near Nyquist, and a nested loop over
-  // lines and bits took 13 ms a conversion there.
-  always_comb begin
-    code = '0;
+  // the lines whose index has bit b set, as a mask over lines 31 to 1
+  function automatic logic [31:1] lines_with_bit(input integer b);
     for (int k = 1; k <= 31; k++)
-      code = code | ({5{onehot[k]}} & 5'(k));
+      lines_with_bit[k] = (k >> b) & 1;
+  endfunction
+
+  // One OR tree a bit over a constant mask. Icarus runs these at every change of a line,
+  // about 48 times a conversion near Nyquist; a loop over the 31 lines took 1.3 ms a
+  // conversion there, and a nested loop over lines and bits 13 ms.
+  for (genvar b = 0; b < 5; b++) begin : tree
+    localparam logic [31:1] LINES = lines_with_bit(b);
+    assign code[b] = |(onehot & LINES);
   end
 
 endmodule

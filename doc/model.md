@@ -79,8 +79,10 @@ above vrefh, by code density: transition k lies half a step below the level reac
 many conversions as had codes below k. DNL and INL are in LSB of the endpoint line through the
 first and last transitions. SNDR is taken from 4096 conversions of a coherent sine with 2039
 cycles (498 kHz), 0.98 of full scale, against every other bin up to half the rate. The sine
-moves in steps of half the sampler's time constant over the eight time constants before each
-sampling instant, so the held value is the sampler's response to a moving input.
+moves in steps of one sampler time constant over the six time constants before each sampling
+instant, so the held value is the sampler's response to a moving input. Half-constant steps
+over eight constants gave 31.555 against 31.561 dB (typical, seed 1, model bench of commit
+fccdb37's block runs) in twice the Icarus time.
 
 ## Agreement with the drawn core
 
