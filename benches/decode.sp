@@ -6,10 +6,12 @@
 .include ../cells/risa_clock.spice
 .include ../cells/risa_sampler.spice
 .include ../cells/risa_comparator_p.spice
+.include ../cells/risa_comparator_p_low.spice
 .include ../cells/risa_comparator_n.spice
 .include ../cells/risa_latch.spice
 .include ../cells/risa_mux.spice
 .include ../cells/risa_slice_p.spice
+.include ../cells/risa_slice_p_low.spice
 .include ../cells/risa_slice_n.spice
 .include ../cells/risa_encoder.spice
 

@@ -2,9 +2,10 @@
 
 * The other 27 slices load vin, the ladder and the clocks with their ladder segments, both
 * samplers and their comparator's input devices. Tail, input pair and drain resets are copied
-* from risa_comparator_p and risa_comparator_n and must stay equal to them. The latch, buffers,
-* NAND latch and multiplexer of a load slice drive nothing that vin or the ladder sees, so they
-* are left out to keep the offset bench's 90 runs short.
+* from risa_comparator_p and risa_comparator_n and must stay equal to them; risa_comparator_p_low
+* of slices 1 to 7 differs only in its latch. The latch, buffers, NAND latch and multiplexer of
+* a load slice drive nothing that vin or the ladder sees, so they are left out to keep the
+* offset bench's 90 runs short.
 .subckt slice_load_p vin below tap track track_b clk_p vdd vss
 xsegment below tap vss sky130_fd_pr__res_high_po w=1.41 l=21.5
 xsamplevin vin vin_s track track_b vdd vss risa_sampler
@@ -36,7 +37,7 @@ xdut vin tap13 tap17 track track_b clk_n clk_p vss vdd t14 tb14
 + onehot14 onehot15 onehot16 onehot17 vdd vss risa_midscale
 
 * slices 1 to 13, slice 1 whole so that its trip point can be searched too
-xend1 vin vrefl tap1 track track_b clk_p vss vdd t1 tb1 onehot1 vdd vss risa_slice_p
+xend1 vin vrefl tap1 track track_b clk_p vss vdd t1 tb1 onehot1 vdd vss risa_slice_p_low
 xload2  vin tap1  tap2  track track_b clk_p vdd vss slice_load_p
 xload3  vin tap2  tap3  track track_b clk_p vdd vss slice_load_p
 xload4  vin tap3  tap4  track track_b clk_p vdd vss slice_load_p

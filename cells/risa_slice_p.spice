@@ -1,4 +1,4 @@
-* risa slice with PMOS-input comparator, slices 1 to 15
+* risa slice with PMOS-input comparator, slices 8 to 15
 
 .subckt risa_slice_p vin below tap track track_b clk_p sel selb t tb onehot vdd vss
 

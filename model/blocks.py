@@ -184,10 +184,12 @@ def trip_deck(run, core_file, name, bypass, max_step):
     for k in trips.SLICES:
         below = "vrefl" if k == 1 else f"tap{k - 1}"
         select = "0 vdd" if k == 31 else f"t{k + 1} tb{k + 1}"
+        # each slice is the cell that the converter's own netlist places there
+        cell = converter_lines(rf"^xs{k}\s")[0].split()[-1] if k <= 13 or k >= 18 else None
         if k <= 13:
-            lines.append(f"xs{k} vin{k} {below} tap{k} track track_b clk_p {select} t{k} tb{k} onehot{k} vdd 0 risa_slice_p")
+            lines.append(f"xs{k} vin{k} {below} tap{k} track track_b clk_p {select} t{k} tb{k} onehot{k} vdd 0 {cell}")
         elif k >= 18:
-            lines.append(f"xs{k} vin{k} {below} tap{k} track track_b clk_n {select} t{k} tb{k} onehot{k} vdd 0 risa_slice_n")
+            lines.append(f"xs{k} vin{k} {below} tap{k} track track_b clk_n {select} t{k} tb{k} onehot{k} vdd 0 {cell}")
         elif k == 14:
             lines.append("* drawn core, the old vin net held by vin_core for its wiring capacitance")
             lines.append("xmid vin_core tap13 tap17 track track_b clk_n clk_p t18 tb18 t14 tb14 onehot14 onehot15 "

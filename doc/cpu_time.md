@@ -70,6 +70,42 @@ commit 06fa0e3, one run each). `reltol=2e-3` cut iterations by a quarter and als
 on those 20 us, but together with bypass it moved one conversion by a code, so it is not used.
 A larger maximum step saved little (8% at 100 ns), since the edges set the step.
 
+### Fourth attempt (this release)
+
+Offset bench. The search is the part that can shrink without touching the simulator: each of
+the four slices now takes six steps of successive approximation instead of eight, so a run is 26
+conversions instead of 34. The last step is 0.625 mV, which adds 0.18 mV rms to a trip point
+against the 1.5 to 3.3 mV sigma that the rows judge. Against eight steps the trip points moved by
+0.16 to 0.47 mV (two samples at typical, `signoff sim signoff/risa.toml offset --corner typical
+--samples 2`, commit fccdb37 against f6579c3), and a run took 35 s against 46 to 53 s beside
+the other. With six steps a 20 ns maximum step moved the trip points by 0.04 mV at most and
+saved under 2 s, so the step stays at 10 ns.
+
+Model bench. Its Icarus part took 10.5 s of each run's 53 to 79 s (ten runs at typical, `signoff
+sim signoff/risa.toml model --corner typical -j 1`, commit fccdb37), nearly all in the sine.
+The encoder's loop over the 31 lines ran at every change of a line; as five OR trees over
+constant masks it gives the same codes in half the time (10.0 against 5.5 s for the sine, seed 1).
+The sine now moves in steps of one sampler time constant over six constants, not half a
+constant over eight (31.561 against 31.555 dB, 3.6 s). The trip-point run of the 31 slices
+spends about 13 of its 38 s expanding the netlist: the kit's models expand each transistor to
+about a hundred lines, and ngspice's expansion time grows faster than the deck (2.7 s for the
+offset fixture's 112,000 lines, 12 s for the model's 262,000, 30 s for the whole converter's
+341,000; 0.8 s for 200 lone nfets and 18 s for 1,600). That part is the kit's and the
+simulator's and stays.
+
+Ramp. On the first 20 us at typical (`rusage all`, one run of each beside the others):
+
+| Ramp deck | Iterations | Accepted points | Rejected points | Codes and power against the deck in use |
+|---|---|---|---|---|
+| in use: bypass, 25 ns | 25,924 | 4,068 | 1,212 | 17 codes, 20.367 uW |
+| `itl4=25` | 25,924 | 4,068 | 1,212 | the same |
+| 50 ns maximum step | 25,310 | 3,768 | 1,238 | the same codes, 20.367 uW |
+| without bypass | 25,661 | 4,076 | 1,188 | the same codes, 20.372 uW |
+| `trtol=14` | 20,002 | 2,899 | 814 | one conversion a code lower (code 1, 0.1 LSB above slice 1's tap), 20.256 uW |
+
+The rejected points are truncation-error rejections (a larger Newton limit changes nothing), and
+the one setting that cuts them moves a decision, so the ramp is unchanged.
+
 ## Whole sign-off
 
 The clean-clone run of this release (`../shared/bin/ci-clean-clone` on commit c9fce8c of main, 8

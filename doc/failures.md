@@ -141,7 +141,7 @@ signoff/risa.toml BENCH --corner CORNER` unless a note says otherwise.
   with 3 kohm in series the held value settles well inside the 500 ns track phase (step row,
   0.77 to 1.23 mV).
 
-## Slice 1 offset far above the target (cause found, fix not yet in)
+## Slice 1 offset far above the target
 
 - Seen: slice 1's comparator has an offset sigma of 7.49 mV at fast_hot, 5.12 mV at typical and
   3.20 mV at slow_cold (make offset-ends, schematic, 30 samples), against 2.5 mV, while slices
@@ -155,8 +155,10 @@ signoff/risa.toml BENCH --corner CORNER` unless a note says otherwise.
   devices alone gave 6.78 mV and the pair alone 1.63 mV. At tap 1 the lvt pair leaves saturation
   before dp and dm reach the regular-Vt latch pfets' threshold, so the latch decides with little
   gain ahead of it.
-- Fix found, not yet built in: slices 1 to 7 with lvt latch pfets of 4/1 and an lvt pair of 50/2
-  gave 1.39 mV at fast_hot and 18.1 ns of decision time at slow_cold on a copy of the project
+- Fix: slices 1 to 7 have a comparator of their own, risa_comparator_p_low, with lvt latch
+  pfets of 4/1. Slice 1 reads 1.77, 1.95 and 1.90 mV at typical, slow_cold and fast_hot (make
+  offset-ends, 30 samples), for 0.54 uW more at typical (19.72 uW). An lvt pair of 50/2 as well
+  gave 1.39 mV at fast_hot on a copy, but took the converter over the 20 uW stretch goal
   (doc/offset.md).
 
 ## Extracted NMOS slices above the offset target
@@ -208,4 +210,6 @@ signoff/risa.toml BENCH --corner CORNER` unless a note says otherwise.
   decision. The encoder's loop over lines and bits ran at every change of a line, about 48 times
   a conversion near Nyquist.
 - Fix: the decision delay is clamped at zero, and the encoder ORs each line's index in one pass
-  (the same codes on a ramp and a sine record), which brought the sine to 10 s.
+  (the same codes on a ramp and a sine record), which brought the sine to 10 s. Later each code
+  bit became one OR over a constant mask of lines, with the same codes on the sine of a typical
+  run and 5.5 s.

@@ -87,12 +87,29 @@ typical had no missing codes and no code errors. It costs about 2.5 uW, which ta
 just over the 20 uW stretch goal, while the latch change alone costs 0.55 uW with a thinner
 margin (2.08 mV at slow_cold). Sensitivity decks without mismatch predict slices 7, 8 and 13 at
 about 3.5, 3.3 and 2.7 mV at fast_hot with the present comparator and about 1.7 mV with the new
-one, so the variant may be worth extending to slice 13; these are predictions, not 30-sample
-figures. Neither variant is in the converter yet: each adds a comparator and slice cell for the
-low slices, a load-slice copy in the fixture (for the pair change), and the model bench's trip
-deck must use it, after which the ramp, kick, offset-ends and model runs must be repeated, which
-did not fit this release. These runs used the 6/1 NMOS pair of the time, which bears on slice 31
-only (1.89 to 2.47 mV there across the variants, from the changed draws alone).
+one; these are predictions, not 30-sample figures. These runs used the 6/1 NMOS pair of the
+time, which bears on slice 31 only (1.89 to 2.47 mV there across the variants, from the changed
+draws alone).
+
+The latch change is now in the converter: slices 1 to 7 use risa_slice_p_low, whose comparator
+risa_comparator_p_low differs from risa_comparator_p only in its lvt 4/1 latch pfets. It keeps
+the converter under the 20 uW stretch goal, which the larger pair would not, and the load slices
+of the fixture stay as they were, since their tail, pair and resets did not change. On the
+converter as committed (`make offset-ends`, and `signoff sim signoff/risa.toml ramp` and `kick`
+at every corner, extracted core):
+
+| Figure | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| slice 1 sigma, at most 2.5 mV | 1.77 | 1.95 | 1.90 |
+| slice 1 mean, within 2.5 mV | 1.18 | 1.12 | 1.20 |
+| slice 31 sigma, at most 2.5 mV | 2.26 | 2.29 | 2.20 |
+| slice 31 mean, within 2.5 mV | -0.76 | -0.65 | -0.97 |
+| ramp: missing codes, code errors | 0, 0 | 0, 0 | 0, 0 |
+| power (uW) | 19.72 | 14.17 | 32.67 |
+| decision, slowest of slices 1, 15, 16 and 31 (ns) | 11.3 | 28.8 | 8.0 |
+| kick and step (mV) | 0.97, 0.95 | 0.78, 0.75 | 1.21, 1.20 |
+
+Power at typical rose from 19.18 to 19.72 uW. Slices 8 to 13 keep the regular-Vt latch.
 
 The netlist changed, so each sample draws differently from the first record. Slice 1's
 comparator did not change, yet its fast_hot sigma read 4.82 against 7.49 mV, so its spread rests
