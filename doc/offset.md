@@ -110,6 +110,12 @@ at every corner, extracted core):
 | kick and step (mV) | 0.97, 0.95 | 0.78, 0.75 | 1.21, 1.20 |
 
 Power at typical rose from 19.18 to 19.72 uW. Slices 8 to 13 keep the regular-Vt latch.
+The model bench's trip-point run gives every slice's offset at its seed, and over its ten seeds
+at fast_hot (`signoff sim signoff/risa.toml model --corner fast_hot`, commit d117ef3) the pooled
+sigma was 1.48 mV for slices 1 to 7, 2.61 mV for slices 8 to 13, 3.5 mV for the drawn slices 14
+and 15, 1.85 mV for 16 and 17 and 1.79 mV for 18 to 31. Ten seeds pin a slice's sigma only to
+about a quarter, so slices 8 to 13 sit at the target rather than clearly above it. The same
+latch for them would cost about 0.46 uW more and take the converter over the stretch goal.
 
 The netlist changed, so each sample draws differently from the first record. Slice 1's
 comparator did not change, yet its fast_hot sigma read 4.82 against 7.49 mV, so its spread rests
