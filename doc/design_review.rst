@@ -77,9 +77,10 @@ done about it and the test or run that now covers it. The runs named here are be
      - high
      - Runs with mismatch on one group of devices at a time showed the reset switches as the cause
        (doc/failures.md). The drain resets grew to 1/0.5 and the pair to 25/2, and the drawn NMOS
-       pair to four 2/1 fingers. The 2.5 mV target is not met everywhere yet: slice 1 (4.8 mV at
-       fast_hot, set by its latch, with a fix found on a copy) and, extracted, slices 14 and 15 at
-       fast_hot (3.3 and 2.9 mV, raised by clk_p's coupling) are above it, on the pending list.
+       pair to four 2/1 fingers. Slice 1's offset was set by its latch, and slices 1 to 7 now use
+       a comparator with lvt 4/1 latch pfets (1.77 to 1.95 mV). The 2.5 mV target is not met
+       everywhere yet: the extracted slices 14 and 15 at fast_hot, raised by clk_p's coupling, are
+       above it, on the pending list.
      - ``offset`` bench (30 samples, every corner), and ``make offset-ends`` for slices 1 and 31
        (doc/offset.md).
    * - The mid-scale fixture was lighter than the converter: 4 sampler pairs on vin and 4 hold

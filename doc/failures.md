@@ -198,9 +198,12 @@ signoff/risa.toml BENCH --corner CORNER` unless a note says otherwise.
   fast_hot, with shared draws, slice 15 read 1.77 mV as it stands, 3.22 mV with the extraction's
   capacitances at those nodes added and 3.82 mV with only their four capacitors to clk_p
   (doc/offset.md).
-- Attempt: one empty met3 track on each side of the clk track in the comparator lowered the
+- Attempts: one empty met3 track on each side of the clk track in the comparator lowered the
   extracted coupling only from 1.20 to 1.02 fF (dp, dm) and 2.40 to 2.04 fF (latch nodes), since
-  most of it sits in the reset switches, so it was not kept. The reset switches are next.
+  most of it sits in the reset switches, so it was not kept. Resets driven by track gave 3.54 mV
+  at slice 15 against 3.74 mV with the coupling (schematic core with the four capacitors,
+  fast_hot), and equal capacitors from clk_n gave 2.68 mV, the best so far; neither reaches
+  2.5 mV, so neither is drawn (doc/offset.md).
 
 ## Model decisions lost at large overdrive, and a slow encoder
 

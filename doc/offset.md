@@ -172,6 +172,29 @@ So the edge of clk_p, coupled into dp, dm and the latch nodes, raises the fast_h
 rail capacitances dilute it. In the drawing, clk_p runs on a met3 track between the dp/dm track
 and the latch track. Spacing it one empty track from each (a second try, not kept) lowered the
 extracted coupling only from 1.20 to 1.02 fF and from 2.40 to 2.04 fF, so most of it sits in the
-reset switches themselves, whose gates are clk_p and whose drains are these nodes. The next step
-is a change to the reset switches (smaller gate overlap for their drive, or a clock of their own
-that settles before the tail turns on), which also bears on slice 1.
+reset switches themselves, whose gates are clk_p and whose drains are these nodes.
+
+Two more attempts were made on a copy of the project, again on the schematic core at fast_hot
+with 30 samples and the four coupling capacitors as the extraction has them. Waveforms of sample 1
+show how the coupling acts: the latch nodes start evaluation at about -0.22 V with it, against
+-0.03 V without, which turns the latch pfets on early (dp and dm dip to about -0.5 V in both, from
+the pair's own channel charge).
+
+| Change (sigma in mV) | Slice 14 | Slice 15 | Slice 16 |
+|---|---|---|---|
+| no coupling | 1.83 | 1.77 | 1.72 |
+| coupling from clk_p | 2.60 | 3.74 | 1.76 |
+| resets driven by track, so they let go before the tail conducts | 2.29 | 3.54 | 1.63 |
+| equal capacitors from clk_n to the same nodes (neutralisation) | 1.96 | 2.68 | 1.73 |
+| the same at typical | 1.82 | 2.73 | 1.62 |
+| half-strength coupling from a minimum inverter on clk_p | 1.66 | 2.76 | 2.07 |
+
+With the resets on track the nodes still float negative, since the track edge pulls them down
+after the resets let go. clk_n rises about 0.3 ns before clk_p falls, so it cancels part of the
+kick (latch nodes at about -0.15 V). The inverter's devices draw random numbers of their own
+(slice 16 moved from 1.73 to 2.07 mV from that alone), so the last two rows cannot be told apart.
+Neutralisation kept the decision time at slow_cold at 21.5 ns on the schematic, the clock gap at
+1.10 ns and the kick at 1.35 mV (fast_hot). No change reached 2.5 mV at slice 15, so none is in
+the drawing, which would need clk_n brought into every PMOS comparator beside its resets. The
+target stays open for the extracted PMOS slices at fast_hot, with the neutralised 2.68 mV as the
+best figure so far.
