@@ -108,9 +108,10 @@ done about it and the test or run that now covers it. The runs named here are be
      - high
      - KLU, a 25 ns maximum step in the converter benches and 10 ns in the offset bench (same codes
        and trip points within the search's resolution), device bypass in the ramp and the model's
-       trip deck, and the encoder left out of the offset fixture. Still over the plan's budget
-       (about 315 against 190 CPU-minutes), on the pending list.
-     - ``doc/cpu_time.md``, from the clean-clone run of commit c9fce8c.
+       trip deck, the encoder left out of the offset fixture, six search steps a slice in the
+       offset bench and a faster encoder in the model. About 173 against 190 CPU-minutes, 33
+       minutes on 8 cores.
+     - ``doc/cpu_time.md``, from the clean-clone run of commit cf4d441.
    * - Cells were defined several times in one deck, so include order could decide which copy of the
        drawn core is simulated.
      - low

@@ -2,7 +2,7 @@
 
 risa is a 5-bit, 1 MS/s flash ADC on SKY130 for the pacing-pulse and artifact detector of
 wearable biopotential chips. It converts 0.5 to 1.3 V (25 mV a code) from a 1 kohm source and
-draws 18.6 uW at 1.8 V (ramp bench, typical). Its 31 comparators are clocked StrongARM latches with no static
+draws 19.7 uW at 1.8 V (ramp bench, typical). Its 31 comparators are clocked StrongARM latches with no static
 current, PMOS-input below mid-scale and NMOS-input from mid-scale up, so every input pair keeps
 gate drive at 1.62 V in the slow corner at 0 C. Each comparator sets a NAND SR latch, a 2:1
 transmission-gate multiplexer in every slice turns the thermometer code into a 1-of-N code, a
@@ -41,7 +41,7 @@ use.
 The mid-scale core (slices 14 to 17) is drawn and extracted, and every transistor bench
 simulates the extraction in its place; the other slices, the clock, the encoder and the logic
 are schematics with estimated wire loads. The figures below are from the clean-clone run of
-commit c9fce8c (`make test`, which runs `signoff run signoff/risa.toml` and `signoff run
+commit cf4d441 (`make test`, which runs `signoff run signoff/risa.toml` and `signoff run
 signoff/risa_midscale.toml`), one run per bench, corner and sample. Both configurations ended
 SIGNOFF PASS, and the four planted faults (multiplexer, ladder, register, layout) were caught.
 The extracted 1-of-N figures at typical and fast_hot come from the core's own configuration, the
@@ -51,27 +51,27 @@ slow_cold one from the converter's. doc/datasheet.md has every row with its sour
 |---|---|---|---|---|---|
 | Missing codes, full-scale ramp | 0 | 0 | 0 | 0 | ramp |
 | Conversions more than one code from ideal | 0 | 0 | 0 | 0 | ramp |
-| Power at 1.8 V, 27 C, 1 MS/s | 35 uW (stretch 20 uW) | 19.2 uW | | | ramp |
-| PMOS comparator offset sigma (slice 15), 30 samples, extracted | 5 mV | 2.18 mV | 1.74 mV | 2.94 mV | offset |
-| NMOS comparator offset sigma (slice 16), 30 samples, extracted | 5 mV | 1.47 mV | 1.46 mV | 1.49 mV | offset |
-| Largest mean offset of slices 14 to 17, extracted (own rows) | 2.5 mV | 0.37 mV | 0.31 mV | 0.71 mV | offset |
-| 1-of-N outputs valid after the sampling edge, extracted | 100 ns | 12.3 ns | 30.0 ns | 8.9 ns | decode |
-| Worst DNL, 10 seeds a corner | 0.8 LSB | 0.44 LSB | 0.37 LSB | 0.53 LSB | model |
-| Worst INL (endpoint), 10 seeds a corner | 0.7 LSB | 0.37 LSB | 0.23 LSB | 0.53 LSB | model |
-| SNDR near Nyquist, worst of 10 seeds (stretch) | 28 dB | 31.6 dB | 31.7 dB | 31.2 dB | model |
-| Model against transistors, mid-scale transitions | 0.3 LSB | 0.008 LSB | 0.020 LSB | 0.036 LSB | agreement |
+| Power at 1.8 V, 27 C, 1 MS/s | 35 uW (stretch 20 uW) | 19.7 uW | | | ramp |
+| PMOS comparator offset sigma (slice 15), 30 samples, extracted | 5 mV | 2.15 mV | 1.65 mV | 2.95 mV | offset |
+| NMOS comparator offset sigma (slice 16), 30 samples, extracted | 5 mV | 1.46 mV | 1.46 mV | 1.50 mV | offset |
+| Largest mean offset of slices 14 to 17, extracted (own rows) | 2.5 mV | 0.32 mV | 0.27 mV | 0.79 mV | offset |
+| 1-of-N outputs valid after the sampling edge, extracted | 100 ns | 12.4 ns | 30.0 ns | 8.9 ns | decode |
+| Worst DNL, 10 seeds a corner | 0.8 LSB | 0.30 LSB | 0.28 LSB | 0.43 LSB | model |
+| Worst INL (endpoint), 10 seeds a corner | 0.7 LSB | 0.26 LSB | 0.28 LSB | 0.31 LSB | model |
+| SNDR near Nyquist, worst of 10 seeds (stretch) | 28 dB | 31.8 dB | 31.7 dB | 31.7 dB | model |
+| Model against transistors, mid-scale transitions | 0.3 LSB | 0.020 LSB | 0.035 LSB | 0.045 LSB | agreement |
 | Self-checking bench and reset test, failures and unknown bits | 0 | 0, 0 | | | logic |
 | Stock OpenROAD flow: route violations, setup and hold slack | 0, 0 ns, 0 ns | 0, 349 ns, 0.22 ns | | | flow |
-| Decision time at 0.5 LSB, slices 1, 15, 16, 31 (own row) | 30 ns | 11.3 ns | 28.7 ns | 8.0 ns | kick |
+| Decision time at 0.5 LSB, slices 1, 15, 16, 31 (own row) | 30 ns | 11.3 ns | 28.8 ns | 8.0 ns | kick |
 | Gate error when evaluation starts (own row) | 2.5 mV | 0.97 mV | 0.78 mV | 1.21 mV | kick |
-| Same, first conversion after a step (own row) | 2.5 mV | 0.96 mV | 0.75 mV | 1.20 mV | kick |
-| Switches open to the first comparator clock (own row) | at least 0.5 ns | 1.31 ns | 1.97 ns | 1.05 ns | kick |
+| Same, first conversion after a step (own row) | 2.5 mV | 0.95 mV | 0.75 mV | 1.20 mV | kick |
+| Switches open to the first comparator clock (own row) | at least 0.5 ns | 1.31 ns | 1.98 ns | 1.05 ns | kick |
 | Area of the drawn core (own row) | 11,700 um2 | 10,640 um2 | | | layout |
 
-Our 2.5 mV offset design target is missed by slice 1 and, extracted, by the PMOS slices at
-fast_hot (doc/offset.md), although the specification's 5 mV rows are met, and the sign-off takes
-more CPU time than the plan allows (doc/cpu_time.md). Both are listed in `signoff/pending`, which
-CI prints after each run.
+Our 2.5 mV offset design target is missed by the extracted PMOS slices at fast_hot
+(doc/offset.md), although the specification's 5 mV rows are met. It is listed in
+`signoff/pending`, which CI prints after each run. The whole sign-off took about 173
+CPU-minutes (doc/cpu_time.md).
 
 ![Code against input, ramp bench at typical](doc/ramp_typical.png)
 

@@ -108,40 +108,37 @@ the one setting that cuts them moves a decision, so the ramp is unchanged.
 
 ## Whole sign-off
 
-The clean-clone run of this release (`../shared/bin/ci-clean-clone` on commit c9fce8c of main, 8
-cores, empty HOME) took 55 minutes from clone to the last verdict: the risa configuration's rows
-36 minutes, its four planted faults 17 minutes, and risa_midscale's checks under 2 minutes. For
-part of the run three offset simulations of a design experiment ran beside it on the same
-machine, so its times are somewhat high. Each figure below is the sum of its runs' times, taken
-from the run folders' files (deck or command written to its last file closed), with the runs
-beside them.
+The clean-clone run of this release (`../shared/bin/ci-clean-clone` on commit cf4d441 of main, 8
+cores, empty HOME, nothing else running) took 33.4 minutes from clone to the last verdict: the
+risa configuration's rows 19.4 minutes, its three planted faults 12.5 minutes, and
+risa_midscale's checks under 2 minutes. Each figure below is the sum of its runs' times, taken
+from the run folders' files (deck or command written to its last file closed), with up to eight
+runs side by side.
 
 | Bench | Circuit | Runs | Time of one run | CPU-minutes | Plan's budget |
 |---|---|---|---|---|---|
-| ramp | risa_adc with the extracted core, 163 us, device bypass | 3 | 19.7 to 24.0 min | 63.7 | 60 |
-| offset | extracted core in the loaded fixture, 34.7 us | 90 | 53 to 153 s | 137.9 | 52 |
-| kick | risa_adc with the extracted core, 23.6 us | 3 | 166 to 197 s | 9.0 | 12 |
-| decode | extracted core in the loaded fixture, 15 us | 1 | 145 s | 2.4 | 1 with the multiplexer fault |
-| model | trip points of 31 slices, settling, noise, the model in Icarus | 30 | 71 to 156 s | 55.7 | 40 with the ladder fault |
-| agreement | the core's search in the fixture and the model's block runs | 3 | 109 to 120 s | 5.8 | 9 |
-| logic | Icarus | 1 | 4 s | 0.1 | 0.3 with the register fault |
-| flow | stock OpenROAD flow | 1 | 58 s | 1.0 | 5 |
-| ladder fault | the model bench, patched | 30 | 47 to 80 s | 33.2 | (in model) |
-| multiplexer and register faults | decode and logic, patched | 2 | 62 and 4 s | 1.1 | |
-| decode, core's own configuration | the same, every corner | 3 | 67 to 74 s | 3.5 | |
+| ramp | risa_adc with the extracted core, 163 us, device bypass | 3 | 13.1 to 13.9 min | 40.4 | 60 |
+| offset | extracted core in the loaded fixture, 26.7 us, six search steps a slice | 90 | 33 to 74 s | 60.8 | 52 |
+| kick | risa_adc with the extracted core, 23.6 us | 3 | 146 to 168 s | 7.9 | 12 |
+| decode | extracted core in the loaded fixture, 15 us | 1 | 58 s | 1.0 | 1 with the multiplexer fault |
+| model | trip points of 31 slices, settling, noise, the model in Icarus | 30 | 44 to 67 s | 27.1 | 40 with the ladder fault |
+| agreement | the core's search in the fixture and the model's block runs | 3 | 77 to 91 s | 4.3 | 9 |
+| logic | Icarus | 1 | 2 s | under 0.1 | 0.3 with the register fault |
+| flow | stock OpenROAD flow | 1 | 49 s | 0.8 | 5 |
+| ladder fault | the model bench, patched | 30 | 38 to 60 s | 24.7 | (in model) |
+| multiplexer and register faults | decode and logic, patched | 2 | 56 and 2 s | 0.9 | |
+| decode, core's own configuration | the same, every corner | 3 | 55 to 63 s | 2.9 | |
 | layout | DRC, LVS and extraction of the core, the layout fault | | | under 1 | 5 |
 | build | venv, synthesis, layout | | | about 1 | |
-| whole sign-off | | | | about 315 | 190 |
+| whole sign-off | | | | about 173 | 190 |
 
 The plan allows 190 CPU-minutes and about 30 minutes on 8 cores for the whole sign-off with the
-model, the flow and the faults. This run took about 315 and 55, so the budget stays on the
-pending list. Device bypass took a third off each ramp run on its own (above), but with eight
-runs side by side a ramp run still took 20 to 24 minutes. The offset bench is the largest part:
-its 90 runs in the loaded fixture found no option that saves time without moving the trip points
-(above). On a two-core machine the runs would not slow each other as much; with each run at about
-its time alone (offset about 55 s, ramp about 15 minutes, model about 55 s) the sign-off would
-take about 210 CPU-minutes, close to 110 minutes on two cores, too near CI's 120-minute limit.
+model, the flow and the faults, so the budget is met. The offset bench alone is still over its
+own share (60.8 against 52), which the model bench and the ramp make up. On a two-core machine,
+with two runs side by side, the sign-off would take about 87 minutes of simulation at these run
+times, within CI's 120.
 
-The two previous clean-clone runs, before the model, the logic and the flow were in, took 33.3
-minutes and about 223 CPU-minutes (commit 13924b5) and 28.7 minutes and 196.6 CPU-minutes of
-simulation (commit 192f948).
+Against the previous release (commit c9fce8c, about 315 CPU-minutes and 55 minutes) the offset
+bench took 138 CPU-minutes there, but three simulations of a design experiment ran beside that
+run, so its times were inflated; the changes above account for about a quarter of the offset
+bench and for 6 s of each of the 60 model runs.

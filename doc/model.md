@@ -25,7 +25,8 @@ One deck holds the 31 slices, the ladder, the clock cell and the converter's top
 clock wire loads. Each slice's vin sampler has its own source behind 1 kohm, so all 31 trip
 points are searched at once: two warm-up conversions, then seven steps of successive
 approximation over +-20 mV about each slice's tap (0.31 mV at the end). Slices 1 to 13 and 18
-to 31 are whole slice cells. Slices 14 to 17 are the extracted core, where the four slices share
+to 31 are whole slice cells, each the cell that the converter's netlist places there (slices 1
+to 7 have the low-tap comparator). Slices 14 to 17 are the extracted core, where the four slices share
 one vin net, so the bench copies the extracted subcircuit and moves the vin terminal of each
 slice's vin-sampler series resistor to a port of its own. The old vin net keeps its wiring
 capacitance and is held by a source of its own.
@@ -117,13 +118,10 @@ With the ladder fault planted at typical, the same two samples gave an INL of 2.
 a DNL of 0.46 and 0.43 LSB and an SNDR of 20.9 and 21.1 dB, so the fault fails the inl row alone
 of the two locked rows.
 
-One model bench run took 60 to 70 s of CPU time (trip-point search 43 to 54 s, settling 4 to
-5 s, noise 0.3 s, the model in Icarus 10 to 12 s), and one agreement run 101 to 120 s, of which
-the fixture search was 53 to 70 s, on an 8-core machine with a load average of 5 to 7. Most of the model's own time is the sine, whose codes swing across most slices at
-every conversion.
-
-In the clean-clone run of commit c9fce8c, with the locked rows' 10 seeds at each corner, the worst
-|DNL| was 0.44, 0.37 and 0.53 LSB and the worst |INL| 0.37, 0.23 and 0.53 LSB at typical,
-slow_cold and fast_hot, the lowest SNDR 31.6, 31.7 and 31.2 dB, and the agreement 0.008, 0.020
-and 0.036 LSB. The ladder fault was caught by the inl row. A model run took 71 to 156 s there,
-with eight runs side by side (doc/cpu_time.md).
+In the clean-clone run of commit cf4d441, with the locked rows' 10 seeds at each corner, the
+worst |DNL| was 0.30, 0.28 and 0.43 LSB and the worst |INL| 0.26, 0.28 and 0.31 LSB at typical,
+slow_cold and fast_hot, the lowest SNDR 31.8, 31.7 and 31.7 dB, and the agreement 0.020, 0.035
+and 0.045 LSB. The ladder fault was caught by the inl row. A model run took 43 to 66 s of CPU
+time there (trip-point search 34 to 57 s, settling 4 to 5 s, noise 0.3 s, the model in Icarus
+4 to 5 s), and an agreement run 76 to 90 s, of which the fixture search was 33 to 36 s, with
+eight runs side by side (doc/cpu_time.md).
