@@ -109,9 +109,9 @@ done about it and the test or run that now covers it. The runs named here are be
      - KLU, a 25 ns maximum step in the converter benches and 10 ns in the offset bench (same codes
        and trip points within the search's resolution), device bypass in the ramp and the model's
        trip deck, the encoder left out of the offset fixture, six search steps a slice in the
-       offset bench and a faster encoder in the model. About 173 against 190 CPU-minutes, 33
+       offset bench and a faster encoder in the model. About 157 against 190 CPU-minutes, 30
        minutes on 8 cores.
-     - ``doc/cpu_time.md``, from the clean-clone run of commit cf4d441.
+     - ``doc/cpu_time.md``, from the clean-clone run of commit fbecb85.
    * - Cells were defined several times in one deck, so include order could decide which copy of the
        drawn core is simulated.
      - low

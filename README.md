@@ -70,8 +70,9 @@ slow_cold one from the converter's. doc/datasheet.md has every row with its sour
 
 Our 2.5 mV offset design target is missed by the extracted PMOS slices at fast_hot
 (doc/offset.md), although the specification's 5 mV rows are met. It is listed in
-`signoff/pending`, which CI prints after each run. The whole sign-off took about 173
-CPU-minutes (doc/cpu_time.md).
+`signoff/pending`, which CI prints after each run. The whole sign-off took about 157
+CPU-minutes and 30 minutes on 8 cores in the clean-clone run of commit fbecb85, within the plan's
+190 (doc/cpu_time.md).
 
 ![Code against input, ramp bench at typical](doc/ramp_typical.png)
 

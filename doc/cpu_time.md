@@ -108,34 +108,35 @@ the one setting that cuts them moves a decision, so the ramp is unchanged.
 
 ## Whole sign-off
 
-The clean-clone run of this release (`../shared/bin/ci-clean-clone` on commit cf4d441 of main, 8
-cores, empty HOME, nothing else running) took 33.4 minutes from clone to the last verdict: the
-risa configuration's rows 19.4 minutes, its three planted faults 12.5 minutes, and
+The last clean-clone run of this release (`../shared/bin/ci-clean-clone` on commit fbecb85 of
+main, 8 cores, empty HOME, nothing else running) took 29.9 minutes from clone to the last
+verdict: the risa configuration's rows 17.6 minutes, its three planted faults 10.8 minutes, and
 risa_midscale's checks under 2 minutes. Each figure below is the sum of its runs' times, taken
 from the run folders' files (deck or command written to its last file closed), with up to eight
-runs side by side.
+runs side by side. The run before it, on commit cf4d441 with the same circuits and benches, took
+33.4 minutes and about 173 CPU-minutes (offset 60.8, ramp 40.4, model 27.1, ladder fault 24.7).
 
 | Bench | Circuit | Runs | Time of one run | CPU-minutes | Plan's budget |
 |---|---|---|---|---|---|
-| ramp | risa_adc with the extracted core, 163 us, device bypass | 3 | 13.1 to 13.9 min | 40.4 | 60 |
-| offset | extracted core in the loaded fixture, 26.7 us, six search steps a slice | 90 | 33 to 74 s | 60.8 | 52 |
-| kick | risa_adc with the extracted core, 23.6 us | 3 | 146 to 168 s | 7.9 | 12 |
-| decode | extracted core in the loaded fixture, 15 us | 1 | 58 s | 1.0 | 1 with the multiplexer fault |
-| model | trip points of 31 slices, settling, noise, the model in Icarus | 30 | 44 to 67 s | 27.1 | 40 with the ladder fault |
-| agreement | the core's search in the fixture and the model's block runs | 3 | 77 to 91 s | 4.3 | 9 |
-| logic | Icarus | 1 | 2 s | under 0.1 | 0.3 with the register fault |
+| ramp | risa_adc with the extracted core, 163 us, device bypass | 3 | 12.2 to 12.3 min | 36.6 | 60 |
+| offset | extracted core in the loaded fixture, 26.7 us, six search steps a slice | 90 | 32 to 48 s | 56.5 | 52 |
+| kick | risa_adc with the extracted core, 23.6 us | 3 | 139 to 158 s | 7.4 | 12 |
+| decode | extracted core in the loaded fixture, 15 us | 1 | 47 s | 0.8 | 1 with the multiplexer fault |
+| model | trip points of 31 slices, settling, noise, the model in Icarus | 30 | 41 to 58 s | 24.8 | 40 with the ladder fault |
+| agreement | the core's search in the fixture and the model's block runs | 3 | 72 to 83 s | 3.8 | 9 |
+| logic | Icarus | 1 | 3 s | under 0.1 | 0.3 with the register fault |
 | flow | stock OpenROAD flow | 1 | 49 s | 0.8 | 5 |
-| ladder fault | the model bench, patched | 30 | 38 to 60 s | 24.7 | (in model) |
-| multiplexer and register faults | decode and logic, patched | 2 | 56 and 2 s | 0.9 | |
-| decode, core's own configuration | the same, every corner | 3 | 55 to 63 s | 2.9 | |
+| ladder fault | the model bench, patched | 30 | 36 to 53 s | 21.2 | (in model) |
+| multiplexer and register faults | decode and logic, patched | 2 | 49 and 3 s | 0.8 | |
+| decode, core's own configuration | the same, every corner | 3 | about 56 s | 2.8 | |
 | layout | DRC, LVS and extraction of the core, the layout fault | | | under 1 | 5 |
 | build | venv, synthesis, layout | | | about 1 | |
-| whole sign-off | | | | about 173 | 190 |
+| whole sign-off | | | | about 157 | 190 |
 
 The plan allows 190 CPU-minutes and about 30 minutes on 8 cores for the whole sign-off with the
 model, the flow and the faults, so the budget is met. The offset bench alone is still over its
-own share (60.8 against 52), which the model bench and the ramp make up. On a two-core machine,
-with two runs side by side, the sign-off would take about 87 minutes of simulation at these run
+own share (56.5 against 52), which the model bench and the ramp make up. On a two-core machine,
+with two runs side by side, the sign-off would take about 80 minutes of simulation at these run
 times, within CI's 120.
 
 Against the previous release (commit c9fce8c, about 315 CPU-minutes and 55 minutes) the offset
