@@ -6,7 +6,7 @@
 * clock buffer
 xclock clk track track_b clk_n clk_p vdd vss risa_clock
 
-* PMOS-input slices below mid-scale
+* PMOS-input slices below mid-scale, with lvt latch pfets below the core
 xs1  vin vrefl tap1  track track_b clk_p t2  tb2  t1  tb1  onehot1  vdd vss risa_slice_p_low
 xs2  vin tap1  tap2  track track_b clk_p t3  tb3  t2  tb2  onehot2  vdd vss risa_slice_p_low
 xs3  vin tap2  tap3  track track_b clk_p t4  tb4  t3  tb3  onehot3  vdd vss risa_slice_p_low
@@ -14,12 +14,12 @@ xs4  vin tap3  tap4  track track_b clk_p t5  tb5  t4  tb4  onehot4  vdd vss risa
 xs5  vin tap4  tap5  track track_b clk_p t6  tb6  t5  tb5  onehot5  vdd vss risa_slice_p_low
 xs6  vin tap5  tap6  track track_b clk_p t7  tb7  t6  tb6  onehot6  vdd vss risa_slice_p_low
 xs7  vin tap6  tap7  track track_b clk_p t8  tb8  t7  tb7  onehot7  vdd vss risa_slice_p_low
-xs8  vin tap7  tap8  track track_b clk_p t9  tb9  t8  tb8  onehot8  vdd vss risa_slice_p
-xs9  vin tap8  tap9  track track_b clk_p t10 tb10 t9  tb9  onehot9  vdd vss risa_slice_p
-xs10 vin tap9  tap10 track track_b clk_p t11 tb11 t10 tb10 onehot10 vdd vss risa_slice_p
-xs11 vin tap10 tap11 track track_b clk_p t12 tb12 t11 tb11 onehot11 vdd vss risa_slice_p
-xs12 vin tap11 tap12 track track_b clk_p t13 tb13 t12 tb12 onehot12 vdd vss risa_slice_p
-xs13 vin tap12 tap13 track track_b clk_p t14 tb14 t13 tb13 onehot13 vdd vss risa_slice_p
+xs8  vin tap7  tap8  track track_b clk_p t9  tb9  t8  tb8  onehot8  vdd vss risa_slice_p_low
+xs9  vin tap8  tap9  track track_b clk_p t10 tb10 t9  tb9  onehot9  vdd vss risa_slice_p_low
+xs10 vin tap9  tap10 track track_b clk_p t11 tb11 t10 tb10 onehot10 vdd vss risa_slice_p_low
+xs11 vin tap10 tap11 track track_b clk_p t12 tb12 t11 tb11 onehot11 vdd vss risa_slice_p_low
+xs12 vin tap11 tap12 track track_b clk_p t13 tb13 t12 tb12 onehot12 vdd vss risa_slice_p_low
+xs13 vin tap12 tap13 track track_b clk_p t14 tb14 t13 tb13 onehot13 vdd vss risa_slice_p_low
 
 * drawn core, slices 14 to 17
 xmid vin tap13 tap17 track track_b clk_n clk_p t18 tb18 t14 tb14

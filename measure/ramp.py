@@ -1,4 +1,4 @@
-"""Missing codes, code errors and power of the full-scale ramp."""
+"""Missing codes, code errors and the delivered power of the full-scale ramp."""
 import argparse
 import os
 
@@ -50,16 +50,25 @@ def analyse(data, warmup):
     missing = sorted(set(range(32)) - set(code[known].tolist()))
     errors = int(np.sum(np.abs(code - ideal) > 1))
 
+    # Each source's own average power. A source that sinks current on average (vrefl takes the
+    # ladder current at 0.5 V) gives nothing back, so it counts as zero in the delivered power,
+    # which is what the power row judges. The dissipation in risa is printed beside it.
     start, stop = judged[0], edges[-1]
     window = (time >= start) & (time <= stop)
-    power = sum(-data[v][window] * data[i][window] for v, i in SUPPLIES)
-    power_w = np.trapezoid(power, time[window]) / (stop - start)
+    average = {v: np.trapezoid(-data[v][window] * data[i][window], time[window]) / (stop - start)
+               for v, i in SUPPLIES}
+    delivered_w = sum(max(value, 0.0) for value in average.values())
+    dissipated_w = sum(average.values())
+    ladder_w = average["v(vrefh_src)"] + average["v(vrefl_src)"]
 
     return {
         "conversions": int(judged.size),
         "missing_codes": len(missing),
         "code_errors": errors,
-        "power_uw": power_w * 1e6,
+        "power_uw": delivered_w * 1e6,
+        "dissipation_uw": dissipated_w * 1e6,
+        "ladder_uw": ladder_w * 1e6,
+        "source_uw": {v: value * 1e6 for v, value in average.items()},
         "table": np.column_stack([judged, vin, ideal, code]),
     }
 
@@ -77,7 +86,12 @@ def main():
     print(f"conversions = {result['conversions']}")
     print(f"missing_codes = {result['missing_codes']}")
     print(f"code_errors = {result['code_errors']}")
+    print("power_uw is the power that the sources deliver; a sinking source counts as zero")
     print(f"power_uw = {result['power_uw']:.3f}")
+    print(f"dissipation_uw = {result['dissipation_uw']:.3f}")
+    print(f"ladder_uw = {result['ladder_uw']:.3f}")
+    for name, label in [("v(vdd)", "vdd"), ("v(vrefh_src)", "vrefh"), ("v(vrefl_src)", "vrefl")]:
+        print(f"source_{label}_uw = {result['source_uw'][name]:.3f}")
 
 
 if __name__ == "__main__":

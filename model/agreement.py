@@ -1,4 +1,4 @@
-"""Agreement bench: the model's mid-scale transitions against the drawn core in the loaded fixture."""
+"""Agreement benches: the model's transitions against the drawn core in the loaded fixture, or against the shared-input search."""
 import argparse
 import os
 import re
@@ -46,14 +46,14 @@ def fixture_trips(run):
     return trips
 
 
-def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.parse_args()
+# slices whose trip points the shared-input search compares with the model, with mismatch on
+SHARED_SLICES = (1, 14, 15, 16, 17, 31)
 
+
+def midscale(run):
     # The model side comes from the bench's own block runs, as in the model bench, and the
     # transistor side is the offset bench's search on the extracted core in the loaded fixture,
     # where the four slices share one vin net. Nothing passes from one side to the other.
-    run = blocks.Run()
     model, _, _, figures = bench.build(run)
     levels = model.ramp(run.vrefl - run.lsb, run.vrefh + run.lsb, run.lsb)
     transistors = fixture_trips(run)
@@ -67,6 +67,41 @@ def main():
         print(f"fixture_trip_slice{k}_v = {transistors[k]:.6f}")
         print(f"model_transition_slice{k}_v = {levels[k - 1]:.6f}")
     bench.report(figures, run, model)
+
+
+def shared(run):
+    # With mismatch on, both sides must draw the same devices' mismatch. The transistor side is
+    # the model bench's own 31-slice circuit with every slice on one vin behind 1 kohm, as in the
+    # converter, so the seed gives every device the same draw on both sides; the model side has
+    # each slice on its own source and so misses what the shared input adds.
+    model, found, _, figures = bench.build(run)
+    levels = model.ramp(run.vrefl - run.lsb, run.vrefh + run.lsb, run.lsb)
+    # six steps a slice end at 0.625 mV, a quarter of the row's limit
+    transistors = blocks.shared_block(run, SHARED_SLICES, steps=6)
+
+    differences = {k: levels[k - 1] - trip for k, (trip, _) in transistors.items()}
+    worst = max(abs(value) for value in differences.values()) / run.lsb
+    print(f"Model transitions against trip points searched on the shared input, in LSB of {run.lsb * 1e3:g} mV")
+    print(f"worst_lsb = {worst:.4f}")
+    for k, value in differences.items():
+        trip, tap = transistors[k]
+        print(f"difference_slice{k}_mv = {value * 1e3:.4f}")
+        print(f"shared_offset_slice{k}_mv = {(trip - tap) * 1e3:.4f}")
+        print(f"own_input_offset_slice{k}_mv = {(found['trip'][k] - found['tap'][k]) * 1e3:.4f}")
+        print(f"model_offset_slice{k}_mv = {(levels[k - 1] - tap) * 1e3:.4f}")
+    bench.report(figures, run, model)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--shared-input", action="store_true",
+                        help="compare slices 1, 14 to 17 and 31 searched on the converter's shared vin instead")
+    arguments = parser.parse_args()
+    run = blocks.Run()
+    if arguments.shared_input:
+        shared(run)
+    else:
+        midscale(run)
 
 
 if __name__ == "__main__":

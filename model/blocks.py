@@ -8,7 +8,9 @@ import subprocess
 import numpy as np
 
 from measure import trips
-from measure.signals import crossings, sampling_edges
+from measure.offset import trip_point
+from measure.ramp import logic_levels
+from measure.signals import crossings, sample, sampling_edges
 from measure.wrdata import MeasureError, read
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -102,6 +104,15 @@ def reroute_line(line, moved):
     return " ".join([words[0], *(f"vin{found[0]}" if node == "vin" else node for node in nodes), *words[3:]])
 
 
+def spice_value(text):
+    """A SPICE number with its scale suffix (60f) as a float."""
+    found = re.fullmatch(r"(?i)([-+0-9.e]+)(meg|[fpnumk])?", text)
+    if not found:
+        raise MeasureError(f"{text} is not a SPICE number")
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
+    return float(found[1]) * scale.get((found[2] or "").lower(), 1.0)
+
+
 def converter_lines(pattern):
     """Lines of the converter's own netlist, so the bench follows its top segment and wire loads."""
     with open(CONVERTER) as handle:
@@ -161,10 +172,16 @@ def warmup_step(slice_number):
     return 0.7e-3 * (SEARCH_V / 0.7e-3) ** ((slice_number - first) / (count - 1))
 
 
-def trip_deck(run, core_file, name, bypass, max_step):
+def slices_circuit(run, core_file, bypass, shared):
+    """The 31 slices, clock, references and top segment of the trip searches.
+
+    With shared False each slice's vin sampler has its own source. With shared True every
+    slice reads one vin net behind 1 kohm with the converter's wiring estimate, as in the
+    converter. Both place the same devices in the same order, so a seed draws the same
+    mismatch for every device in either circuit.
+    """
     lsb, vrefl = run.lsb, run.vrefl
     lines = [
-        "* risa trip points and decision times of the 31 slices, each on its own input",
         f".include {run.header}",
         f".include {run.netlist}",
         f".include {core_file}",
@@ -174,12 +191,27 @@ def trip_deck(run, core_file, name, bypass, max_step):
     lines += REFERENCES + CLOCK
     lines += ["xclock clk track track_b clk_n clk_p vdd 0 risa_clock", ""]
 
-    lines.append("* Each slice's vin sampler has its own source, which the loop below sets between")
-    lines.append("* conversions. The converter's wiring estimate on vin stays out with the shared net.")
-    for k in trips.SLICES:
-        lines += [f"vin{k} vin{k}_src 0 dc {vrefl + k * lsb + warmup_step(k):.6f}", f"rin{k} vin{k}_src vin{k} 1k"]
-    lines.append("vin_core vin_core_src 0 dc {(vrefh+vrefl)/2}")
-    lines.append("rin_core vin_core_src vin_core 1k")
+    if shared:
+        lines.append("* one input for every slice, which the loop below sets between conversions")
+        lines += ["vin vin_src 0 dc {(vrefh+vrefl)/2}", "rin vin_src vin 1k"]
+        lines += [re.sub(r"\bvss\b", "0", line) for line in converter_lines(r"^cw_vin\s")]
+        inputs = {k: "vin" for k in trips.SLICES} | {"core": "vin"}
+    else:
+        # Each slice's vin sampler has its own source, which the loop below sets between
+        # conversions. In the converter the 31 samplers share vin, its 1 kohm and its wiring, so
+        # each source here is one slice's share of that net: 31 kohm and a 31st of the wiring.
+        # Its sampler then settles and takes back its switch-off charge as on the shared net.
+        # Behind 1 kohm alone the trip points sat 2 mV above the shared net's at slice 31
+        # (fast_hot, three seeds).
+        wiring = converter_lines(r"^cw_vin\s")[0].split()[3]
+        lines.append("* each slice's share of the converter's vin source and wiring")
+        for k in trips.SLICES:
+            lines += [f"vin{k} vin{k}_src 0 dc {vrefl + k * lsb + warmup_step(k):.6f}",
+                      f"rin{k} vin{k}_src vin{k} {len(trips.SLICES)}k",
+                      f"cw_vin{k} vin{k} 0 {{{spice_value(wiring)}/{len(trips.SLICES)}}}"]
+        lines.append("vin_core vin_core_src 0 dc {(vrefh+vrefl)/2}")
+        lines.append("rin_core vin_core_src vin_core 1k")
+        inputs = {k: f"vin{k}" for k in trips.SLICES} | {"core": "vin_core"}
 
     for k in trips.SLICES:
         below = "vrefl" if k == 1 else f"tap{k - 1}"
@@ -187,15 +219,22 @@ def trip_deck(run, core_file, name, bypass, max_step):
         # each slice is the cell that the converter's own netlist places there
         cell = converter_lines(rf"^xs{k}\s")[0].split()[-1] if k <= 13 or k >= 18 else None
         if k <= 13:
-            lines.append(f"xs{k} vin{k} {below} tap{k} track track_b clk_p {select} t{k} tb{k} onehot{k} vdd 0 {cell}")
+            lines.append(f"xs{k} {inputs[k]} {below} tap{k} track track_b clk_p {select} t{k} tb{k} onehot{k} vdd 0 {cell}")
         elif k >= 18:
-            lines.append(f"xs{k} vin{k} {below} tap{k} track track_b clk_n {select} t{k} tb{k} onehot{k} vdd 0 {cell}")
+            lines.append(f"xs{k} {inputs[k]} {below} tap{k} track track_b clk_n {select} t{k} tb{k} onehot{k} vdd 0 {cell}")
         elif k == 14:
-            lines.append("* drawn core, the old vin net held by vin_core for its wiring capacitance")
-            lines.append("xmid vin_core tap13 tap17 track track_b clk_n clk_p t18 tb18 t14 tb14 onehot14 onehot15 "
-                         "onehot16 onehot17 vdd 0 vin14 vin15 vin16 vin17 risa_midscale_split")
+            lines.append("* drawn core, the old vin net held apart for its wiring capacitance")
+            lines.append(f"xmid {inputs['core']} tap13 tap17 track track_b clk_n clk_p t18 tb18 t14 tb14 onehot14 onehot15 "
+                         f"onehot16 onehot17 vdd 0 {' '.join(inputs[k] for k in trips.CORE)} risa_midscale_split")
     lines += [re.sub(r"\bvss\b", "0", line) for line in converter_lines(r"^xtop\s")]
     lines += [re.sub(r"\bvss\b", "0", line) for line in converter_lines(r"^cw_(track|track_b|clk_n|clk_p)\s")]
+    return lines
+
+
+def trip_deck(run, core_file, name, bypass, max_step):
+    lsb, vrefl = run.lsb, run.vrefl
+    lines = ["* risa trip points and decision times of the 31 slices, each on its own input"]
+    lines += slices_circuit(run, core_file, bypass, shared=False)
 
     vectors = trips.REQUIRED
     lines.append(".save " + " ".join(vectors))
@@ -274,6 +313,86 @@ def trip_block(run, bypass=True, max_step="10n"):
         fits[kind] = trips.fit_decision(chosen, vdd, 2 * RESOLUTION_V)
     integration = {kind: trips.integration_time(data, vdd, edges[WARMUP:], kind) for kind in ("p", "n")}
     return {"trip": trip, "tap": taps, "fits": fits, "integration_s": integration}
+
+
+# trip points of a few slices in turn on the converter's shared input
+
+def shared_deck(run, core_file, order, steps, max_step):
+    """Successive approximation of each slice of order in turn, on one vin for all 31 slices."""
+    lines = ["* risa trip points of a few slices in turn, every slice on one shared input"]
+    lines += slices_circuit(run, core_file, bypass=True, shared=True)
+    vectors = ["v(clk)", "v(vdd)", "v(vin_src)", "v(track)", "v(track_b)"] + [
+        name for k in order for name in (trips.tap_name(k), trips.bit_name(k))]
+    lines.append(".save " + " ".join(vectors))
+
+    total = WARMUP + steps * len(order)
+    control = [
+        ".control",
+        "let n = 1",
+        f"while n le {total}",
+        "  let when = n * 1u + 0.6u",
+        "  stop when time = $&when",
+        "  let n = n + 1",
+        "end",
+        f"let tstop = {total} * 1u + 0.7u",
+        f"tran 5n $&tstop 0 {max_step}",
+        f"let lo = vector({len(order)})",
+        f"let hi = vector({len(order)})",
+    ]
+    # The loop is written out a conversion at a time, which keeps the control language to
+    # comparisons and assignments.
+    for n in range(1, total + 1):
+        control += ["let last = length(time) - 1", "let half = v(vdd)[last] / 2"]
+        if n == WARMUP:
+            for index, k in enumerate(order):
+                tap = trips.tap_name(k)
+                control += [f"let lo[{index}] = {tap}[last] - {SEARCH_V}", f"let hi[{index}] = {tap}[last] + {SEARCH_V}"]
+        if n > WARMUP:
+            index = (n - WARMUP - 1) // steps
+            control += [
+                f"let mid = (lo[{index}] + hi[{index}]) / 2",
+                f"if {trips.bit_name(order[index])}[last] gt half",
+                f"  let hi[{index}] = mid",
+                "else",
+                f"  let lo[{index}] = mid",
+                "end",
+            ]
+        if WARMUP <= n < total:
+            index = (n - WARMUP) // steps
+            control += [f"let next = (lo[{index}] + hi[{index}]) / 2", "alter vin dc = $&next"]
+        if n < total:
+            control.append("resume")
+    written, files = write_vectors("shared", vectors)
+    control += written + [".endc", ".end", ""]
+    return "\n".join(lines + control), files, vectors
+
+
+def shared_block(run, order, steps=STEPS, max_step="10n"):
+    """Trip point and tap, in volts, of each slice of order, searched on the shared input."""
+    with open(run.netlist) as handle:
+        netlist_text = handle.read()
+    core_file = run.path("risa_midscale_split.spice")
+    with open(core_file, "w") as handle:
+        handle.write(split_core(netlist_text))
+    deck, files, vectors = shared_deck(run, core_file, order, steps, max_step)
+    run.simulate("shared", deck)
+    data = read_vectors(run, files, vectors)
+    vdd, edges = sampling_edges(data)
+    total = WARMUP + steps * len(order)
+    if edges.size != total:
+        raise MeasureError(f"shared search: {edges.size} sampling edges, {total} expected")
+    time = data["time"]
+    judged = edges[WARMUP:]
+    vin = sample(time, data["v(vin_src)"], judged)
+    found = {}
+    for k in order:
+        bits = logic_levels(sample(time, data[trips.bit_name(k)], judged + trips.READ_AFTER), vdd)
+        trip = trip_point(vin, bits)
+        if trip is None:
+            raise MeasureError(f"the shared search did not bracket the trip point of slice {k}")
+        tap = float(np.median(sample(time, data[trips.tap_name(k)], edges - trips.TAP_BEFORE)))
+        found[k] = (trip, tap)
+    return found
 
 
 # settling of the shared input onto the hold nodes, and the aperture

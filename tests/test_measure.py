@@ -18,8 +18,19 @@ def test_ramp_clean_record_has_every_code_and_the_known_power():
     assert result["conversions"] == 64
     assert result["missing_codes"] == 0
     assert result["code_errors"] == 0
-    # 18 uW steady plus 1.8 uW of edge spikes from vdd, 6.5 uW from vrefh, -2.5 uW into vrefl
-    assert result["power_uw"] == pytest.approx(23.8, abs=0.01)
+    # 18 uW steady plus 1.8 uW of edge spikes from vdd and 6.5 uW from vrefh are delivered;
+    # vrefl sinks 2.5 uW, which counts in the dissipation only
+    assert result["power_uw"] == pytest.approx(26.3, abs=0.01)
+    assert result["dissipation_uw"] == pytest.approx(23.8, abs=0.01)
+    assert result["ladder_uw"] == pytest.approx(4.0, abs=0.01)
+
+
+def test_ramp_power_drops_whichever_reference_sinks():
+    # vrefh sinks 6.5 uW and vrefl delivers 2.5 uW, the clean record's currents reversed
+    result = ramp.analyse(load("ramp_vrefh_sinks.txt", ramp.REQUIRED), warmup=2)
+    assert result["power_uw"] == pytest.approx(22.3, abs=0.01)
+    assert result["dissipation_uw"] == pytest.approx(15.8, abs=0.01)
+    assert result["ladder_uw"] == pytest.approx(-4.0, abs=0.01)
 
 
 def test_ramp_counts_a_missing_code_that_is_only_one_off():

@@ -62,7 +62,8 @@ def step_signal(initial, changes, stop, rise=1 * NS):
 
 
 # ramp: 2 warm-up edges, 64 conversions, 2 a code, each a quarter LSB inside its code
-def ramp_case(filename, codes_override=None, swap_bits=False, valid_low=False, garble_row=None):
+def ramp_case(filename, codes_override=None, swap_bits=False, valid_low=False, garble_row=None,
+              reference_currents=(-5e-6, 5e-6)):
     edges = [(1 + n) * US for n in range(2 + 64 + 1)]
     stop = edges[-1] + 0.2 * US
     record = Record()
@@ -88,8 +89,8 @@ def ramp_case(filename, codes_override=None, swap_bits=False, valid_low=False, g
         supply += [(edge, -10e-6), (edge + 0.5 * NS, -2e-3 - 10e-6), (edge + 1 * NS, -10e-6)]
     supply.append((stop, -10e-6))
     record.add("i(vsupply)", supply)
-    record.constant("i(vrh)", -5e-6, stop)
-    record.constant("i(vrl)", 5e-6, stop)
+    record.constant("i(vrh)", reference_currents[0], stop)
+    record.constant("i(vrl)", reference_currents[1], stop)
     record.write(filename, garble_row)
 
 
@@ -295,6 +296,7 @@ def main():
     ramp_case("ramp_swapped_bits.txt", swap_bits=True)
     ramp_case("ramp_valid_low.txt", valid_low=True)
     ramp_case("ramp_garbled.txt", garble_row=300)
+    ramp_case("ramp_vrefh_sinks.txt", reference_currents=(5e-6, -5e-6))
 
     kick_case("kick_first.txt", {(1, 1): (12.0, 3.0, 6.0, True), (1, 2): (20.0, 1.0, -2.0, True),
                                  (15, 3): (25.0, 0.2, 1.0, True), (15, 4): (8.0, 2.0, 0.5, True),

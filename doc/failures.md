@@ -216,3 +216,31 @@ signoff/risa.toml BENCH --corner CORNER` unless a note says otherwise.
   (the same codes on a ramp and a sine record), which brought the sine to 10 s. Later each code
   bit became one OR over a constant mask of lines, with the same codes on the sine of a typical
   run and 5.5 s.
+
+## The power row credited what vrefl absorbs
+
+- Seen: the power row read 19.72 uW at typical, the sum of v times i over vdd (15.90 uW), vrefh
+  (6.21 uW) and vrefl (-2.39 uW). vrefl sinks the ladder's current at 0.5 V, and a reference
+  that sinks gives no power back to the system, so the figure met the 20 uW stretch goal only by
+  that credit.
+- Fix: the row now counts each source's average power where it delivers and zero where it
+  sinks (22.58 uW at typical with slices 1 to 13 on lvt latch pfets, `signoff sim
+  signoff/risa.toml ramp --corner typical`), and the ramp bench prints the dissipation (20.19 uW)
+  and the ladder's share (3.82 uW) beside it. The stretch goal is missed. Since it no longer
+  stands in the way, slices 8 to 13 got the lvt latch pfets that had been turned down for their
+  0.46 uW: their pooled offset sigma at fast_hot went from 2.61 to 1.48 mV (model bench, ten
+  seeds each).
+
+## The model's trip points missed the shared input's switch-off charge
+
+- Seen: with mismatch on, the model's transitions sat 2.0 to 2.6 mV above the trip points that
+  the same devices give on the converter's shared vin at slice 31, and 0.6 to 1.2 mV at slices
+  16 and 17 (fast_hot, seeds 1 to 3, agreement_shared bench while it was built), against a
+  0.1 LSB own row.
+- Cause: the model bench searches every slice at once, each on its own source behind 1 kohm.
+  That node is far stiffer than the converter's vin, where 31 samplers share 1 kohm and the
+  wiring, so the samplers' switch-off charge split differently between hold capacitor and
+  source.
+- Fix: each slice's own source is its share of the shared net, 31 kohm and a 31st of the vin
+  wiring estimate. The own-source and shared trip points then agree within 0.2 mV at slice 31 and
+  within 1 mV everywhere (same seeds), and the row reads 0.019 to 0.044 LSB.
