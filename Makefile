@@ -11,7 +11,7 @@ LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 MIDSCALE := build/layout/risa_midscale.gds
 MIDSCALE_LVS := build/lvs/risa_midscale.spice
 
-.PHONY: all setup logic layout layout-plot test pytest signoff ramp crossings offset-ends overrange clean
+.PHONY: all setup logic layout layout-plot test pytest signoff ramp crossings offset-ends overrange agreement-zeroed clean
 
 all: logic layout
 
@@ -30,15 +30,23 @@ $(LOGIC): rtl/risa_logic.sv scripts/synth_logic.py
 pytest: setup
 	$(BIN)/python -m pytest -q tests
 
-# the drawn core and the flattened schematic that its layout is matched against
-layout: $(MIDSCALE) $(MIDSCALE_LVS)
+# the slice kinds as leaf cells, the core drawn from them, and the flattened schematics
+# that each is matched against
+SLICES := risa_slice_p_low risa_slice_p risa_slice_n
+SLICE_GDS := $(SLICES:%=build/layout/%.gds)
+SLICE_LVS := $(SLICES:%=build/lvs/%.spice)
+BLOCK_NETLISTS := risa_sampler risa_latch risa_mux risa_comparator_n risa_comparator_p risa_comparator_p_low
 
-$(MIDSCALE_LVS): cells/*.spice scripts/lvs_netlist.py
-	$(PYTHON) scripts/lvs_netlist.py risa_midscale
+layout: $(SLICE_GDS) $(SLICE_LVS) $(MIDSCALE) $(MIDSCALE_LVS)
 
-$(MIDSCALE): layout/*.py $(MIDSCALE_LVS)
-	for cell in risa_sampler risa_latch risa_mux risa_comparator_n risa_comparator_p risa_slice_p; do \
-		$(PYTHON) scripts/lvs_netlist.py $$cell || exit 1; done
+$(SLICE_LVS) $(MIDSCALE_LVS): build/lvs/%.spice: cells/*.spice scripts/lvs_netlist.py
+	$(PYTHON) scripts/lvs_netlist.py $*
+
+$(SLICE_GDS) &: layout/*.py $(SLICE_LVS)
+	for cell in $(BLOCK_NETLISTS); do $(PYTHON) scripts/lvs_netlist.py $$cell || exit 1; done
+	$(LAYOUT_PYTHON) layout/risa_slice.py
+
+$(MIDSCALE): layout/*.py $(SLICE_LVS) $(MIDSCALE_LVS) $(SLICE_GDS)
 	$(LAYOUT_PYTHON) layout/risa_midscale.py
 
 # the committed picture of the drawn core
@@ -75,6 +83,18 @@ offset-ends: setup logic layout
 	signoff sim records/risa_offset_ends.toml offset_ends --corner typical,slow_cold,fast_hot \
 		--samples 30 -j $(JOBS) --out build/records/offset_ends
 
+# The shared-input agreement row on a copy whose model has no comparator offsets, which must
+# miss it (doc/model.md)
+ZEROED := build/records/zeroed
+
+agreement-zeroed: setup logic layout
+	rm -rf $(ZEROED)
+	mkdir -p $(ZEROED)/tree
+	tar -c --exclude=./build/signoff --exclude=./build/records --exclude=./.venv --exclude=./.git . | tar -x -C $(ZEROED)/tree
+	cd $(ZEROED)/tree && patch -p1 < tests/cases/model_offsets_zeroed.patch
+	cd $(ZEROED)/tree && signoff sim signoff/risa.toml agreement_shared --corner fast_hot --samples 3 \
+		-j $(JOBS) --out ../runs
+
 # layout checks of each device and block alone
 DEVICE_CHECKS := tests/cases/devices/devices.toml
 BLOCK_CHECKS := tests/cases/devices/blocks.toml
@@ -86,13 +106,13 @@ layout-devices:
 	$(LAYOUT_PYTHON) layout/devices.py
 	signoff run $(DEVICE_CHECKS) --only drc,lvs
 
-# each drawn block alone against its flattened schematic
+# each drawn block alone against its flattened schematic (risa_comparator_p.py draws both PMOS comparators)
 BLOCKS := risa_sampler risa_latch risa_mux risa_inverters risa_ladder risa_comparator_n \
 	risa_comparator_p
 
 layout-blocks:
-	for cell in risa_sampler risa_latch risa_mux risa_comparator_n risa_comparator_p risa_slice_p \
-		risa_midscale; do \
+	for cell in risa_sampler risa_latch risa_mux risa_comparator_n risa_comparator_p \
+		risa_comparator_p_low risa_slice_p risa_midscale; do \
 		$(PYTHON) scripts/lvs_netlist.py $$cell || exit 1; done
 	for block in $(BLOCKS); do $(LAYOUT_PYTHON) layout/$$block.py || exit 1; done
 	signoff run $(BLOCK_CHECKS) --only drc,lvs

@@ -38,15 +38,15 @@ cvalid valid 0 2f
 
 .tran 10n 23.6u 0 25n
 .save v(clk) v(vdd) v(vin_src) v(xadc.track) v(xadc.track_b) v(xadc.clk_n) v(xadc.clk_p)
-+ v(xadc.xs1.vin_s) v(xadc.xs1.tap_s) v(xadc.xs1.outp) v(xadc.xs1.outm)
-+ v(xadc.xmid.xs15_vin_s) v(xadc.xmid.xs15_tap_s) v(xadc.xmid.xs15_outp) v(xadc.xmid.xs15_outm)
-+ v(xadc.xmid.xs16_vin_s) v(xadc.xmid.xs16_tap_s) v(xadc.xmid.xs16_outp) v(xadc.xmid.xs16_outm)
-+ v(xadc.xs31.vin_s) v(xadc.xs31.tap_s) v(xadc.xs31.outp) v(xadc.xs31.outm)
++ v(xadc.xarray.xs1.vin_s) v(xadc.xarray.xs1.tap_s) v(xadc.xarray.xs1.outp) v(xadc.xarray.xs1.outm)
++ v(xadc.xarray.xs15.vin_s) v(xadc.xarray.xs15.tap_s) v(xadc.xarray.xs15.outp) v(xadc.xarray.xs15.outm)
++ v(xadc.xarray.xs16.vin_s) v(xadc.xarray.xs16.tap_s) v(xadc.xarray.xs16.outp) v(xadc.xarray.xs16.outm)
++ v(xadc.xarray.xs31.vin_s) v(xadc.xarray.xs31.tap_s) v(xadc.xarray.xs31.outp) v(xadc.xarray.xs31.outm)
 .control
 run
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-wrdata kick.txt v(clk) v(vdd) v(vin_src) v(xadc.track) v(xadc.track_b) v(xadc.clk_n) v(xadc.clk_p) v(xadc.xs1.vin_s) v(xadc.xs1.tap_s) v(xadc.xs1.outp) v(xadc.xs1.outm) v(xadc.xmid.xs15_vin_s) v(xadc.xmid.xs15_tap_s) v(xadc.xmid.xs15_outp) v(xadc.xmid.xs15_outm) v(xadc.xmid.xs16_vin_s) v(xadc.xmid.xs16_tap_s) v(xadc.xmid.xs16_outp) v(xadc.xmid.xs16_outm) v(xadc.xs31.vin_s) v(xadc.xs31.tap_s) v(xadc.xs31.outp) v(xadc.xs31.outm)
+wrdata kick.txt v(clk) v(vdd) v(vin_src) v(xadc.track) v(xadc.track_b) v(xadc.clk_n) v(xadc.clk_p) v(xadc.xarray.xs1.vin_s) v(xadc.xarray.xs1.tap_s) v(xadc.xarray.xs1.outp) v(xadc.xarray.xs1.outm) v(xadc.xarray.xs15.vin_s) v(xadc.xarray.xs15.tap_s) v(xadc.xarray.xs15.outp) v(xadc.xarray.xs15.outm) v(xadc.xarray.xs16.vin_s) v(xadc.xarray.xs16.tap_s) v(xadc.xarray.xs16.outp) v(xadc.xarray.xs16.outm) v(xadc.xarray.xs31.vin_s) v(xadc.xarray.xs31.tap_s) v(xadc.xarray.xs31.outp) v(xadc.xarray.xs31.outm)
 .endc
 .end

@@ -68,7 +68,8 @@ xload30 vin tap29 tap30 track track_b clk_n vdd vss slice_load_n
 xend31 vin tap30 tap31 track track_b clk_n vss vdd t31 tb31 onehot31 vdd vss risa_slice_n
 xtop tap31 vrefh vss sky130_fd_pr__res_high_po w=1.41 l=21.5
 
-* slice 13 multiplexer, with t13 high over the whole input range
+* Line 13 is the fixture's own check of the core's t14 and tb14: a stand-in for slice 13's
+* multiplexer, with t13 high over the whole input range. The core's own lines are 14 to 17.
 xselect vdd vss t14 tb14 onehot13 vdd vss risa_mux
 
 * wire estimates of risa_adc

@@ -158,6 +158,22 @@ def netlist_sizes(cell):
     return sizes
 
 
+def netlist_nodes(cell):
+    """Nets of every device of build/lvs/CELL.spice in its terminal order, by instance name."""
+    netlist = ROOT / "build" / "lvs" / f"{cell}.spice"
+    schematic = ROOT / "cells" / f"{cell}.spice"
+    if not netlist.exists() or netlist.stat().st_mtime < schematic.stat().st_mtime:
+        subprocess.run([sys.executable, str(ROOT / "scripts" / "lvs_netlist.py"), cell], check=True)
+    nodes = {}
+    for line in netlist.read_text().splitlines():
+        words = line.split()
+        if not words or not words[0].lower().startswith("x"):
+            continue
+        fields = [word for word in words[1:] if "=" not in word]
+        nodes[words[0].lower()] = fields[:-1]
+    return nodes
+
+
 # every size in risa_midscale, as one piece each
 MIDSCALE = [
     device("nfet_01v8", 0.42, 0.15),
@@ -177,6 +193,11 @@ MIDSCALE = [
     device("res_high_po", 1.41, 21.5),
     device("res_high_po", 0.69, 5.3),
     device("cap_mim_m3_1", 10, 10),
+]
+
+# the latch pfets of risa_comparator_p_low
+LOW_TAPS = [
+    device("pfet_01v8_lvt", 4, 1),
 ]
 
 
@@ -518,9 +539,10 @@ def write_checks(variants):
 
 
 def main():
-    build(MIDSCALE, force="--force" in sys.argv)
-    write_checks(MIDSCALE)
-    print(f"devices: {len(MIDSCALE)} drawn in {BUILD}, check cells in {CHECK}")
+    variants = MIDSCALE + LOW_TAPS
+    build(variants, force="--force" in sys.argv)
+    write_checks(variants)
+    print(f"devices: {len(variants)} drawn in {BUILD}, check cells in {CHECK}")
 
 
 if __name__ == "__main__":

@@ -133,10 +133,14 @@ def extend(cell, pin, y, width=None):
     path(cell, pin.layer, [(x, edge), (x, y)], width or pin.box.width())
 
 
-def draw_comparator_n(layout, name=CELL):
-    """Draw the comparator into a new cell of layout and return the cell."""
+def draw_comparator_n(layout, name=CELL, sizes=None):
+    """Draw the comparator into a new cell of layout and return the cell.
+
+    sizes maps each instance to its (model, w, l), as devices.netlist_sizes gives them;
+    by default they come from the block's own netlist.
+    """
     cell = layout.create_cell(name)
-    parts = variants(read_sizes())
+    parts = variants({key: (w, l) for key, (_, w, l) in sizes.items()} if sizes else read_sizes())
     frame = {key: outline(layout, variant) for key, variant in parts.items()}
     pitch = frame["pair"].width()
     finger_height = frame["pair"].height()

@@ -1,5 +1,6 @@
-"""risa_comparator_p: PMOS-input StrongARM comparator, 26 um wide, sized from its LVS netlist."""
+"""risa_comparator_p and risa_comparator_p_low: PMOS-input StrongARM comparators, 26 um wide, sized from their LVS netlists."""
 
+import math
 import sys
 from pathlib import Path
 
@@ -8,6 +9,7 @@ import devices  # noqa: E402
 from devices import Pin, box, device, label, path, via_stack  # noqa: E402
 
 NAME = "risa_comparator_p"
+LOW = "risa_comparator_p_low"
 
 WIDTH = 26.0
 CENTRE = WIDTH / 2
@@ -30,6 +32,12 @@ FINGERS = 4             # active fingers a pair device, in each of two rows
 VDD_DROP_OFFSET = 0.6   # vdd drops beside the dummies, their li1 vias clear of the outer buffer rings
 GATE_OFFSET = 0.395     # gate column beside a drain column that has a source column on its far side
 JOG_OFFSET = 0.35       # latch jogs either side of the centre line
+# The latch reset's clk column runs beside its latch drain column across the channel, so
+# it is moved this far past the source strip, away from the drain, for less clk coupling.
+RESET_GATE_OFFSET = 0.45
+# A latch device wider than this is split into fingers, so that the rows keep their
+# height and every variant of the comparator keeps one outline.
+LATCH_FINGER = 2.0
 
 GRID = devices.GRID
 
@@ -51,6 +59,13 @@ def variants(sizes):
     # The two resets of a half share one ring side, and the shorter one leaves its
     # contacts off that side. In the left half the latch reset is the outer one.
     drain_taller = sizes["xrstdp"][1] >= sizes["xrstop"][1]
+
+    def latch(name):
+        fingers = math.ceil(sizes[name][1] / LATCH_FINGER - 1e-6)
+        if fingers > 2:
+            raise ValueError(f"{name} needs {fingers} fingers, and a latch column has room for one drain only")
+        return single(name, fingers)
+
     kind, w, l = sizes["xinp"]
     return {
         "pair": device(kind, round(w / FINGERS, 3), l, FINGERS),
@@ -58,8 +73,8 @@ def variants(sizes):
         "dummy": device(kind, round(w / FINGERS, 3), l),
         # two fingers put the tail's drain on the centre line
         "tail": single("xtail", 2),
-        "latch_p": single("xlatpp"),
-        "latch_n": single("xlatnp"),
+        "latch_p": latch("xlatpp"),
+        "latch_n": latch("xlatnp"),
         "reset_latch": single("xrstop", grc=0) if drain_taller else single("xrstop"),
         "reset_drain": single("xrstdp") if drain_taller else single("xrstdp", glc=0),
         "buffer1_p": single("xbuf1pp"),
@@ -270,20 +285,10 @@ def draw_pair(cell, parts, trunk_x):
             "left": left, "drop_x": drop_x, "plus_x": plus_x, "minus_x": minus_x}
 
 
-def draw_comparator_p(layout, name=NAME, sizes=None):
-    """Draw the comparator into a new cell of layout and return the cell."""
-    sizes = sizes or devices.netlist_sizes(NAME)
-    parts = variants(sizes)
-    devices.build(list(parts.values()))
-    cell = layout.create_cell(name)
-
-    # columns, from the centre line outward on the left; the right half is the mirror image
-    # The n-channel row holds the four resets at the centre; the p-channel row holds
-    # the tail there. Each latch and buffer nfet sits over its pfet with the drains
-    # lined up, so one met2 column carries each drain and each gate across the channel.
+def columns_of(layout, parts):
+    """Left sides of the n-channel and p-channel devices of the left half, and the tail's."""
     tail_size = size_of(layout, parts["tail"])
     tail_left = grid(CENTRE - tail_size.width() / 2)
-    trunk_x = grid(tail_left - RING_GAP / 2)
     n_edge = CENTRE - RING_GAP / 2
     n_left = {}
     for key in ["reset_drain", "reset_latch"]:
@@ -305,6 +310,50 @@ def draw_comparator_p(layout, name=NAME, sizes=None):
         p_edge = p_left[f"{column_name}_p"] - RING_GAP
     if min(n_edge, p_edge) + RING_GAP / 2 < 0:
         raise ValueError("the devices no longer fit the 26 um slice pitch")
+    return tail_left, n_left, p_left
+
+
+def check_gaps(layout, parts, tail_left, n_left, p_left):
+    """Every ring of the left half keeps RING_GAP from its neighbour toward the centre line.
+
+    The two resets share a ring side, so they abut.
+    """
+    rows = [
+        (["buffer2_n", "buffer1_n", "latch_n", "reset_latch", "reset_drain"], n_left, CENTRE - RING_GAP / 2),
+        (["buffer2_p", "buffer1_p", "latch_p"], p_left, tail_left - RING_GAP),
+    ]
+    for keys, left, limit in rows:
+        for key, inner in zip(keys, keys[1:] + [None]):
+            right = left[key] + size_of(layout, parts[key]).width()
+            gap = 0 if (key, inner) == ("reset_latch", "reset_drain") else RING_GAP
+            bound = limit if inner is None else left[inner] - gap
+            if right > bound + 1e-6:
+                raise ValueError(f"the {key} device reaches {right:g} um, past {bound:g} um")
+
+
+def draw_comparator_p(layout, name=NAME, sizes=None):
+    """Draw the comparator NAME or LOW into a new cell of layout, from its own netlist, and return the cell.
+
+    Both variants take the device columns of risa_comparator_p, so that they share outline,
+    ports and rails. A device wider than its column's grows toward the centre line.
+    """
+    sizes = sizes or devices.netlist_sizes(name)
+    parts = variants(sizes)
+    devices.build(list(parts.values()))
+    cell = layout.create_cell(name)
+
+    # columns, from the centre line outward on the left; the right half is the mirror image
+    # The n-channel row holds the four resets at the centre; the p-channel row holds
+    # the tail there. Each latch and buffer nfet sits over its pfet with the drains
+    # lined up, so one met2 column carries each drain and each gate across the channel.
+    # The columns come from risa_comparator_p's own sizes, measured in a scratch layout
+    # that leaves no unplaced device cells behind.
+    scratch = devices.new_layout()
+    reference = variants(devices.netlist_sizes(NAME))
+    _, n_left, p_left = columns_of(scratch, reference)
+    tail_left = grid(CENTRE - size_of(layout, parts["tail"]).width() / 2)
+    trunk_x = grid(tail_left - RING_GAP / 2)
+    check_gaps(layout, parts, tail_left, n_left, p_left)
 
     # input pair
     pair = draw_pair(cell, parts, trunk_x)
@@ -430,28 +479,40 @@ def draw_comparator_p(layout, name=NAME, sizes=None):
             p_pins = p_row[f"{column_name}_p"][side]
             n_pins = n_row[f"{column_name}_n"][side]
             p_drain, n_drain = p_pins["drain"][0], n_pins["drain"][0]
-            x = grid(centre_x(p_drain))
-            toward_source = 1 if centre_x(p_pins["source"][0]) > x else -1
+            x = grid(centre_x(n_drain))
+            p_x = grid(centre_x(p_drain))
             if source_net is None:
                 gate_x = grid(centre_x(p_pins["source"][0]))
                 for pins in [p_pins, n_pins]:
-                    tie_to_ring(cell, pins, pins["source"][0])
+                    for source in pins["source"]:
+                        tie_to_ring(cell, pins, source)
             else:
-                if abs(centre_x(p_pins["source"][0]) - x) < 2 * GATE_OFFSET - 1e-6:
-                    raise ValueError(f"the {column_name} pfet's strips are too close for a gate column between them")
-                gate_x = grid(x + toward_source * GATE_OFFSET)
+                n_source_x = centre_x(n_pins["source"][0])
+                if abs(n_source_x - x) < 2 * GATE_OFFSET - 1e-6:
+                    raise ValueError(f"the {column_name} nfet's strips are too close for a gate column between them")
+                gate_x = grid(x + (1 if n_source_x > x else -1) * GATE_OFFSET)
+                if any(abs(centre_x(strip) - gate_x) < GATE_OFFSET - 1e-6
+                       for strip in p_pins["source"] + p_pins["drain"]):
+                    raise ValueError(f"the {column_name} pfet has a strip too close to the gate column")
                 tie_to_ring(cell, n_pins, n_pins["source"][0])
-                source = p_pins["source"][0]
-                source_x = grid(centre_x(source))
-                via1(cell, source_x, grid(centre_y(source)))
-                column(cell, source_x, grid(centre_y(source)), track["drain"])
-                reach("drain", net_of(source_net, right), source_x)
+                for source in p_pins["source"]:
+                    source_x = grid(centre_x(source))
+                    via1(cell, source_x, grid(centre_y(source)))
+                    column(cell, source_x, grid(centre_y(source)), track["drain"])
+                    reach("drain", net_of(source_net, right), source_x)
 
             # drain
-            via1(cell, x, grid(centre_y(p_drain)))
+            # A wider pfet's drain is off the column, and both drains then drop to the track.
+            drain_track_name = drain_track[drain_net]
+            via1(cell, p_x, grid(centre_y(p_drain)))
             via1(cell, x, grid(centre_y(n_drain)))
-            column(cell, x, grid(centre_y(p_drain)), grid(centre_y(n_drain)))
-            reach(drain_track[drain_net], net_of(drain_net, right), x)
+            if p_x == x:
+                column(cell, x, grid(centre_y(p_drain)), grid(centre_y(n_drain)))
+            else:
+                column(cell, p_x, grid(centre_y(p_drain)), track[drain_track_name])
+                column(cell, x, track[drain_track_name], grid(centre_y(n_drain)))
+                reach(drain_track_name, net_of(drain_net, right), p_x)
+            reach(drain_track_name, net_of(drain_net, right), x)
             if drain_net == "outp":
                 outputs[net_of(drain_net, right)] = x
 
@@ -477,7 +538,10 @@ def draw_comparator_p(layout, name=NAME, sizes=None):
             via1(cell, x, grid(centre_y(drain)))
             column(cell, x, grid(centre_y(drain)), track[drain_track_name])
             reach(drain_track_name, net_of(drain_net, right), x)
-            gate_x = grid(centre_x(pins["source"][0]))
+            source_x = centre_x(pins["source"][0])
+            gate_x = grid(source_x)
+            if key == "reset_latch":
+                gate_x = grid(source_x + (1 if source_x > x else -1) * RESET_GATE_OFFSET)
             bar = gate_bar(cell, pins, "bottom", gate_x)
             devices.gate_strap(cell, pins, "top")
             via1(cell, gate_x, grid(centre_y(bar)), across=True)
@@ -514,10 +578,33 @@ def draw_comparator_p(layout, name=NAME, sizes=None):
     return cell
 
 
+def interface(cell):
+    """Outline, port labels and full-width wires, which a slice column relies on."""
+    layout = cell.layout()
+    labels = []
+    wires = []
+    for index in layout.layer_indexes():
+        info = layout.get_info(index)
+        for shape in cell.shapes(index).each():
+            if shape.is_text():
+                text = shape.dtext
+                labels.append((text.string, info.layer, info.datatype, round(text.x, 3), round(text.y, 3)))
+            elif shape.is_box() and abs(shape.dbox.width() - WIDTH) < 1e-6:
+                wires.append((info.layer, info.datatype, round(shape.dbox.bottom, 3), round(shape.dbox.top, 3)))
+    return cell.dbbox(), sorted(labels), sorted(wires)
+
+
 def main():
-    layout = devices.new_layout()
-    cell = draw_comparator_p(layout)
-    devices.write_check(layout, cell, NAME)
+    drawn = {}
+    for name in [NAME, LOW]:
+        layout = devices.new_layout()
+        cell = draw_comparator_p(layout, name)
+        devices.write_check(layout, cell, name)
+        drawn[name] = interface(cell)
+    for part, reference, low in zip(["outline", "port labels", "full-width wires"], drawn[NAME], drawn[LOW]):
+        if reference != low:
+            raise SystemExit(f"{LOW} differs from {NAME} in its {part}")
+    print(f"{LOW}: outline, port labels and full-width wires as in {NAME}")
 
 
 if __name__ == "__main__":

@@ -8,7 +8,8 @@ from .ramp import ideal_codes
 from .signals import sampling_edges, sample
 from .wrdata import MeasureError, main_guard, read, run_folder
 
-# lines 14 to 17 of the core, and line 13, which the core's t14 selects in slice 13's multiplexer
+# Lines 14 to 17 are the core's own. Line 13 is the fixture's own check: it comes from the
+# fixture's stand-in multiplexer for slice 13, which the core's t14 and tb14 select.
 LINES = {k: f"v(onehot{k})" for k in (13, 14, 15, 16, 17)}
 REQUIRED = ["v(clk)", "v(vdd)", "v(vin_src)", "v(vrefl_src)", "v(vrefh_src)"] + list(LINES.values())
 
@@ -41,13 +42,13 @@ def analyse(data, warmup):
     if not judged:
         raise MeasureError(f"no conversion after {warmup} warm-up edges fits in the record")
 
-    worst = 0.0
+    lines = {k: 0.0 for k in LINES}
     codes = ideal_codes(sample(time, data["v(vin_src)"], judged), vrefl, vrefh)
     for edge, code in zip(judged, codes):
         for k, name in LINES.items():
             delay = settle_time(time, data[name], k == code, vdd, edge, edge + WINDOW)
-            worst = max(worst, PENALTY_NS if delay is None else delay * 1e9)
-    return {"valid_ns": worst, "conversions": len(judged)}
+            lines[k] = max(lines[k], PENALTY_NS if delay is None else delay * 1e9)
+    return {"valid_ns": max(lines.values()), "lines_ns": lines, "conversions": len(judged)}
 
 
 def main():
@@ -59,6 +60,8 @@ def main():
     result = analyse(read(os.path.join(run_folder(), args.file), REQUIRED), args.warmup)
     print(f"conversions = {result['conversions']}")
     print(f"valid_ns = {result['valid_ns']:.3f}")
+    for k, value in result["lines_ns"].items():
+        print(f"line{k}_ns = {value:.3f}")
 
 
 if __name__ == "__main__":

@@ -16,10 +16,10 @@ from .wrdata import MeasureError, main_guard, read, run_folder
 
 # slice number, probe prefix, input pair
 SLICES = [
-    (1, "v(xadc.xs1.", "p"),
-    (15, "v(xadc.xmid.xs15_", "p"),
-    (16, "v(xadc.xmid.xs16_", "n"),
-    (31, "v(xadc.xs31.", "n"),
+    (1, "v(xadc.xarray.xs1.", "p"),
+    (15, "v(xadc.xarray.xs15.", "p"),
+    (16, "v(xadc.xarray.xs16.", "n"),
+    (31, "v(xadc.xarray.xs31.", "n"),
 ]
 NODES = ["vin_s)", "tap_s)", "outp)", "outm)"]
 CLOCKS = ["v(xadc.track)", "v(xadc.track_b)", "v(xadc.clk_n)", "v(xadc.clk_p)"]

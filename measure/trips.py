@@ -20,24 +20,34 @@ WINDOW = 450e-9
 
 
 def tap_name(slice_number):
-    return f"v(xmid.tap{slice_number})" if slice_number in (14, 15, 16) else f"v(tap{slice_number})"
+    return f"v(tap{slice_number})"
 
 
 def bit_name(slice_number):
-    return f"v(xmid.t{slice_number})" if slice_number in (15, 16, 17) else f"v(t{slice_number})"
+    return f"v(t{slice_number})"
 
 
 def input_name(slice_number):
     return f"v(vin{slice_number}_src)"
 
 
-# probes of one comparator of each kind for the integration time
-INTEGRATION = {
-    "p": ("v(clk_p)", "v(xs8.xcomparator.latchp)", "v(xs8.xcomparator.latchm)"),
-    "n": ("v(clk_n)", "v(xs24.xcomparator.latchp)", "v(xs24.xcomparator.latchm)"),
-}
-REQUIRED = ["v(clk)", "v(vdd)"] + [name for k in SLICES for name in (tap_name(k), bit_name(k), input_name(k))] + sorted(
-    {name for probes in INTEGRATION.values() for name in probes})
+def integration_probes(extracted):
+    """Clock and latch nodes of one comparator of each kind, for the integration time.
+
+    An extracted slice names its comparator's inner nets xcomparator_latchp, the schematic
+    xcomparator.latchp.
+    """
+    join = "_" if extracted else "."
+    return {
+        "p": ("v(clk_p)", f"v(xs8.xcomparator{join}latchp)", f"v(xs8.xcomparator{join}latchm)"),
+        "n": ("v(clk_n)", f"v(xs24.xcomparator{join}latchp)", f"v(xs24.xcomparator{join}latchm)"),
+    }
+
+
+def required(extracted):
+    probes = integration_probes(extracted)
+    return ["v(clk)", "v(vdd)"] + [name for k in SLICES for name in (tap_name(k), bit_name(k), input_name(k))] + sorted(
+        {name for pair in probes.values() for name in pair})
 
 
 def switches_open(data, vdd, edge):
@@ -126,14 +136,14 @@ def fit_decision(samples, vdd, least_overdrive):
     return float(np.mean(intercepts)), float(tau), len(kept), float(np.sqrt(np.mean(residual ** 2)))
 
 
-def integration_time(data, vdd, edges, kind):
+def integration_time(data, vdd, edges, kind, probes):
     """Median time from the comparator clock at half the supply until its latch nodes leave their reset rail by 10%.
 
     The input pair integrates onto its drains until they are a threshold away from their reset
     rail. Only then do the cross-coupled devices conduct and the latch nodes start to move.
     """
     time = data["time"]
-    clock, latchp, latchm = (data[name] for name in INTEGRATION[kind])
+    clock, latchp, latchm = (data[name] for name in probes[kind])
     common = 0.5 * (latchp + latchm)
     found = []
     for edge in edges:

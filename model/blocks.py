@@ -16,6 +16,7 @@ from measure.wrdata import MeasureError, read
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 FIXTURE = os.path.join(ROOT, "benches", "midscale_fixture.spice")
 CONVERTER = os.path.join(ROOT, "cells", "risa_adc.spice")
+ARRAY = os.path.join(ROOT, "cells", "risa_array.spice")
 
 WARMUP = 2
 STEPS = 7
@@ -75,35 +76,6 @@ def subcircuit(text, name):
     return found[0]
 
 
-def split_core(netlist_text):
-    """The core with the series resistor of each slice's vin sampler on a port of its own.
-
-    Inside the drawn core the four slices share one vin net. Each resistor's vin terminal is
-    moved to a new port vin14 to vin17, and the wiring capacitance stays on the old vin net.
-    """
-    core = subcircuit(netlist_text, "risa_midscale")
-    moved = set()
-    core = re.sub(r"(?im)^x.*res_high_po.*$", lambda match: reroute_line(match[0], moved), core)
-    if moved != {"14", "15", "16", "17"}:
-        raise MeasureError(f"the core's vin sampler resistors found for slices {sorted(moved)}, not 14 to 17")
-    header = re.match(r"(?is)\.subckt\s+risa_midscale\s+([^\n]*(?:\n\+[^\n]*)*)", core)
-    ports = " ".join(header[1].replace("\n+", " ").split())
-    body = core[header.end():]
-    return f".subckt risa_midscale_split {ports} vin14 vin15 vin16 vin17{body}\n"
-
-
-def reroute_line(line, moved):
-    """The line with its vin terminal renamed, where it is the series resistor of a slice's vin sampler."""
-    words = line.split()
-    nodes = words[1:3]
-    series = [re.fullmatch(r"xs(\d+)_xsamplevin_series", node) for node in nodes]
-    found = [match[1] for match in series if match]
-    if "vin" not in nodes or not found:
-        return line
-    moved.add(found[0])
-    return " ".join([words[0], *(f"vin{found[0]}" if node == "vin" else node for node in nodes), *words[3:]])
-
-
 def spice_value(text):
     """A SPICE number with its scale suffix (60f) as a float."""
     found = re.fullmatch(r"(?i)([-+0-9.e]+)(meg|[fpnumk])?", text)
@@ -113,13 +85,21 @@ def spice_value(text):
     return float(found[1]) * scale.get((found[2] or "").lower(), 1.0)
 
 
-def converter_lines(pattern):
-    """Lines of the converter's own netlist, so the bench follows its top segment and wire loads."""
-    with open(CONVERTER) as handle:
+def converter_lines(pattern, path=CONVERTER):
+    """Lines of the converter's own netlist, so the bench follows its slices, top segment and wire loads."""
+    with open(path) as handle:
         found = [line.strip() for line in handle if re.match(pattern, line)]
     if not found:
-        raise MeasureError(f"no line {pattern} in {CONVERTER}")
+        raise MeasureError(f"no line {pattern} in {path}")
     return found
+
+
+def extracted_slices(netlist_text):
+    """True where both slice kinds of the integration probes are extractions, False where both are schematics."""
+    kinds = {cell: "xcomparator_latchp" in subcircuit(netlist_text, cell) for cell in ("risa_slice_p_low", "risa_slice_n")}
+    if len(set(kinds.values())) != 1:
+        raise MeasureError(f"one slice kind is extracted and the other is not: {kinds}")
+    return kinds["risa_slice_n"]
 
 
 # supply, references behind 100 ohm, and clk with 1 ns edges and its 50% points on whole microseconds
@@ -172,19 +152,18 @@ def warmup_step(slice_number):
     return 0.7e-3 * (SEARCH_V / 0.7e-3) ** ((slice_number - first) / (count - 1))
 
 
-def slices_circuit(run, core_file, bypass, shared):
+def slices_circuit(run, bypass, shared):
     """The 31 slices, clock, references and top segment of the trip searches.
 
-    With shared False each slice's vin sampler has its own source. With shared True every
-    slice reads one vin net behind 1 kohm with the converter's wiring estimate, as in the
-    converter. Both place the same devices in the same order, so a seed draws the same
-    mismatch for every device in either circuit.
+    Each slice is the cell that the array places there. With shared False each slice's vin
+    sampler has its own source. With shared True every slice reads one vin net behind 1 kohm
+    with the converter's wiring estimate, as in the converter. Both place the same devices in
+    the same order, so a seed draws the same mismatch for every device in either circuit.
     """
     lsb, vrefl = run.lsb, run.vrefl
     lines = [
         f".include {run.header}",
         f".include {run.netlist}",
-        f".include {core_file}",
     ]
     if bypass:
         lines.append(".option bypass=1")
@@ -195,7 +174,7 @@ def slices_circuit(run, core_file, bypass, shared):
         lines.append("* one input for every slice, which the loop below sets between conversions")
         lines += ["vin vin_src 0 dc {(vrefh+vrefl)/2}", "rin vin_src vin 1k"]
         lines += [re.sub(r"\bvss\b", "0", line) for line in converter_lines(r"^cw_vin\s")]
-        inputs = {k: "vin" for k in trips.SLICES} | {"core": "vin"}
+        inputs = {k: "vin" for k in trips.SLICES}
     else:
         # Each slice's vin sampler has its own source, which the loop below sets between
         # conversions. In the converter the 31 samplers share vin, its 1 kohm and its wiring, so
@@ -209,34 +188,25 @@ def slices_circuit(run, core_file, bypass, shared):
             lines += [f"vin{k} vin{k}_src 0 dc {vrefl + k * lsb + warmup_step(k):.6f}",
                       f"rin{k} vin{k}_src vin{k} {len(trips.SLICES)}k",
                       f"cw_vin{k} vin{k} 0 {{{spice_value(wiring)}/{len(trips.SLICES)}}}"]
-        lines.append("vin_core vin_core_src 0 dc {(vrefh+vrefl)/2}")
-        lines.append("rin_core vin_core_src vin_core 1k")
-        inputs = {k: f"vin{k}" for k in trips.SLICES} | {"core": "vin_core"}
+        inputs = {k: f"vin{k}" for k in trips.SLICES}
 
     for k in trips.SLICES:
-        below = "vrefl" if k == 1 else f"tap{k - 1}"
-        select = "0 vdd" if k == 31 else f"t{k + 1} tb{k + 1}"
-        # each slice is the cell that the converter's own netlist places there
-        cell = converter_lines(rf"^xs{k}\s")[0].split()[-1] if k <= 13 or k >= 18 else None
-        if k <= 13:
-            lines.append(f"xs{k} {inputs[k]} {below} tap{k} track track_b clk_p {select} t{k} tb{k} onehot{k} vdd 0 {cell}")
-        elif k >= 18:
-            lines.append(f"xs{k} {inputs[k]} {below} tap{k} track track_b clk_n {select} t{k} tb{k} onehot{k} vdd 0 {cell}")
-        elif k == 14:
-            lines.append("* drawn core, the old vin net held apart for its wiring capacitance")
-            lines.append(f"xmid {inputs['core']} tap13 tap17 track track_b clk_n clk_p t18 tb18 t14 tb14 onehot14 onehot15 "
-                         f"onehot16 onehot17 vdd 0 {' '.join(inputs[k] for k in trips.CORE)} risa_midscale_split")
-    lines += [re.sub(r"\bvss\b", "0", line) for line in converter_lines(r"^xtop\s")]
+        words = converter_lines(rf"^xs{k}\s", ARRAY)[0].split()
+        if words[1] != "vin":
+            raise MeasureError(f"slice {k} of the array does not read vin as its first port")
+        lines.append(" ".join([words[0], inputs[k], *words[2:]]))
+    lines += converter_lines(r"^xtop\s", ARRAY)
     lines += [re.sub(r"\bvss\b", "0", line) for line in converter_lines(r"^cw_(track|track_b|clk_n|clk_p)\s")]
-    return lines
+    # the array's ground is the bench's
+    return [re.sub(r"\bvss\b", "0", line) if re.match(r"(?i)x(s\d+|top)\s", line) else line for line in lines]
 
 
-def trip_deck(run, core_file, name, bypass, max_step):
+def trip_deck(run, name, bypass, max_step, extracted):
     lsb, vrefl = run.lsb, run.vrefl
     lines = ["* risa trip points and decision times of the 31 slices, each on its own input"]
-    lines += slices_circuit(run, core_file, bypass, shared=False)
+    lines += slices_circuit(run, bypass, shared=False)
 
-    vectors = trips.REQUIRED
+    vectors = trips.required(extracted)
     lines.append(".save " + " ".join(vectors))
 
     control = [
@@ -289,14 +259,11 @@ def trip_deck(run, core_file, name, bypass, max_step):
 
 def trip_block(run, bypass=True, max_step="10n"):
     with open(run.netlist) as handle:
-        netlist_text = handle.read()
-    core_file = run.path("risa_midscale_split.spice")
-    with open(core_file, "w") as handle:
-        handle.write(split_core(netlist_text))
+        extracted = extracted_slices(handle.read())
     name = "trips_bypass" if bypass else "trips"
-    deck, files = trip_deck(run, core_file, name, bypass, max_step)
+    deck, files = trip_deck(run, name, bypass, max_step, extracted)
     run.simulate(name, deck)
-    data = read_vectors(run, files, trips.REQUIRED)
+    data = read_vectors(run, files, trips.required(extracted))
     vdd, edges = sampling_edges(data)
     if edges.size != WARMUP + STEPS:
         raise MeasureError(f"trip search: {edges.size} sampling edges, {WARMUP + STEPS} expected")
@@ -311,16 +278,17 @@ def trip_block(run, bypass=True, max_step="10n"):
     for kind, members in (("p", trips.PMOS_SLICES), ("n", range(16, 32))):
         chosen = [sample for sample in decisions if sample[0] in members]
         fits[kind] = trips.fit_decision(chosen, vdd, 2 * RESOLUTION_V)
-    integration = {kind: trips.integration_time(data, vdd, edges[WARMUP:], kind) for kind in ("p", "n")}
+    probes = trips.integration_probes(extracted)
+    integration = {kind: trips.integration_time(data, vdd, edges[WARMUP:], kind, probes) for kind in ("p", "n")}
     return {"trip": trip, "tap": taps, "fits": fits, "integration_s": integration}
 
 
 # trip points of a few slices in turn on the converter's shared input
 
-def shared_deck(run, core_file, order, steps, max_step):
+def shared_deck(run, order, steps, max_step):
     """Successive approximation of each slice of order in turn, on one vin for all 31 slices."""
     lines = ["* risa trip points of a few slices in turn, every slice on one shared input"]
-    lines += slices_circuit(run, core_file, bypass=True, shared=True)
+    lines += slices_circuit(run, bypass=True, shared=True)
     vectors = ["v(clk)", "v(vdd)", "v(vin_src)", "v(track)", "v(track_b)"] + [
         name for k in order for name in (trips.tap_name(k), trips.bit_name(k))]
     lines.append(".save " + " ".join(vectors))
@@ -369,12 +337,7 @@ def shared_deck(run, core_file, order, steps, max_step):
 
 def shared_block(run, order, steps=STEPS, max_step="10n"):
     """Trip point and tap, in volts, of each slice of order, searched on the shared input."""
-    with open(run.netlist) as handle:
-        netlist_text = handle.read()
-    core_file = run.path("risa_midscale_split.spice")
-    with open(core_file, "w") as handle:
-        handle.write(split_core(netlist_text))
-    deck, files, vectors = shared_deck(run, core_file, order, steps, max_step)
+    deck, files, vectors = shared_deck(run, order, steps, max_step)
     run.simulate("shared", deck)
     data = read_vectors(run, files, vectors)
     vdd, edges = sampling_edges(data)

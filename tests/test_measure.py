@@ -161,6 +161,9 @@ def test_decode_two_hot_lines_is_a_penalty():
 def test_decode_line_13_left_high_is_a_penalty():
     result = decode.analyse(load("decode_line13_stuck.txt", decode.REQUIRED), warmup=1)
     assert result["valid_ns"] == decode.PENALTY_NS
+    # the penalty is charged to line 13 alone, so a run shows which lines went wrong
+    assert result["lines_ns"][13] == decode.PENALTY_NS
+    assert max(result["lines_ns"][k] for k in (14, 15, 16, 17)) < 100
 
 
 # offset

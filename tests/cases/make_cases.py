@@ -95,8 +95,8 @@ def ramp_case(filename, codes_override=None, swap_bits=False, valid_low=False, g
 
 
 # kick: 1 warm-up edge, levels 1.5 and 15.5 LSB, two conversions each
-KICK_SLICES = {1: ("v(xadc.xs1.", "p"), 15: ("v(xadc.xmid.xs15_", "p"),
-               16: ("v(xadc.xmid.xs16_", "n"), 31: ("v(xadc.xs31.", "n")}
+KICK_SLICES = {1: ("v(xadc.xarray.xs1.", "p"), 15: ("v(xadc.xarray.xs15.", "p"),
+               16: ("v(xadc.xarray.xs16.", "n"), 31: ("v(xadc.xarray.xs31.", "n")}
 # ns after the sampling edge: track_b at 90%, track at 10%, clk_n and clk_p at half the supply
 KICK_CLOCKS = (1.3, 1.2, 3.0, 3.1)
 

@@ -5,7 +5,7 @@ kit = "sky130"
 [library]
 cells = [
     "risa_sampler", "risa_latch", "risa_mux", "risa_inverters", "risa_ladder", "risa_comparator_n",
-    "risa_comparator_p",
+    "risa_comparator_p", "risa_comparator_p_low",
 ]
 layout = "build/layout/check/{cell}.gds"
 schematic = "build/lvs/{cell}.spice"

@@ -1,4 +1,5 @@
-# Every device size of risa_midscale, drawn alone by layout/devices.py and checked for DRC and LVS.
+# Every device size of risa_midscale and of the low-tap comparator, drawn alone by layout/devices.py
+# and checked for DRC and LVS.
 kind = "analog"
 kit = "sky130"
 
@@ -21,6 +22,7 @@ cells = [
     "check_res_high_po_w1p41_l21p5",
     "check_res_high_po_w0p69_l5p3",
     "check_cap_mim_m3_1_w10_l10",
+    "check_pfet_01v8_lvt_w4_l1",
 ]
 layout = "build/layout/check/{cell}.gds"
 schematic = "tests/cases/devices/{cell}.spice"

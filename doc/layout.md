@@ -32,16 +32,68 @@ Each device size was drawn alone and matched first, then each block alone:
 
 ## Floorplan
 
-The core is six columns at a pitch of 26 um, 157 x 68 um in all (10,640 um2). The ladder's dummy segments
-take the outer two columns, and slices 14 to 17 the inner four. Each slice column holds, from the
+Each slice kind is a leaf cell of its own (risa_slice_p_low, risa_slice_p and risa_slice_n),
+drawn by `layout/risa_slice.py` into build/layout/ and matched alone against its flattened
+schematic. A leaf is one 26 um column, 69.03 um high, with its origin at its lower-left corner.
+The three kinds put every wire that crosses a column edge at the same height, so any two of them
+abut. The core places slices 14 and 15 (risa_slice_p) and 16 and 17 (risa_slice_n) between two
+end columns 26.605 um wide, which hold the ladder's dummy segments, close its guard ring and carry
+the vdd and vss straps. It is 157.2 x 69.0 um in all (10,852 um2). Each column holds, from the
 bottom up:
 
 | Row | Contents |
 |---|---|
-| ladder | its res_high_po segment (1.41 x 21.5 um) in one row with the other three and a dummy segment at each end |
+| ladder | its res_high_po segment (1.41 x 21.5 um), 0.17 um from both column edges, inside the row's shared guard ring |
 | samplers | vin and tap samplers side by side, 13 um each, both unmirrored |
-| comparator | PMOS (26 x 32.1 um) or NMOS (26 x 17.3 um) StrongARM with its own well and substrate rings |
+| comparator | PMOS (26 x 32.1 um) or NMOS (26 x 18.3 um) StrongARM with its own well and substrate rings |
 | logic | output inverters (PMOS slices only, a filler in the NMOS ones), NAND latch and multiplexer, 10.8 um high |
+| clocks | clk_p and clk_n on met4, across the column |
+
+Every leaf joins its own supplies. A met4 strap at the left edge (centred at x = 0.365 um)
+ties the samplers', the comparator's and the logic row's vdd rails, and one at the right edge
+(x = 25.17 um), which rises from the tap sampler's bottom-plate strap, ties the comparator's and
+the logic row's vss rails to the samplers'. The ladder's ring rail reaches the samplers' vss on
+met1. Both clocks cross every column, because they enter at one end of the array. Each kind drops
+from its own clock on the comparator's centre line, and the other clock passes through. clk_n
+runs above clk_p, so the NMOS slice's drop passes under clk_p on a short met3 jumper.
+
+The wires below meet at both edges of a leaf (y of the centre and width, in um). The resistor's
+rpm marker reaches 0.03 um past either edge and merges with the neighbour's.
+
+| Net | Layer | y | Width | Kinds |
+|---|---|---|---|---|
+| vss, the ring's long sides | tap and li1 under met2 | 0.21, 2.75 | 0.17 (met2 0.42) | all |
+| below (left edge), tap (right edge) | met1 | 1.48 | 0.5 | all |
+| vin | met2 | 3.3 | 0.3 | all |
+| vss | met2 | 4.6, 10.18 | 0.48, 0.3 | all |
+| track, track_b | met2 | 7.1, 7.7 | 0.3 | all |
+| vdd | met2 | 8.5 | 0.3 | all |
+| vdd, vss of the comparator | met2 | 24.33, 55.94 | 0.48 | PMOS |
+| clk_p, the comparator's own track | met3 | 46.77 | 0.34 | PMOS |
+| vss, vdd of the comparator | met2 | 25.06, 42.855 | 0.48, 0.51 | NMOS |
+| vss and clk_n inside the comparator | met2 | 37.53, 38.13 | 0.3 | NMOS |
+| vss of the logic row | met2 | 57.28 | 0.48 | all |
+| t, tb (left edge) meet sel, selb (right edge) | met3 | 61.58, 62.28 | 0.34 | all |
+| nwell of the logic row | nwell | 64.615 to 67.645 | | all |
+| vdd of the logic row | met2 | 67.38 | 0.48 | all |
+| clk_p, clk_n | met4 | 68.13, 68.83 | 0.4 | all |
+
+Every port is labelled on metal in the leaf's top cell:
+
+| Port | Layer | x, y (um) |
+|---|---|---|
+| below, tap | met1 | 0.1, 1.48 and 25.9, 1.48 |
+| vin | met2 | 0.2, 3.3 |
+| track, track_b | met2 | 0.2, 7.1 and 0.2, 7.7 |
+| vss, vdd | met2 | 0.2, 57.28 and 0.2, 67.38 |
+| t, tb | met3 | 0.2, 61.58 and 0.2, 62.28 |
+| sel, selb | met3 | 25.8, 61.58 and 25.8, 62.28 |
+| onehot | met3 | 22.59, 67.38, at the top of the multiplexer |
+| clk_p (PMOS kinds) or clk_n (NMOS) | met4 | 0.2, 68.13 or 0.2, 68.83 |
+
+`$PYTHON_EXE layout/risa_slice.py --interface` prints what each kind has at its edges and
+stops if the two edges of a kind differ. The heights follow the widest segment of the three
+kinds and the PMOS comparator, so a size changed in cells/ moves them in every kind alike.
 
 ## Matching
 
