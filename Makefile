@@ -10,6 +10,8 @@ RAMP_RUN := build/signoff/risa.sim.ramp/spec/ramp/typical
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 MIDSCALE := build/layout/risa_midscale.gds
 MIDSCALE_LVS := build/lvs/risa_midscale.spice
+ARRAY := build/layout/risa_array.gds
+ARRAY_LVS := build/lvs/risa_array.spice
 
 .PHONY: all setup logic layout layout-plot test pytest signoff ramp crossings offset-ends overrange agreement-zeroed clean
 
@@ -37,7 +39,7 @@ SLICE_GDS := $(SLICES:%=build/layout/%.gds)
 SLICE_LVS := $(SLICES:%=build/lvs/%.spice)
 BLOCK_NETLISTS := risa_sampler risa_latch risa_mux risa_comparator_n risa_comparator_p risa_comparator_p_low
 
-layout: $(SLICE_GDS) $(SLICE_LVS) $(MIDSCALE) $(MIDSCALE_LVS)
+layout: $(SLICE_GDS) $(SLICE_LVS) $(MIDSCALE) $(MIDSCALE_LVS) $(ARRAY) $(ARRAY_LVS)
 
 $(SLICE_LVS) $(MIDSCALE_LVS): build/lvs/%.spice: cells/*.spice scripts/lvs_netlist.py
 	$(PYTHON) scripts/lvs_netlist.py $*
@@ -49,6 +51,13 @@ $(SLICE_GDS) &: layout/*.py $(SLICE_LVS)
 $(MIDSCALE): layout/*.py $(SLICE_LVS) $(MIDSCALE_LVS) $(SLICE_GDS)
 	$(LAYOUT_PYTHON) layout/risa_midscale.py
 
+# slices 1 to 31 tiled with the whole ladder
+$(ARRAY_LVS): cells/*.spice scripts/lvs_netlist.py
+	$(PYTHON) scripts/lvs_netlist.py risa_array
+
+$(ARRAY): layout/*.py $(SLICE_LVS) $(ARRAY_LVS) $(SLICE_GDS)
+	$(LAYOUT_PYTHON) layout/risa_array.py
+
 # the committed picture of the drawn core
 layout-plot: layout
 	$(LAYOUT_PYTHON) scripts/plot_layout.py $(MIDSCALE) doc/risa_midscale_layout.png
@@ -56,6 +65,7 @@ layout-plot: layout
 signoff: setup logic layout
 	signoff run signoff/risa.toml
 	signoff run signoff/risa_midscale.toml
+	signoff run signoff/risa_array.toml
 
 # the README's test command
 test: pytest signoff

@@ -72,12 +72,16 @@ xtop tap31 vrefh vss sky130_fd_pr__res_high_po w=1.41 l=21.5
 * multiplexer, with t13 high over the whole input range. The core's own lines are 14 to 17.
 xselect vdd vss t14 tb14 onehot13 vdd vss risa_mux
 
-* wire estimates of risa_adc
-cw_vin vin vss 60f
-cw_track track vss 40f
-cw_track_b track_b vss 40f
-cw_clk_n clk_n vss 30f
-cw_clk_p clk_p vss 30f
+* Wiring of the 25 slices that are not here whole: their share of the drawn array's extraction,
+* the buses inside those slices' columns (5.8 fF of vin, 5.8 fF of track and 6.8 fF of track_b a
+* slice, 14.7 fF of clk_n an NMOS slice and 19.4 fF of clk_p a PMOS slice) and 25/31 of what
+* the array adds beyond its slices, in which the clocks couple to each other.
+cw_vin vin vss 148f
+cw_track track vss 149f
+cw_track_b track_b vss 174f
+cw_clk_n clk_n vss 210f
+cw_clk_p clk_p vss 260f
+cw_clocks clk_n clk_p 36f
 
 * gates of the two latch resets in each load slice's comparator (0.42/0.15, about 0.6 fF each)
 cload_clk_p clk_p vss 15f

@@ -10,11 +10,11 @@ from measure.wrdata import MeasureError, main_guard, read
 
 from . import bench, blocks
 
-SEARCH = os.path.join(blocks.ROOT, "benches", "offset.sp")
+SEARCH = os.path.join(blocks.ROOT, "benches", "fixture_search.sp")
 
 
 def search_deck(run):
-    """The offset bench's deck, with the corner's models and cells in place of signoff's."""
+    """The sequential search on the fixture's shared vin, with the corner's models and cells in place of signoff's."""
     with open(SEARCH) as handle:
         lines = handle.read().split("\n")
     body = [line for line in lines[1:] if not re.match(r"(?i)^\.include\s+midscale_fixture\.spice\s*$", line)]
@@ -52,7 +52,7 @@ SHARED_SLICES = (1, 14, 15, 16, 17, 31)
 
 def midscale(run):
     # The model side comes from the bench's own block runs, as in the model bench, and the
-    # transistor side is the offset bench's search on the extracted core in the loaded fixture,
+    # transistor side is the sequential search on the extracted core in the loaded fixture,
     # where the four slices share one vin net. Nothing passes from one side to the other.
     model, _, _, figures = bench.build(run)
     levels = model.ramp(run.vrefl - run.lsb, run.vrefh + run.lsb, run.lsb)

@@ -76,6 +76,35 @@ def subcircuit(text, name):
     return found[0]
 
 
+def split_core(netlist_text):
+    """The core with the series resistor of each slice's vin sampler on a port of its own.
+
+    Inside the drawn core the four slices share one vin net. Each resistor's vin terminal is
+    moved to a new port vin14 to vin17, and the wiring capacitance stays on the old vin net.
+    """
+    core = subcircuit(netlist_text, "risa_midscale")
+    moved = set()
+    core = re.sub(r"(?im)^x.*res_high_po.*$", lambda match: reroute_line(match[0], moved), core)
+    if moved != {"14", "15", "16", "17"}:
+        raise MeasureError(f"the core's vin sampler resistors found for slices {sorted(moved)}, not 14 to 17")
+    header = re.match(r"(?is)\.subckt\s+risa_midscale\s+([^\n]*(?:\n\+[^\n]*)*)", core)
+    ports = " ".join(header[1].replace("\n+", " ").split())
+    body = core[header.end():]
+    return f".subckt risa_midscale_split {ports} vin14 vin15 vin16 vin17{body}\n"
+
+
+def reroute_line(line, moved):
+    """The line with its vin terminal renamed, where it is the series resistor of a slice's vin sampler."""
+    words = line.split()
+    nodes = words[1:3]
+    series = [re.fullmatch(r"xs(\d+)_xsamplevin_series", node) for node in nodes]
+    found = [match[1] for match in series if match]
+    if "vin" not in nodes or not found:
+        return line
+    moved.add(found[0])
+    return " ".join([words[0], *(f"vin{found[0]}" if node == "vin" else node for node in nodes), *words[3:]])
+
+
 def spice_value(text):
     """A SPICE number with its scale suffix (60f) as a float."""
     found = re.fullmatch(r"(?i)([-+0-9.e]+)(meg|[fpnumk])?", text)
@@ -196,7 +225,7 @@ def slices_circuit(run, bypass, shared):
             raise MeasureError(f"slice {k} of the array does not read vin as its first port")
         lines.append(" ".join([words[0], inputs[k], *words[2:]]))
     lines += converter_lines(r"^xtop\s", ARRAY)
-    lines += [re.sub(r"\bvss\b", "0", line) for line in converter_lines(r"^cw_(track|track_b|clk_n|clk_p)\s")]
+    lines += [re.sub(r"\bvss\b", "0", line) for line in converter_lines(r"^cw_(track|track_b|clk_n|clk_p|clocks)\s")]
     # the array's ground is the bench's
     return [re.sub(r"\bvss\b", "0", line) if re.match(r"(?i)x(s\d+|top)\s", line) else line for line in lines]
 

@@ -201,6 +201,38 @@ def test_settling_fit_needs_a_settling_node():
         blocks.settling_fit(time, np.where(time < 50e-9, 0.6, 1.2), 0.0, 200e-9)
 
 
+CORE = """* cells
+.subckt risa_midscale vin tap13 tap17 track track_b clk_n clk_p sel18 selb18 t14 tb14
++ onehot14 onehot15 onehot16 onehot17 vdd vss
+X1 vin xs14_xsamplevin_series vss sky130_fd_pr__res_high_po_0p69 l=5.3
+X2 xs15_xsamplevin_series vin vss sky130_fd_pr__res_high_po_0p69 l=5.3
+X3 vin xs16_xsamplevin_series vss sky130_fd_pr__res_high_po_0p69 l=5.3
+X4 vin xs17_xsamplevin_series vss sky130_fd_pr__res_high_po_0p69 l=5.3
+X5 tap14 xs14_xsampletap_series vss sky130_fd_pr__res_high_po_0p69 l=5.3
+Cw1 vin xs14_xsamplevin_series 3.4e-17
+.ends
+"""
+
+
+def test_split_core_gives_each_vin_resistor_its_own_port():
+    text = blocks.split_core(CORE)
+    assert text.startswith(".subckt risa_midscale_split vin tap13 tap17 track track_b clk_n clk_p sel18 selb18 "
+                           "t14 tb14 onehot14 onehot15 onehot16 onehot17 vdd vss vin14 vin15 vin16 vin17\n")
+    assert "X1 vin14 xs14_xsamplevin_series vss" in text
+    assert "X2 xs15_xsamplevin_series vin15 vss" in text
+    assert "X4 vin17 xs17_xsamplevin_series" in text
+    # the tap resistor and the wiring capacitance stay where they were
+    assert "X5 tap14 xs14_xsampletap_series" in text
+    assert "Cw1 vin xs14_xsamplevin_series" in text
+
+
+def test_split_core_raises_when_a_slice_is_not_found():
+    with pytest.raises(MeasureError, match="not 14 to 17"):
+        blocks.split_core(CORE.replace("X4 vin xs17", "X4 vinx xs17"))
+    with pytest.raises(MeasureError, match="no subcircuit"):
+        blocks.split_core(CORE.replace("risa_midscale", "other"))
+
+
 SLICES = """* cells
 .subckt risa_slice_p_low vin below tap track track_b clk_p sel selb t tb onehot vdd vss
 X0 xcomparator_latchp xcomparator_latchm xcomparator_dp vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1

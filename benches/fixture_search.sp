@@ -1,4 +1,4 @@
-* risa comparator trip points of slices 14 to 17 by successive approximation
+* risa comparator trip points of slices 14 to 17 in turn on the fixture's shared vin, by successive approximation
 .include midscale_fixture.spice
 
 vsupply vdd 0 {vdd}
