@@ -28,20 +28,20 @@ xn_n_delay n_delay track_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 as=0.1218
 xp_n_delay n_delay track_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.4 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ L=1.4 loads like the clk_p chain
 xn_n_sharp n_sharp n_delay vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ min, squares up the slow edge
 xp_n_sharp n_sharp n_delay vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ min, squares up the slow edge
-xn_n_pre n_pre n_sharp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ taper to the clk_n driver
-xp_n_pre n_pre n_sharp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ taper to the clk_n driver
-xn_clk_n clk_n n_pre vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 1.2 ns fall on 260 fF at slow_cold
-xp_clk_n clk_n n_pre vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 as=0.725 ad=0.725 ps=5.58 pd=5.58 $ 1.8 ns rise on 260 fF at slow_cold
+xn_n_pre n_pre n_sharp vss vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 as=0.1827 ad=0.1827 ps=1.84 pd=1.84 $ taper to the clk_n driver
+xp_n_pre n_pre n_sharp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58 $ taper to the clk_n driver
+xn_clk_n clk_n n_pre vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58 $ the drawn array's 300 fF and the other clock's 45 fF
+xp_clk_n clk_n n_pre vdd vdd sky130_fd_pr__pfet_01v8 w=3.75 l=0.15 as=1.0875 ad=1.0875 ps=8.08 pd=8.08 $ 2.5 times n for equal edges
 
 * clk_p chain
 xn_p_delay p_delay track vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=3.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ L=3.5 mirrors the clk_n chain
 xp_p_delay p_delay track vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ L=2.5 puts clk_p about 1 ns after clk_n at slow_cold
 xn_p_sharp p_sharp p_delay vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ min, squares up the slow edge
 xp_p_sharp p_sharp p_delay vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ min, squares up the slow edge
-xn_p_pre p_pre p_sharp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ taper to the clk_p driver
-xp_p_pre p_pre p_sharp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ taper to the clk_p driver
-xn_clk_p clk_p p_pre vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58 $ 1.1 ns fall on 375 fF at slow_cold
-xp_clk_p clk_p p_pre vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 as=1.015 ad=1.015 ps=7.58 pd=7.58 $ 1.8 ns rise on 375 fF at slow_cold
+xn_p_pre p_pre p_sharp vss vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 as=0.1827 ad=0.1827 ps=1.84 pd=1.84 $ taper to the clk_p driver
+xp_p_pre p_pre p_sharp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58 $ taper to the clk_p driver
+xn_clk_p clk_p p_pre vss vss sky130_fd_pr__nfet_01v8 w=2.25 l=0.15 as=0.6525 ad=0.6525 ps=5.08 pd=5.08 $ the drawn array's 370 fF and the other clock's 45 fF
+xp_clk_p clk_p p_pre vdd vdd sky130_fd_pr__pfet_01v8 w=5.25 l=0.15 as=1.5225 ad=1.5225 ps=11.08 pd=11.08 $ about 2.3 times n
 
 * wire load estimates
 cw_track track vss 5f

@@ -118,3 +118,43 @@ done about it and the test or run that now covers it. The runs named here are be
      - No cell file includes another. Every block is listed in the sign-off configuration, and the
        drawn core's layout is matched against a flattened netlist that defines no child cell.
      - doc/layout.md, which shows the extracted core in the decks.
+   * - The multiplexer fault reached only the fixture's stand-in multiplexer for line 13, because
+       the drawn slices' extraction was not rebuilt under it.
+     - medium
+     - The fault swaps the select polarity in cells/risa_mux.spice, the multiplexer's drawing
+       routes each gate to the track of the net that its netlist names, and the fault's build runs
+       ``make layout``. Line 13 is named in the fixture and in the decode measure as the fixture's
+       own check, and the measure prints each line's figure.
+     - The multiplexer fault against ``onehot_valid``: lines 14 to 17 of the drawn slices read
+       1000 ns under it (decode at slow_cold on a patched copy, commit 7d6382f).
+   * - The power row credited the power that vrefl absorbs.
+     - medium
+     - The row counts each source's average power where it delivers and zero where it sinks. The
+       ramp bench prints the dissipation and the ladder's power beside it. The stretch row reads
+       missed, and slices 8 to 13 took the lvt latch pfets (1.48 against 2.61 mV pooled sigma at
+       fast_hot, 0.47 uW).
+     - ``ramp`` bench, row ``power``; ``tests/test_measure.py`` on records where vrefl sinks and
+       where vrefh sinks.
+   * - The agreement row ran without mismatch, so a model without offsets would pass it.
+     - medium
+     - Own row ``model_agreement_mismatch`` (0.1 LSB) at three of the model bench's seeds at
+       fast_hot on slices 1, 14 to 17 and 31, searched on the converter's shared vin in the model
+       bench's own 31-slice circuit, so that both sides draw the same devices' mismatch. It showed
+       the model 2.0 to 2.6 mV high at slice 31, the shared input's switch-off charge, which the
+       model bench now takes in by giving each slice its share of vin (31 kohm).
+     - ``agreement_shared`` bench, and ``make agreement-zeroed``, where the model without offsets
+       must miss the row (doc/model.md).
+   * - Drawn slices left the ladder fault and the model bench behind.
+     - medium
+     - The ladder fault draws the NMOS segment at w = 0.69 um in the cell file, which the layout
+       follows (``make layout`` as its build), and aims at an own row of the model's INL at the
+       nominal sample. The model bench places the 31 drawn slices as the array does, each on its
+       own source.
+     - The ladder fault against ``inl_nominal`` (4.96 LSB under it at typical on a patched copy);
+       the model bench's cells.spice, which holds the three extracted slice kinds.
+   * - The CPU budget after drawing left out the model's runs.
+     - high
+     - The ladder fault reruns 3 model runs instead of 30, and the offset bench searches the four
+       slices of the core at once on their shares of vin, in a third of the time with the same
+       figures (30 samples at typical, doc/cpu_time.md).
+     - ``doc/cpu_time.md``, from a two-core clean-clone run.
