@@ -58,9 +58,10 @@ $(ARRAY_LVS): cells/*.spice scripts/lvs_netlist.py
 $(ARRAY): layout/*.py $(SLICE_LVS) $(ARRAY_LVS) $(SLICE_GDS)
 	$(LAYOUT_PYTHON) layout/risa_array.py
 
-# the committed picture of the drawn core
+# the committed pictures of the drawn core and of the array's vrefl end
 layout-plot: layout
 	$(LAYOUT_PYTHON) scripts/plot_layout.py $(MIDSCALE) doc/risa_midscale_layout.png
+	$(LAYOUT_PYTHON) scripts/plot_layout.py $(ARRAY) doc/risa_array_end.png -2 -1 160 71
 
 signoff: setup logic layout
 	signoff run signoff/risa.toml

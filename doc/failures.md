@@ -244,3 +244,28 @@ signoff/risa.toml BENCH --corner CORNER` unless a note says otherwise.
 - Fix: each slice's own source is its share of the shared net, 31 kohm and a 31st of the vin
   wiring estimate. The own-source and shared trip points then agree within 0.2 mV at slice 31 and
   within 1 mV everywhere (same seeds), and the row reads 0.019 to 0.044 LSB.
+
+## Decision time at slow_cold with every slice drawn
+
+- Seen: with all 31 slices extracted and the array's clock wiring in the converter, the decision
+  time at 0.5 LSB overdrive reached 29.87 ns at slow_cold against the 30 ns own row (kick bench,
+  commit 3326fc2), from 28.8 ns with only the core drawn.
+- Cause: the clock drivers were sized for 260 fF (clk_n) and 375 fF (clk_p). The drawn array
+  puts about 300 and 370 fF on them, and the two clocks couple by about 45 fF, which they see
+  twice because they swing in opposite directions.
+- Fix: the last two stages of both clock chains are 1.5 times wider. The kick bench then gave
+  29.23 ns at slow_cold, 11.99 ns at typical and 8.59 ns at fast_hot, with the switches open
+  2.29, 1.46 and 1.16 ns before the first comparator clock (`signoff sim signoff/risa.toml kick`,
+  one run a corner).
+
+## Drawn PMOS slice 1 above the offset target
+
+- Seen: as a drawn leaf cell, slice 1 reads 2.73, 2.24 and 3.49 mV offset sigma at typical,
+  slow_cold and fast_hot (30 samples, `make offset-ends`, cells of commit 3665026), against 1.77,
+  1.95 and 1.90 mV on its schematic. Slice 31, drawn as an NMOS leaf, reads 1.85, 1.84 and
+  1.83 mV.
+- Cause: the PMOS comparator's layout, as for the extracted slices 14 and 15 (the clk_p edge
+  coupled into dp, dm and the latch nodes). Moving the latch reset's clk column from 0.44 to
+  0.89 um off its drain column cut that coupling by about 9% on the latch nodes and not at all on
+  dp and dm (signoff extract of the comparator, before and after).
+- Open: the 2.5 mV target stays on the pending list; the specification's 5 mV holds.

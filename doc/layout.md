@@ -1,11 +1,18 @@
 # Layout
 
-The mid-scale core risa_midscale (slices 14 and 15 with PMOS-input comparators, 16 and 17 with
-NMOS-input ones) is drawn by klayout.db scripts under layout/, one block a file, and assembled by
-`layout/risa_midscale.py`. `make layout` writes build/layout/risa_midscale.gds and the netlist it
-is matched against, and `make layout-plot` redraws the picture below.
+Every slice of risa is drawn. The three slice kinds are leaf cells, drawn by klayout.db scripts
+under layout/ (one block a file), and two cells are built from them: the mid-scale core
+risa_midscale (slices 14 and 15 with PMOS-input comparators, 16 and 17 with NMOS-input ones),
+which the offset and decode benches hold in their fixture, and the array risa_array, slices 1 to
+31 in one row with the whole ladder, which the converter places. `make layout` writes all of them
+to build/layout/ with the netlists they are matched against, and `make layout-plot` redraws the
+pictures below.
 
 ![risa_midscale](risa_midscale_layout.png)
+
+The vrefl end of the array, with the end column and slices 1 to 6:
+
+![risa_array, vrefl end](risa_array_end.png)
 
 ## Devices
 
@@ -28,7 +35,7 @@ nets are named as the extraction names them (x1/n becomes x1_n).
 Each device size was drawn alone and matched first, then each block alone:
 
     make layout-devices     # 16 device cells, DRC and LVS
-    make layout-blocks      # sampler, latch, multiplexer, inverters, ladder row, both comparators
+    make layout-blocks      # sampler, latch, multiplexer, inverters, ladder, the three comparators
 
 ## Floorplan
 
@@ -116,23 +123,48 @@ settled their 1-of-N lines in up to 77 ns at slow_cold against 22 ns on the sche
 bench of `signoff/risa_midscale.toml`), because each dummy hung a 12.5 um2 gate on dp or dm. The
 dummies now have their own diffusion.
 
-## The extracted core is what the benches simulate
+## The array
 
-No cell file includes another, every block is listed in `signoff/risa.toml`, and the drawn core
-has its layout key there, so signoff puts the core's extraction in the decks and leaves the
-schematic out. The netlist it is matched against is flat and defines no child cell, so no copy
-of a slice from cells/ can stand in for it. Two things show it in a run:
+`layout/risa_array.py` reads which slice kind sits in each column from cells/risa_array.spice
+(slices 1 to 13 risa_slice_p_low, 14 and 15 risa_slice_p, 16 to 31 risa_slice_n) and tiles the
+leaves by abutment between two end columns. The left one holds a dummy segment and the vrefl
+pin; on the right a 26 um column holds the top segment and an end column its dummy and the vrefh
+pin, so the 32 segments form one continuous res_high_po row with a dummy at each end. vin,
+track, track_b, clk_n and clk_p run the whole length on the leaves' own tracks and leave at the
+vrefl end, beside which the clock buffer will sit. The hold nets stay below the comparators,
+shielded from the clocks above as in every leaf. onehot1 to onehot31 climb on met3 to the top
+edge, and slice 31's select is tied low in the right end column. The PMOS comparators' rails join
+each other by abutment and the NMOS ones too, and the end columns' met3 straps take every rail of
+the first and last slice. Every port is labelled on metal at the array's edge.
 
-- In each run folder's cells.spice the one definition of risa_midscale starts with
-  "risa_midscale, extracted by Magic" and carries the wiring capacitors (Cw...) that only the
-  extraction has. signoff itself repeats the cells/ definitions of a shared child (risa_sampler,
-  risa_latch) once for each parent that a deck names; those copies come from the same file and
-  cannot differ.
-- In the clean-clone CI run of this release, the cells.spice of the ramp, kick and offset runs
-  each hold that one extracted definition, and no deck (run.sp) defines risa_midscale.
-- Figures move with the drawing: onehot_valid at slow_cold was 22.6 ns on the schematic core and
-  77 ns on the first extraction (decode bench, the same day), and the kick bench's decision time
-  of slice 15 at slow_cold went from 22.0 to 35.9 ns with the same extraction.
+The array is 885.2 x 69.0 um (61,106 um2). It is DRC clean in the kit's KLayout deck and in
+Magic's full rules, and LVS matches its 1301 devices and 40 ports (`signoff run
+signoff/risa_array.toml`, which also runs its own row, a staircase over every code on its full
+extraction). Its extraction less the sum over its 31 leaves gives the wiring that the converter's
+netlist carries as estimates (cells/risa_adc.spice): 3.7 fF on vin, 3.4 fF on track, 4.6 fF on
+track_b, and on the clocks 67.9 fF (clk_n) and 78.4 fF (clk_p), of which about 45 fF is the two
+clocks coupling to each other along the array (`signoff extract` of risa_array and of the three
+slice kinds, commit 3326fc2). The wiring from the clock buffer to the array is not drawn yet.
+
+## The extractions are what the benches simulate
+
+No cell file includes another, every block is listed in `signoff/risa.toml`, and the three slice
+kinds and the core have layout keys there, so signoff puts their extractions in the decks and
+leaves the schematics out. The converter (cells/risa_adc.spice) places the array, which places
+31 leaves, so every slice of the ramp, kick and model runs is an extraction; the offset and
+decode fixture holds the extracted core and the extracted slices 1 and 31. The netlists that the
+layouts are matched against are flat and define no child cell, so no copy of a slice from cells/
+can stand in for them. A run shows it:
+
+- In each run folder's cells.spice the definitions of risa_slice_p_low, risa_slice_p,
+  risa_slice_n and risa_midscale start with "extracted by Magic" and carry the wiring capacitors
+  that only the extraction has, and inner nets named as flattened (xcomparator_dp). What stays a
+  schematic is listed at the end of each run ("Schematic of risa_clock, risa_encoder" and the
+  logic's standard cells in the ramp and kick, the fixture's load devices in offset and decode).
+- Figures move with the drawing: the decision time at slow_cold went from 28.8 ns with only the
+  core drawn to 29.9 ns with every slice drawn and the array's clock wiring, and the clock
+  drivers were widened for it (doc/failures.md). Earlier, onehot_valid at slow_cold was 22.6 ns
+  on the schematic core and 77 ns on the first extraction of the core.
 
 ## Planted layout fault
 
@@ -140,3 +172,11 @@ of a slice from cells/ can stand in for it. Two things show it in a run:
 switch and the riser to its input pair. `signoff/risa_midscale.toml` plants it, rebuilds the
 layout with `make layout` and expects the core's LVS to fail, which it does with the tail nets of
 slices 16 and 17 unmatched.
+
+Two circuit faults reach the drawing the same way, since the block scripts read their cells'
+netlists. `tests/cases/multiplexer_polarity.patch` swaps the select polarity in
+cells/risa_mux.spice, and `layout/risa_mux.py` routes each gate to the track of the net that the
+netlist gives it, so every drawn multiplexer follows (a patched copy still passes DRC and LVS, and
+decode at slow_cold reads 1000 ns on lines 14 to 17). `tests/cases/ladder_segment_narrow.patch`
+draws the NMOS slices' segment at w = 0.69 um; it fits the column, because the contact heads do
+not depend on the width, and the extraction carries its resistance.

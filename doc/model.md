@@ -22,14 +22,18 @@ against the drawn core in the loaded fixture.
 ## Trip points and decision times
 
 One deck holds the 31 slices, the ladder, the clock cell and the converter's top segment and
-clock wire loads. Each slice's vin sampler has its own source behind 1 kohm, so all 31 trip
-points are searched at once: two warm-up conversions, then seven steps of successive
-approximation over +-20 mV about each slice's tap (0.31 mV at the end). Slices 1 to 13 and 18
-to 31 are whole slice cells, each the cell that the converter's netlist places there (slices 1
-to 7 have the low-tap comparator). Slices 14 to 17 are the extracted core, where the four slices share
-one vin net, so the bench copies the extracted subcircuit and moves the vin terminal of each
-slice's vin-sampler series resistor to a port of its own. The old vin net keeps its wiring
-capacitance and is held by a source of its own.
+clock wire loads. Each slice is the cell that the array places there (cells/risa_array.spice),
+and all three kinds are drawn, so every slice is its extraction. Each slice's vin sampler has its
+own source, so all 31 trip points are searched at once: two warm-up conversions, then seven steps
+of successive approximation over +-20 mV about each slice's tap (0.31 mV at the end).
+
+In the converter the 31 samplers share vin, its 1 kohm and its wiring. Each source is therefore
+one slice's share of that net, 31 kohm and a 31st of the vin wiring estimate, so that its sampler
+settles and takes back its switch-off charge as on the shared net. Behind 1 kohm alone the
+node was far stiffer, and with mismatch on the model's transitions sat 2.0 to 2.6 mV above the
+trip points that the same devices give on the shared vin at slice 31, 0.6 to 1.2 mV at slices 16
+and 17 (fast_hot, seeds 1 to 3, the shared-input agreement below). With the share they agree
+within 0.2 mV at slice 31 and within 1 mV everywhere.
 
 A tap is read 5 ns before each sampling edge. While the switches open, the charge of the 31 tap
 samplers kicks the ladder by up to about 40 mV in the middle (typical), and it recovers in about
@@ -87,15 +91,34 @@ fccdb37's block runs) in twice the Icarus time.
 
 ## Agreement with the drawn core
 
-The agreement bench runs the offset bench's search on the extracted core in the loaded fixture,
-where slices 14 to 17 share vin as in the converter, and compares each trip point with the
-model's transition of the same slice from the ramp above. The model side comes from the bench's
-own block runs and nothing passes between the two sides. It prints the worst difference in LSB.
+The agreement bench runs the sequential search of `benches/fixture_search.sp` on the extracted
+core in the loaded fixture, where slices 14 to 17 share vin as in the converter, and compares
+each trip point with the model's transition of the same slice from the ramp above. The model side
+comes from the bench's own block runs and nothing passes between the two sides. It prints the
+worst difference in LSB. It runs without mismatch, so both sides are near-nominal trip points.
+
+## Agreement with mismatch
+
+The bench `agreement_shared` judges the model with mismatch on, at three of the model bench's
+seeds at fast_hot, against an own row of 0.1 LSB. Its transistor side is the model bench's own
+31-slice circuit with every slice on one vin behind 1 kohm and the converter's vin wiring, so the
+seed gives every device the same draw on both sides (both place the same devices in the same
+order). Slices 1, 14 to 17 and 31 are searched in turn on that vin, six steps each. It prints
+each slice's difference, its offset on the shared input and on its own source, and the model's.
+
+A model without offsets must miss the row. `make agreement-zeroed` applies
+`tests/cases/model_offsets_zeroed.patch` (every trip point written at its tap) to a copy of the
+project and runs the bench there: on commit 3326fc2's cells it read 0.106 to 0.138 LSB over the
+three seeds, every one over 0.1 LSB, against 0.025 to 0.066 LSB for the model as it is (`signoff
+sim signoff/risa.toml agreement_shared --corner fast_hot --samples 3`, commit 3326fc2's cells).
 
 ## Ladder fault
 
-`tests/cases/ladder_segment_long.patch` makes the NMOS slices' ladder segment 1.5 times longer.
-The drawn slices 16 and 17 keep their drawn segments, so the fault reaches slices 18 to 31.
+`tests/cases/ladder_segment_narrow.patch` draws the NMOS slices' ladder segment at w = 0.69 um
+instead of 1.41 um, about twice the resistance. The layout reads the segment from the cell file,
+so the fault's build (`make layout`) redraws slices 16 to 31 and their extraction carries it. It
+aims at the own row `inl_nominal`, the model's INL at the nominal sample at every corner, three
+runs; on a patched copy the model read 4.96 LSB at typical.
 
 ## Figures
 

@@ -109,13 +109,19 @@ at every corner, extracted core):
 | decision, slowest of slices 1, 15, 16 and 31 (ns) | 11.3 | 28.8 | 8.0 |
 | kick and step (mV) | 0.97, 0.95 | 0.78, 0.75 | 1.21, 1.20 |
 
-Power at typical rose from 19.18 to 19.72 uW. Slices 8 to 13 keep the regular-Vt latch.
+Power at typical rose from 19.18 to 19.72 uW. Slices 8 to 13 kept the regular-Vt latch at first.
 The model bench's trip-point run gives every slice's offset at its seed, and over its ten seeds
 at fast_hot (`signoff sim signoff/risa.toml model --corner fast_hot`, commit d117ef3) the pooled
 sigma was 1.48 mV for slices 1 to 7, 2.61 mV for slices 8 to 13, 3.5 mV for the drawn slices 14
 and 15, 1.85 mV for 16 and 17 and 1.79 mV for 18 to 31. Ten seeds pin a slice's sigma only to
 about a quarter, so slices 8 to 13 sit at the target rather than clearly above it. The same
 latch for them would cost about 0.46 uW more and take the converter over the stretch goal.
+
+Once the power row counted the power that the sources deliver, the stretch goal was missed
+either way, so slices 8 to 13 took the lvt latch too. Over the same ten seeds at fast_hot their
+pooled sigma went from 2.61 to 1.48 mV (model bench on the schematic slices, `signoff sim
+signoff/risa.toml model --corner fast_hot --samples 10`), for 0.47 uW at typical (22.58 against
+22.11 uW delivered, ramp bench).
 
 The netlist changed, so each sample draws differently from the first record. Slice 1's
 comparator did not change, yet its fast_hot sigma read 4.82 against 7.49 mV, so its spread rests
@@ -198,3 +204,46 @@ Neutralisation kept the decision time at slow_cold at 21.5 ns on the schematic, 
 the drawing, which would need clk_n brought into every PMOS comparator beside its resets. The
 target stays open for the extracted PMOS slices at fast_hot, with the neutralised 2.68 mV as the
 best figure so far.
+
+## Every slice drawn
+
+With every slice a drawn leaf cell, `make offset-ends` ran on the extracted slices 1 and 31 in the
+fixture (cells of commit 3665026, 30 samples, `-j 2`):
+
+| Slice | Row | typical | slow_cold | fast_hot |
+|---|---|---|---|---|
+| 1 (PMOS, drawn) | sigma, at most 2.5 mV | 2.73 | 2.24 | 3.49 |
+| 31 (NMOS, drawn) | sigma, at most 2.5 mV | 1.85 | 1.84 | 1.83 |
+| 1 (PMOS, drawn) | mean, within 2.5 mV | 0.01 to 0.36 over the corners | | |
+| 31 (NMOS, drawn) | mean, within 2.5 mV | -0.34 to -0.42 over the corners | | |
+
+Slice 31 meets the target with margin. Drawn, slice 1 goes the way of the drawn slices 14 and 15:
+its schematic read 1.77 to 1.95 mV, and the PMOS comparator's layout adds the clk_p coupling
+described below. The target stays open for the drawn PMOS slices.
+
+## The offset bench searches the core's slices at once
+
+The offset bench used to search slices 14 to 17 one after another on the fixture's shared vin,
+26 conversions a run. It now searches all four at once (`measure/offset_search.py`), each slice's
+vin sampler on its own source that is one slice's share of the converter's vin: 31 kohm and a
+31st of the vin wiring, so that the sampler settles and takes back its switch-off charge as on
+the shared net, while the fixture's own vin holds mid-scale and the other slices' loads stay on
+the ladder and clocks. The core is the same extraction with its four vin resistors moved onto
+ports of their own, instantiated in the same place of the same fixture, so each sample draws the
+same mismatch in both benches. Six steps a slice end at the same 0.625 mV, and a run is 8
+conversions. On the same 30 samples at typical (`signoff sim signoff/risa.toml offset --corner
+typical --samples 30`, cells of commit 3665026, the sequential deck against the new bench):
+
+| Slice | Mean, sequential / at once (mV) | Sigma, sequential / at once (mV) | Sample by sample, rms and largest difference (mV) |
+|---|---|---|---|
+| 14 | -0.237 / -0.205 | 2.256 / 2.287 | 0.28, 0.66 |
+| 15 | 0.348 / 0.359 | 2.145 / 2.065 | 0.31, 0.67 |
+| 16 | 0.250 / 0.262 | 1.463 / 1.459 | 0.11, 0.59 |
+| 17 | 0.036 / 0.005 | 1.954 / 2.021 | 0.39, 0.94 |
+
+The rows' figures moved by at most 0.08 mV, well inside the search's last step, and a run took
+17.8 s against 50.7 s with the machine loaded alike. The sequential search stays as
+`benches/fixture_search.sp`, which the mid-scale agreement bench runs, since there the core must
+share one vin. What the shared vin itself adds at the sampling instant stays judged by the kick
+and step rows on the whole converter.
+
