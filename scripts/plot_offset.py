@@ -22,7 +22,7 @@ PENALTY_MV = 1000.0
 LINE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 
 
-def read_post_log(path):
+def read_figures(path):
     figures = {}
     with open(path) as handle:
         for line in handle:
@@ -32,20 +32,24 @@ def read_post_log(path):
     return figures
 
 
+# the offset bench is a command bench, whose figures are in command.log
+LOG = "command.log"
+
+
 def offset_folder(path):
     for candidate in (os.path.join(path, "spec", "offset"), os.path.join(path, "offset"), path):
-        if glob.glob(os.path.join(candidate, "*_sample_*", "post.log")):
+        if glob.glob(os.path.join(candidate, "*_sample_*", LOG)):
             return candidate
-    sys.exit(f"{path}: no offset runs (spec/offset/CORNER_sample_N/post.log)")
+    sys.exit(f"{path}: no offset runs (spec/offset/CORNER_sample_N/{LOG})")
 
 
 def collect(paths):
     """offsets[corner][figure] = list of mV, over every sample of every run folder."""
     offsets = {}
     for path in paths:
-        for log in sorted(glob.glob(os.path.join(offset_folder(path), "*_sample_*", "post.log"))):
+        for log in sorted(glob.glob(os.path.join(offset_folder(path), "*_sample_*", LOG))):
             corner = os.path.basename(os.path.dirname(log)).rsplit("_sample_", 1)[0]
-            figures = read_post_log(log)
+            figures = read_figures(log)
             missing = [figure for _, figure, _ in SLICES if figure not in figures]
             if missing:
                 sys.exit(f"{log}: no {', '.join(missing)}")

@@ -14,26 +14,20 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
-from measure.ramp import REQUIRED, SUPPLIES  # noqa: E402
-from measure.signals import sampling_edges  # noqa: E402
+from measure.ramp import REQUIRED, analyse  # noqa: E402
 from measure.wrdata import MeasureError, read  # noqa: E402
 
 NAMES = {"v(vdd)": "vdd", "v(vrefh_src)": "vrefh", "v(vrefl_src)": "vrefl"}
 
 
 def power_split(data, warmup):
-    """Average power delivered by each source in uW, over the window that measure.ramp averages."""
-    time = data["time"]
-    _, edges = sampling_edges(data)
-    if edges.size < warmup + 2:
-        raise MeasureError(f"only {edges.size} sampling edges, {warmup} of them warm-up")
-    start, stop = edges[warmup], edges[-1]
-    window = (time >= start) & (time <= stop)
-    return {NAMES[voltage]: np.trapezoid(-data[voltage][window] * data[current][window], time[window])
-            / (stop - start) * 1e6 for voltage, current in SUPPLIES}
+    """Average power of each source in uW, and the delivered and dissipated totals, as the ramp measure takes them."""
+    result = analyse(data, warmup)
+    split = {NAMES[name]: value for name, value in result["source_uw"].items()}
+    return split, result["power_uw"], result["dissipation_uw"]
 
 
-def plot(split, target, title):
+def plot(split, delivered, dissipated, target, title):
     names = list(split)
     values = [split[name] for name in names]
     figure, axis = plt.subplots(figsize=(6, 4), dpi=100)
@@ -44,7 +38,7 @@ def plot(split, target, title):
                       ha="center", fontsize=9)
     axis.axhline(0, color="0.3", linewidth=0.8)
     axis.set_ylabel("average power delivered (uW)")
-    axis.set_title(f"{title}, total {sum(values):.3f} uW", fontsize=10)
+    axis.set_title(f"{title}: delivered {delivered:.2f} uW, dissipated {dissipated:.2f} uW", fontsize=10)
     axis.set_ylim(min(0.0, min(values)) * 1.3 - 1, max(values) * 1.15)
     axis.grid(axis="y", alpha=0.3)
     figure.tight_layout()
@@ -60,13 +54,14 @@ def main():
     args = parser.parse_args()
 
     try:
-        split = power_split(read(args.ramp, REQUIRED), args.warmup)
+        split, delivered, dissipated = power_split(read(args.ramp, REQUIRED), args.warmup)
     except MeasureError as error:
         sys.exit(f"plot_power: {error}")
     for name, value in split.items():
         print(f"{name} = {value:.3f} uW")
-    print(f"total = {sum(split.values()):.3f} uW")
-    plot(split, args.target, args.title)
+    print(f"delivered = {delivered:.3f} uW")
+    print(f"dissipated = {dissipated:.3f} uW")
+    plot(split, delivered, dissipated, args.target, args.title)
 
 
 if __name__ == "__main__":

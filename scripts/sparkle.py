@@ -21,13 +21,13 @@ LSB_MV = 25.0
 HOLD_FARAD = 200e-15
 BOLTZMANN = 1.380649e-23
 
-# Slice 1 and 31 offsets (mean, sigma) of `make offset-ends` on commit d117ef3 (30 samples, slices
-# 1 to 7 with lvt latch pfets), typed in from the offset document's end-slice table. Slices 2 and
-# 30 were never searched.
+# Slice 1 and 31 offsets (mean, sigma) of `make offset-ends` on the drawn slices (cells of commit
+# 3665026, 30 samples), typed in from the offset document's table of every slice drawn. Slices 2
+# and 30 were never searched.
 END_SLICES_MV = {
-    "typical": {1: (1.18, 1.77), 31: (-0.76, 2.26)},
-    "slow_cold": {1: (1.12, 1.95), 31: (-0.65, 2.29)},
-    "fast_hot": {1: (1.20, 1.90), 31: (-0.97, 2.20)},
+    "typical": {1: (0.17, 2.73), 31: (-0.37, 1.85)},
+    "slow_cold": {1: (0.01, 2.24), 31: (-0.34, 1.84)},
+    "fast_hot": {1: (0.36, 3.49), 31: (-0.42, 1.83)},
 }
 TEMPERATURE_C = {"typical": 27, "slow_cold": 0, "fast_hot": 70}
 

@@ -2,7 +2,7 @@
 
 risa is a 5-bit, 1 MS/s flash ADC on SKY130 for the pacing-pulse and artifact detector of
 wearable biopotential chips. It converts 0.5 to 1.3 V (25 mV a code) from a 1 kohm source and
-draws 19.7 uW at 1.8 V (ramp bench, typical). Its 31 comparators are clocked StrongARM latches with no static
+takes 29.2 uW from its supply and references at 1.8 V (ramp bench, typical). Its 31 comparators are clocked StrongARM latches with no static
 current, PMOS-input below mid-scale and NMOS-input from mid-scale up, so every input pair keeps
 gate drive at 1.62 V in the slow corner at 0 C. Each comparator sets a NAND SR latch, a 2:1
 transmission-gate multiplexer in every slice turns the thermometer code into a 1-of-N code, a
@@ -38,47 +38,54 @@ use.
 
 ## Results
 
-The mid-scale core (slices 14 to 17) is drawn and extracted, and every transistor bench
-simulates the extraction in its place; the other slices, the clock, the encoder and the logic
-are schematics with estimated wire loads. The figures below are from the clean-clone run of
-commit cf4d441 (`make test`, which runs `signoff run signoff/risa.toml` and `signoff run
-signoff/risa_midscale.toml`), one run per bench, corner and sample. Both configurations ended
-SIGNOFF PASS, and the four planted faults (multiplexer, ladder, register, layout) were caught.
-The extracted 1-of-N figures at typical and fast_hot come from the core's own configuration, the
-slow_cold one from the converter's. doc/datasheet.md has every row with its source.
+Every slice is drawn: the three slice kinds are leaf cells, tiled into one array with the whole
+ladder (885 x 69 um), and the mid-scale core is drawn from four of them. Every transistor bench
+simulates the slices' extractions (the ramp, kick and model runs all 31 of them, the offset and
+decode fixture the core and slices 1 and 31); the clock buffer, the encoder and the logic are
+schematics with the array's extracted wiring as their loads. The figures below are from the
+two-core clean-clone run of commit f2ef028 (`make test`, which runs `signoff run` on
+signoff/risa.toml, signoff/risa_midscale.toml and signoff/risa_array.toml), one run per bench,
+corner and sample. The core's 1-of-N figures at typical and fast_hot come from its own configuration, the slow_cold one from the converter's. All three configurations ended SIGNOFF PASS, and the four planted faults (multiplexer, ladder, register, layout) were caught. doc/datasheet.md has every row with its source.
+
+Power is the power that the sources deliver: vdd and vrefh, each averaged over the ramp. vrefl
+sinks the ladder's current, and a reference that sinks gives nothing back, so it counts as zero;
+the power dissipated in risa (26.8 uW at typical) is printed beside it.
 
 | Row | Limit | typical | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
-| Missing codes, full-scale ramp | 0 | 0 | 0 | 0 | ramp |
+| Missing codes, full-scale ramp, every slice extracted | 0 | 0 | 0 | 0 | ramp |
 | Conversions more than one code from ideal | 0 | 0 | 0 | 0 | ramp |
-| Power at 1.8 V, 27 C, 1 MS/s | 35 uW (stretch 20 uW) | 19.7 uW | | | ramp |
-| PMOS comparator offset sigma (slice 15), 30 samples, extracted | 5 mV | 2.15 mV | 1.65 mV | 2.95 mV | offset |
+| Power delivered at 1.8 V, 27 C, 1 MS/s | 35 uW (stretch 20 uW, missed) | 29.2 uW | | | ramp |
+| PMOS comparator offset sigma (slice 15), 30 samples, extracted | 5 mV | 2.11 mV | 1.94 mV | 2.96 mV | offset |
 | NMOS comparator offset sigma (slice 16), 30 samples, extracted | 5 mV | 1.46 mV | 1.46 mV | 1.50 mV | offset |
-| Largest mean offset of slices 14 to 17, extracted (own rows) | 2.5 mV | 0.32 mV | 0.27 mV | 0.79 mV | offset |
-| 1-of-N outputs valid after the sampling edge, extracted | 100 ns | 12.4 ns | 30.0 ns | 8.9 ns | decode |
-| Worst DNL, 10 seeds a corner | 0.8 LSB | 0.30 LSB | 0.28 LSB | 0.43 LSB | model |
-| Worst INL (endpoint), 10 seeds a corner | 0.7 LSB | 0.26 LSB | 0.28 LSB | 0.31 LSB | model |
-| SNDR near Nyquist, worst of 10 seeds (stretch) | 28 dB | 31.8 dB | 31.7 dB | 31.7 dB | model |
-| Model against transistors, mid-scale transitions | 0.3 LSB | 0.020 LSB | 0.035 LSB | 0.045 LSB | agreement |
+| Largest mean offset of slices 14 to 17, extracted (own rows) | 2.5 mV | 0.33 mV | 0.28 mV | 0.71 mV | offset |
+| 1-of-N outputs of the core valid after the sampling edge, extracted | 100 ns | 12.9 ns | 30.4 ns | 9.3 ns | decode |
+| All 31 1-of-N outputs valid, staircase over every code, extracted array (own row) | 100 ns | 13.0 ns | 30.4 ns | 9.3 ns | staircase |
+| Worst DNL, 10 seeds a corner | 0.8 LSB | 0.37 LSB | 0.36 LSB | 0.45 LSB | model |
+| Worst INL (endpoint), 10 seeds a corner | 0.7 LSB | 0.35 LSB | 0.34 LSB | 0.48 LSB | model |
+| INL at the nominal sample (own row) | 0.7 LSB | 0.04 LSB | 0.03 LSB | 0.06 LSB | model |
+| SNDR near Nyquist, worst of 10 seeds (stretch) | 28 dB | 31.6 dB | 31.6 dB | 31.3 dB | model |
+| Model against transistors, mid-scale transitions | 0.3 LSB | 0.014 LSB | 0.031 LSB | 0.019 LSB | agreement |
+| Same with mismatch, slices 1, 14 to 17 and 31 on the shared vin, seeds 1 to 3 (own row) | 0.1 LSB | | | 0.052 LSB | agreement_shared |
 | Self-checking bench and reset test, failures and unknown bits | 0 | 0, 0 | | | logic |
 | Stock OpenROAD flow: route violations, setup and hold slack | 0, 0 ns, 0 ns | 0, 349 ns, 0.22 ns | | | flow |
-| Decision time at 0.5 LSB, slices 1, 15, 16, 31 (own row) | 30 ns | 11.3 ns | 28.8 ns | 8.0 ns | kick |
-| Gate error when evaluation starts (own row) | 2.5 mV | 0.97 mV | 0.78 mV | 1.21 mV | kick |
-| Same, first conversion after a step (own row) | 2.5 mV | 0.95 mV | 0.75 mV | 1.20 mV | kick |
-| Switches open to the first comparator clock (own row) | at least 0.5 ns | 1.31 ns | 1.98 ns | 1.05 ns | kick |
-| Area of the drawn core (own row) | 11,700 um2 | 10,640 um2 | | | layout |
+| Decision time at 0.5 LSB, slices 1, 15, 16, 31 (own row) | 30 ns | 12.0 ns | 29.2 ns | 8.6 ns | kick |
+| Gate error when evaluation starts (own row) | 2.5 mV | 0.90 mV | 0.75 mV | 1.03 mV | kick |
+| Same, first conversion after a step (own row) | 2.5 mV | 0.83 mV | 0.65 mV | 1.00 mV | kick |
+| Switches open to the first comparator clock (own row) | at least 0.5 ns | 1.46 ns | 2.29 ns | 1.16 ns | kick |
+| Area of the drawn core (own row) | 11,700 um2 | 10,852 um2 | | | layout |
 
-Our 2.5 mV offset design target is missed by the extracted PMOS slices at fast_hot
-(doc/offset.md), although the specification's 5 mV rows are met. It is listed in
-`signoff/pending`, which CI prints after each run. The whole sign-off took about 157
-CPU-minutes and 30 minutes on 8 cores in the clean-clone run of commit fbecb85, within the plan's
-190 (doc/cpu_time.md).
+Our 2.5 mV offset design target is missed by the drawn PMOS slices (slices 14 and 15 at
+fast_hot, and slice 1, doc/offset.md), although the specification's 5 mV rows are met. It is
+listed in `signoff/pending`, which CI prints after each run, with the two-core run's time: 111.4 minutes and about 214 CPU-minutes against the plan's 100 minutes and 190 (doc/cpu_time.md).
 
 ![Code against input, ramp bench at typical](doc/ramp_typical.png)
 
-The drawn core, 157 x 68 um (doc/layout.md):
+The drawn core, 157 x 69 um, and the vrefl end of the array (doc/layout.md):
 
 ![risa_midscale](doc/risa_midscale_layout.png)
+
+![risa_array, vrefl end](doc/risa_array_end.png)
 
 ## Pins
 
@@ -99,7 +106,7 @@ The ideal code is floor((vin - vrefl) / 25 mV), clipped to 0 to 31.
 ## Use
 
 Two commands do all the set-up on a fresh machine. The first runs the converter's ramp at the
-typical corner (about 15 to 24 CPU-minutes, with the machine's load) and draws `doc/ramp_typical.png`, code against input:
+typical corner (about 18 CPU-minutes with every slice extracted, more with the machine loaded) and draws `doc/ramp_typical.png`, code against input:
 
     make ramp
 
@@ -118,13 +125,13 @@ on the pending list.
 
 | Path | Contents |
 |---|---|
-| cells/ | one SPICE subcircuit per block, and the top level risa_adc |
+| cells/ | one SPICE subcircuit per block, the slice array risa_array and the top level risa_adc |
 | rtl/risa_logic.sv | output register, synthesised by `scripts/synth_logic.py` into kit standard cells (build/risa_logic.spice), which the transistor runs simulate |
 | flow/ | settings and constraints of the output register in the stock OpenROAD flow, which `scripts/flow.py` runs |
-| benches/ | ngspice decks: ramp, kick, decode, offset (and offset_ends and overrange outside CI), and the mid-scale fixture; the Icarus testbench and reset test of the output logic, which `scripts/logic_bench.py` runs |
-| measure/ | Python that reads what the decks write and prints the figures |
+| benches/ | ngspice decks: ramp, kick, decode, the array's staircase, the sequential fixture search of the mid-scale agreement (and offset_ends and overrange outside CI), and the mid-scale fixture; the Icarus testbench and reset test of the output logic, which `scripts/logic_bench.py` runs |
+| measure/ | Python that reads what the decks write and prints the figures, and the offset bench, which writes its own deck |
 | tests/ | pytest tests of the measurements and of the flow's report reader, on records in tests/cases/ with known answers |
-| layout/ | klayout.db scripts that draw the core, one block a file, on devices that Magic's generators draw |
-| signoff/ | sign-off configurations (risa, and risa_midscale for the drawn core), the locked limits and the pending list |
-| records/ | configurations of runs too long for CI (`make crossings`, `make offset-ends`), recorded in doc/ |
+| layout/ | klayout.db scripts that draw the blocks, the three slice kinds, the core and the array, one block a file, on devices that Magic's generators draw |
+| signoff/ | sign-off configurations (risa, risa_midscale for the drawn core and risa_array for the array), the locked limits and the pending list |
+| records/ | configurations of runs too long for CI (`make crossings`, `make offset-ends`, and `make agreement-zeroed` on a patched copy), recorded in doc/ |
 | doc/ | design review, design failures, layout, offset, crossings, CPU times and plots |

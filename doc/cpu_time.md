@@ -70,7 +70,7 @@ commit 06fa0e3, one run each). `reltol=2e-3` cut iterations by a quarter and als
 on those 20 us, but together with bypass it moved one conversion by a code, so it is not used.
 A larger maximum step saved little (8% at 100 ns), since the edges set the step.
 
-### Fourth attempt (this release)
+### Fourth attempt
 
 Offset bench. The search is the part that can shrink without touching the simulator: each of
 the four slices now takes six steps of successive approximation instead of eight, so a run is 26
@@ -105,6 +105,53 @@ Ramp. On the first 20 us at typical (`rusage all`, one run of each beside the ot
 
 The rejected points are truncation-error rejections (a larger Newton limit changes nothing), and
 the one setting that cuts them moves a decision, so the ramp is unchanged.
+
+### With every slice drawn
+
+Drawing every slice made every converter run slower, since each extracted slice holds about 55
+devices where its schematic held 44 (pair fingers and dummies) and carries its wiring
+capacitance. Three cuts came first.
+
+- The ladder fault aims at the own row `inl_nominal`, three model runs instead of thirty.
+- The offset bench searches the core's four slices at once, each on its share of vin, in 8
+  conversions instead of 26: 17.8 s a run against 50.7 s with the machine loaded alike, with the
+  rows' figures within 0.08 mV on the same 30 samples (doc/offset.md).
+- A profile of the model's trip run (`rusage all` on a copy of its deck, typical) showed where
+  its time goes. Run outside signoff, without its start-up file, the kit's netlist expansion took
+  31 of the run's 70 s; with signoff's start-up file it took 4.7 s, and adding `set skywaterpdk`
+  saved a further 1.6 s, too little to carry. Of 31 to 60 s of analysis, device load is about
+  60% and factor and solve 27% over 2,467 accepted points, so the run is the circuit's own.
+
+### The two-core run of this release
+
+`taskset -c 0,1 ../shared/bin/ci-clean-clone` on commit f2ef028, nothing else on those two
+cores, took 111.4 minutes from clone to the last verdict (20:19 to 22:10), against the 100 that
+the plan allows; all three configurations ended SIGNOFF PASS. The risa configuration's rows took
+92 minutes, its three faults 5 minutes, risa_midscale 4 and risa_array 10. Each figure is the sum
+of its runs' times, from the first to the last file of each run folder, two runs side by side:
+
+| Bench | Runs | CPU-minutes | Span in the run (minutes from the first run) |
+|---|---|---|---|
+| ramp (every slice extracted, 18.5 min a run) | 3 | 55.4 | 0 to 36 |
+| offset (the core's slices at once) | 90 | 23.0 | 19.5 to 39.3 |
+| decode | 1 | 1.1 | 39.2 to 40.3 |
+| model (30 mismatch and 3 nominal runs) | 33 | 56.8 | 39.3 to 92.4 |
+| agreement | 3 | 7.9 | 65.4 to 70.5 |
+| logic and flow | 2 | 1.3 | 68.9 to 70.3 |
+| agreement_shared | 3 | 21.8 | 70.3 to 85.0 |
+| kick | 3 | 16.6 | 77.5 to 90.1 |
+| faults: register, multiplexer (with `make layout`), ladder (3 model runs) | 5 | 9.4 | 92.4 to 97.4 |
+| risa_midscale decode | 3 | 5.0 | 97.5 to 100.6 |
+| risa_array staircase | 3 | 15.3 | 101.0 to 110.9 |
+| whole sign-off | | about 214 | |
+
+Against the signed-off release's two-core run (115.4 minutes with only the core drawn) the
+ladder fault's re-aim gave back about 27 minutes and the offset bench's search about 18, and the
+drawing took more than that back: a ramp run is 18.5 minutes instead of 12, a model run 100 s
+instead of 50, and the array's configuration and the shared-input agreement are new. The run
+misses the 100 minutes, and it stays on the pending list. The largest remaining shares are the
+ramp and the model; neither has a cut yet that keeps its figures (the ramp's options are in the
+table above, and the model's trip run is the circuit's own time).
 
 ## Whole sign-off
 

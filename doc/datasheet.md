@@ -1,8 +1,8 @@
 # risa datasheet
 
 risa is a 5-bit, 1 MS/s flash ADC on SKY130 for the pacing-pulse and artifact detector of
-wearable biopotential chips. It converts 0.5 to 1.3 V (25 mV a code) and draws 19.7 uW at
-1.8 V and 27 C, references included. Its 31 clocked StrongARM comparators sample vin and their
+wearable biopotential chips. It converts 0.5 to 1.3 V (25 mV a code) and takes 29.2 uW from its
+supply and references at 1.8 V and 27 C. Its 31 clocked StrongARM comparators sample vin and their
 own ladder tap on equal hold capacitors, set NAND latches, and a 2:1 multiplexer in every slice
 turns the thermometer code into a 1-of-N code, which a fat tree of OR gates encodes. A
 falling-edge register drives the outputs.
@@ -24,14 +24,16 @@ falling-edge register drives the outputs.
 ```
 
 Slice k trips at tap k, vrefl + k x 25 mV, so the ideal code is floor((vin - vrefl) / 25 mV),
-clipped to 0 and 31. The core (slices 14 to 17) is drawn and extracted, and the rest of the
-converter is schematic with estimated wire loads (doc/layout.md).
+clipped to 0 and 31. Every slice is drawn, in one array with the whole ladder (885 x 69 um), and
+every transistor bench simulates the slices' extractions. The clock buffer, the encoder and the
+output register are still schematics, with the array's wiring as estimated loads
+(doc/layout.md).
 
 ## Pins
 
 | Pin | Direction | Function |
 |---|---|---|
-| vin | analog in | Input, 0.5 to 1.3 V. While clk is low it drives 31 sampling networks in parallel (3 kohm, a low-Vt transmission gate and 200 fF each, 6.2 pF of hold capacitance in all) and about 60 fF of wiring. While clk is high the switches are open. |
+| vin | analog in | Input, 0.5 to 1.3 V. While clk is low it drives 31 sampling networks in parallel (3 kohm, a low-Vt transmission gate and 200 fF each, 6.2 pF of hold capacitance in all) and the array's vin bus (about 180 fF of wiring in all, extracted). While clk is high the switches are open. |
 | vrefh | analog in | Top of the ladder, 1.3 V. It sources the ladder current, 4.8 uA at typical. |
 | vrefl | analog in | Bottom of the ladder, 0.5 V. It sinks the same current, so its reference must be able to sink. |
 | clk | in | 1 MHz, 50% duty. The rising edge samples vin and the falling edge loads the code. |
@@ -41,8 +43,8 @@ converter is schematic with estimated wire loads (doc/layout.md).
 | vdd, vss | supply | 1.62 to 1.98 V. |
 
 The ladder current is from the ramp run named with the power plot under Curves (i(vrh) = -4.775 uA at
-typical). The sampling networks and wire estimates are those of cells/risa_sampler.spice and
-cells/risa_adc.spice.
+typical). The sampling networks are those of cells/risa_sampler.spice, and the vin wiring is the
+array's extraction (doc/layout.md).
 
 ## Operating conditions
 
@@ -60,6 +62,16 @@ The sign-off corners are typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.62 V, 0 C, 
 capacitors high) and fast_hot (ff, 1.98 V, 70 C, resistors and capacitors low). The references
 stay at 1.3 V and 0.5 V at every corner. Six crossings of these ranges were run once on the
 shortest benches (doc/crossings.md), and none was worse than the corner on its side.
+
+## Power
+
+Power is the power that the sources deliver, each source's average over the ramp bench (160
+conversions at 1 MS/s): vdd and vrefh deliver, while vrefl sinks the ladder's current, and a
+reference that sinks gives no power back, so it counts as zero. At typical (1.8 V, 27 C) vdd
+delivers 22.99 uW and vrefh 6.21 uW, 29.20 uW in all, against the specification's 35 uW; the
+20 uW stretch goal is missed. The power dissipated in risa is 26.81 uW, since vrefl takes
+2.39 uW, and the ladder takes 3.82 uW of it. At slow_cold the sources deliver 21.8 uW and at
+fast_hot 44.6 uW (two-core clean-clone run of commit f2ef028, ramp bench).
 
 ## Timing
 
@@ -81,7 +93,7 @@ edge n+1, one clock after the sample.
 ```
 
 The code moves (X~~X) while the comparators decide and the 1-of-N lines and the encoder
-settle. The 1-of-N lines of the drawn core settle within 31.1 ns at slow_cold (table below), and
+settle. The 1-of-N lines of the drawn core settle within 29.9 ns at slow_cold and those of the whole array within 30.4 ns (table below), and
 the encoder adds two gate delays.
 
 After reset the first falling edge only arms the register, so the sample of the first rising
@@ -101,8 +113,9 @@ edge after rst_n rises is never shown. In the benches rst_n is released at 0.25 
 | rising edge to both sampling switches open (track_b at 90%, track at 10%) | 0.42 to 0.64 ns | 0.57 to 0.86 ns | 0.51 to 0.54 ns | kick records of the clean-clone run of commit 192f948 |
 | rising edge to clk_n at half the supply (NMOS comparators evaluate) | 1.72 to 1.97 ns | 2.54 to 2.89 ns | 1.59 to 1.66 ns | same |
 | rising edge to clk_p at half the supply (PMOS comparators evaluate) | 2.41 to 2.63 ns | 3.78 to 4.11 ns | 1.91 to 1.95 ns | same |
-| rising edge to a decision at 0.5 LSB overdrive, slices 1, 15, 16 and 31 | 11.3 ns | 28.8 ns | 8.0 ns | kick row, the clean-clone run of commit cf4d441 |
-| rising edge to every 1-of-N line of the drawn core settled | 12.4 ns | 31.1 ns | 8.9 ns | decode, risa_midscale configuration, the clean-clone run of commit cf4d441 |
+| rising edge to a decision at 0.5 LSB overdrive, slices 1, 15, 16 and 31 | 12.0 ns | 29.2 ns | 8.6 ns | kick row, the two-core clean-clone run of commit f2ef028 |
+| rising edge to every 1-of-N line of the drawn core settled | 12.9 ns | 29.9 ns | 9.3 ns | decode, risa_midscale configuration, the same run |
+| rising edge to all 31 1-of-N lines of the drawn array settled, every code | 13.0 ns | 30.4 ns | 9.3 ns | staircase, risa_array configuration, the same run |
 | falling edge to d0 to d4 and valid at half the supply | 2.84 to 2.93 ns | 4.62 to 4.79 ns | 1.96 to 2.06 ns | overrange runs below |
 
 `scripts/timing.py` reads these intervals from a kick record (kick.txt) and from any converter
@@ -115,7 +128,7 @@ so the code never moves near the loading edge.
 ## Figures
 
 <!-- begin: generated by scripts/datasheet_table.py -->
-Generated by `scripts/datasheet_table.py` from the clean-clone run of commit cf4d441 (configurations risa, risa_midscale). Run names the configuration and the bench, and a row that the run did not reach reads "not run".
+Generated by `scripts/datasheet_table.py` from the two-core clean-clone run of commit f2ef028 (configurations risa, risa_midscale, risa_array). Run names the configuration and the bench, and a row that the run did not reach reads "not run".
 
 | Row | Limit | typical | slow_cold | fast_hot | Source | Run |
 |---|---|---|---|---|---|---|
@@ -123,62 +136,67 @@ Generated by `scripts/datasheet_table.py` from the clean-clone run of commit cf4
 | Full-scale ramp, missing codes, every corner | at most 0 | 0 | 0 | 0 | schematic | risa, ramp |
 | Full-scale ramp, conversions more than one code from ideal, typical | at most 0 | 0 |  |  | schematic | risa, ramp |
 | Full-scale ramp, conversions more than one code from ideal, every corner | at most 0 | 0 | 0 | 0 | schematic | risa, ramp |
-| Power at 1.8 V, 27 C, 1 MS/s, references and clock buffers included | at most 35 uW | 19.7 |  |  | schematic | risa, ramp |
-| Power, stretch goal | at most 20 uW (stretch) | 19.7 |  |  | schematic | risa, ramp |
-| PMOS-input comparator offset sigma, untrimmed, worst corner | at most 5 mV | 2.15 | 1.65 | 2.95 | extracted | risa, offset |
+| Power at 1.8 V, 27 C, 1 MS/s, references and clock buffers included | at most 35 uW | 29.2 |  |  | schematic | risa, ramp |
+| Power, stretch goal | at most 20 uW (stretch) | 29.2 (missed) |  |  | schematic | risa, ramp |
+| PMOS-input comparator offset sigma, untrimmed, worst corner | at most 5 mV | 2.11 | 1.94 | 2.96 | extracted | risa, offset |
 | NMOS-input comparator offset sigma, untrimmed, worst corner | at most 5 mV | 1.46 | 1.46 | 1.50 | extracted | risa, offset |
-| 1-of-N outputs valid after the sampling edge, slow corner, 1.62 V, 0 C | at most 100 ns |  | 30.0 |  | extracted | risa, decode |
-| Worst \|DNL\|, fixed-seed mismatch, worst corner | at most 0.8 LSB | 0.30 (worst of 10) | 0.28 (worst of 10) | 0.43 (worst of 10) | model | risa, model |
-| Worst \|INL\|, fixed-seed mismatch, worst corner | at most 0.7 LSB | 0.26 (worst of 10) | 0.28 (worst of 10) | 0.31 (worst of 10) | model | risa, model |
-| SNDR with an input near Nyquist, stretch goal | at least 28 dB (stretch) | 31.8 (worst of 10) | 31.7 (worst of 10) | 31.7 (worst of 10) | model | risa, model |
-| Model against transistors, worst mid-scale code transition, every corner | at most 0.3 LSB | 0.02 | 0.04 | 0.05 | model and schematic | risa, agreement |
+| 1-of-N outputs valid after the sampling edge, slow corner, 1.62 V, 0 C | at most 100 ns |  | 30.4 |  | extracted | risa, decode |
+| Worst \|DNL\|, fixed-seed mismatch, worst corner | at most 0.8 LSB | 0.37 (worst of 10) | 0.36 (worst of 10) | 0.45 (worst of 10) | model | risa, model |
+| Worst \|INL\|, fixed-seed mismatch, worst corner | at most 0.7 LSB | 0.35 (worst of 10) | 0.34 (worst of 10) | 0.48 (worst of 10) | model | risa, model |
+| SNDR with an input near Nyquist, stretch goal | at least 28 dB (stretch) | 31.6 (worst of 10) | 31.6 (worst of 10) | 31.3 (worst of 10) | model | risa, model |
+| Model against transistors, worst mid-scale code transition, every corner | at most 0.3 LSB | 0.01 | 0.03 | 0.02 | model and schematic | risa, agreement |
 | Self-checking bench around the model, failed checks | at most 0 | 0 |  |  | RTL | risa, logic |
 | Reset test in Icarus, unknown output bits after reset | at most 0 | 0 |  |  | RTL | risa, logic |
 | Stock OpenROAD flow, violations after detailed routing | at most 0 | 0 |  |  | routed layout | risa, flow |
 | Stock OpenROAD flow, worst setup slack at slow and fast corners, 5% derate | at least 0 ns | 349 |  |  | routed layout | risa, flow |
 | Stock OpenROAD flow, worst hold slack at slow and fast corners, 5% derate | at least 0 ns | 0.22 |  |  | routed layout | risa, flow |
-| Gate-to-gate error when evaluation starts, slices 1, 15, 16 and 31 at 0.5 LSB overdrive, steady input | at most 2.5 mV | 0.97 | 0.78 | 1.21 | schematic | risa, kick |
-| Gate-to-gate error when evaluation starts, first conversion after an input step of up to 31 LSB | at most 2.5 mV | 0.95 | 0.75 | 1.20 | schematic | risa, kick |
-| Decision time from the clk pin at 0.5 LSB overdrive, slices 1, 15, 16 and 31 | at most 30 ns | 11.3 | 28.8 | 8.04 | schematic | risa, kick |
-| Mean offset of slice 14 (PMOS input) over the samples | -2.5 to 2.5 mV | -0.32 | -0.21 | -0.79 | extracted | risa, offset |
-| Mean offset of slice 15 (PMOS input) over the samples | -2.5 to 2.5 mV | 0.24 | 0.19 | 0.17 | extracted | risa, offset |
-| Mean offset of slice 16 (NMOS input) over the samples | -2.5 to 2.5 mV | 0.27 | 0.27 | 0.38 | extracted | risa, offset |
-| Mean offset of slice 17 (NMOS input) over the samples | -2.5 to 2.5 mV | 0.11 | -0.06 | 0.06 | extracted | risa, offset |
-| Sampling switches open to the first comparator clock at half the supply | at least 0.5 ns | 1.31 | 1.98 | 1.05 | schematic | risa, kick |
-| 1-of-N outputs of the drawn core valid after the sampling edge, every corner | at most 100 ns | 12.4 | 31.1 | 8.95 | extracted | risa_midscale, decode |
-| Area of the drawn core, slices 14 to 17 with the ladder's dummy segments | at most 11,700 um2 | 10,640 |  |  | extracted | risa_midscale, layout |
+| Model against transistors with mismatch, slices 1, 14 to 17 and 31 on the shared input, three seeds | at most 0.1 LSB |  |  | 0.05 (worst of 3) | schematic | risa, agreement_shared |
+| Gate-to-gate error when evaluation starts, slices 1, 15, 16 and 31 at 0.5 LSB overdrive, steady input | at most 2.5 mV | 0.90 | 0.75 | 1.03 | schematic | risa, kick |
+| Gate-to-gate error when evaluation starts, first conversion after an input step of up to 31 LSB | at most 2.5 mV | 0.83 | 0.65 | 1.00 | schematic | risa, kick |
+| Decision time from the clk pin at 0.5 LSB overdrive, slices 1, 15, 16 and 31 | at most 30 ns | 12.0 | 29.2 | 8.59 | schematic | risa, kick |
+| Worst \|INL\| at the nominal sample, every corner | at most 0.7 LSB | 0.04 | 0.03 | 0.06 | model | risa, model |
+| Mean offset of slice 14 (PMOS input) over the samples | -2.5 to 2.5 mV | -0.33 | -0.08 | -0.71 | extracted | risa, offset |
+| Mean offset of slice 15 (PMOS input) over the samples | -2.5 to 2.5 mV | 0.32 | 0.28 | 0.36 | extracted | risa, offset |
+| Mean offset of slice 16 (NMOS input) over the samples | -2.5 to 2.5 mV | 0.25 | 0.26 | 0.14 | extracted | risa, offset |
+| Mean offset of slice 17 (NMOS input) over the samples | -2.5 to 2.5 mV | -0.23 | -0.14 | -0.18 | extracted | risa, offset |
+| Sampling switches open to the first comparator clock at half the supply | at least 0.5 ns | 1.46 | 2.29 | 1.16 | schematic | risa, kick |
+| 1-of-N outputs of the drawn core valid after the sampling edge, every corner | at most 100 ns | 12.9 | 29.9 | 9.34 | extracted | risa_midscale, decode |
+| Area of the drawn core, slices 14 to 17 with the ladder's dummy segments | at most 11,700 um2 | 10,852 |  |  | extracted | risa_midscale, layout |
+| All 31 1-of-N outputs of the drawn array valid after the sampling edge, staircase over every code | at most 100 ns | 13.0 | 30.4 | 9.33 | extracted | risa_array, staircase |
 <!-- end: generated by scripts/datasheet_table.py -->
 
-Source names the netlist that the row's figure comes from. The converter runs (ramp, kick)
-simulate the 27 schematic slices, the clock, the encoder and the synthesised output register as
-transistors with the extracted core in its place, and their rows carry the specification's
-"schematic" label. The offset and decode benches run the extracted core in the mid-scale fixture.
+Source names the netlist that the row's figure comes from. The converter runs (ramp, kick) and
+the model's block runs simulate all 31 slices as their extractions, with the clock, the encoder
+and the synthesised output register as schematic transistors, and their rows carry the
+specification's "schematic" label, which the sign-off gives every row of this configuration. The
+offset and decode benches run the extracted core and the extracted slices 1 and 31 in the
+mid-scale fixture, and the staircase runs the whole extracted array.
 Model rows are the real-number model fed from block simulations of the same corner and seed
 (doc/model.md), RTL rows run in Icarus, and the flow rows come from the stock OpenROAD flow's
-routed layout. In that run both configurations ended SIGNOFF PASS, and the four planted faults
-(multiplexer, ladder, register and layout) were caught.
+routed layout. In that run all three configurations ended SIGNOFF PASS, and the four planted
+faults (multiplexer, ladder, register and layout) were caught for the rows they name.
 
 The table is regenerated from a later sign-off run with
 
     python3 scripts/datasheet_table.py --run "the clean-clone run of commit X" \
-        build/signoff/risa build/signoff/risa_midscale --into doc/datasheet.md
+        build/signoff/risa build/signoff/risa_midscale build/signoff/risa_array --into doc/datasheet.md
 
 The offset rows judge slices 15 and 16. The same run searched slices 14 and 17 as well (sigma
 and mean over 30 samples, mV):
 
 | Slice | typical | slow_cold | fast_hot |
 |---|---|---|---|
-| 14 (PMOS) | 2.39, mean -0.32 | 1.85, mean -0.21 | 3.25, mean -0.79 |
-| 15 (PMOS) | 2.15, mean 0.24 | 1.65, mean 0.19 | 2.95, mean 0.17 |
-| 16 (NMOS) | 1.46, mean 0.27 | 1.46, mean 0.27 | 1.50, mean 0.38 |
-| 17 (NMOS) | 1.91, mean 0.11 | 2.13, mean -0.06 | 2.18, mean 0.06 |
+| 14 (PMOS) | 2.28, mean -0.33 | 1.89, mean -0.08 | 3.35, mean -0.71 |
+| 15 (PMOS) | 2.11, mean 0.32 | 1.94, mean 0.28 | 2.96, mean 0.36 |
+| 16 (NMOS) | 1.46, mean 0.25 | 1.46, mean 0.26 | 1.50, mean 0.14 |
+| 17 (NMOS) | 2.06, mean -0.23 | 1.98, mean -0.14 | 2.13, mean -0.18 |
 
 Every sigma is within the specification's 5 mV, and slices 14 and 15 at fast_hot are above
 our 2.5 mV design target (doc/offset.md).
 
 ## Curves
 
-The curves below come from the clean-clone run of commit cf4d441, each drawn by the script named
+The curves below come from the two-core clean-clone run of commit f2ef028, each drawn by the script named
 with it from that run's folders.
 
 Code against input, ramp bench at typical (`scripts/plot_ramp.py`, from the run's
@@ -192,7 +210,7 @@ DNL and INL against code from the model at fast_hot, the worst corner of both ro
 ![DNL and INL, model, fast_hot](linearity_fast_hot.png)
 
 Spectrum of a coherent sine near Nyquist (2039 cycles in 4096 conversions, 0.498 MHz, 0.98 of
-full scale) from the model at fast_hot, seed 1, the lowest SNDR of the run at 31.7 dB
+full scale) from the model at fast_hot, seed 6, the lowest SNDR of the run at 31.3 dB
 (`scripts/plot_spectrum.py`, from the run's codes_sine.csv):
 
 ![Spectrum, model, fast_hot](spectrum_fast_hot.png)
@@ -203,15 +221,18 @@ from every `spec/offset/*/post.log` of the run):
 ![Offset histograms of the drawn slices](offset_histogram.png)
 
 Power by source, ramp bench at typical (`scripts/plot_power.py`, from the run's ramp.txt over
-the window that the power row averages). vdd delivers 15.90 uW and vrefh 6.21 uW, while vrefl
-takes 2.39 uW back, since the ladder's current flows into it; the total is the power row's
-19.72 uW:
+the window that the power row averages). vdd delivers 22.99 uW and vrefh 6.21 uW, while vrefl
+takes 2.39 uW back, since the ladder's current flows into it; the power row counts the
+29.20 uW that the sources deliver, and 26.81 uW is dissipated in risa:
 
 ![Power by source](power_split.png)
 
-The drawn core, 157 x 68 um (`make layout-plot` on the same commit):
+The drawn core, 157 x 69 um, and the vrefl end of the 885 x 69 um array (`make layout-plot` on the
+same commit):
 
 ![risa_midscale](risa_midscale_layout.png)
+
+![risa_array, vrefl end](risa_array_end.png)
 
 ## Outside normal use
 

@@ -33,7 +33,8 @@ settles and takes back its switch-off charge as on the shared net. Behind 1 kohm
 node was far stiffer, and with mismatch on the model's transitions sat 2.0 to 2.6 mV above the
 trip points that the same devices give on the shared vin at slice 31, 0.6 to 1.2 mV at slices 16
 and 17 (fast_hot, seeds 1 to 3, the shared-input agreement below). With the share they agree
-within 0.2 mV at slice 31 and within 1 mV everywhere.
+within 0.2 mV at slice 31 and within 1 mV everywhere. Of the slices 23 to 31, where ten seeds had
+shown the model's trip points 1.5 to 2.5 mV high, only slice 31 was searched on the shared vin.
 
 A tap is read 5 ns before each sampling edge. While the switches open, the charge of the 31 tap
 samplers kicks the ladder by up to about 40 mV in the middle (typical), and it recovers in about

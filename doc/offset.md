@@ -214,8 +214,8 @@ fixture (cells of commit 3665026, 30 samples, `-j 2`):
 |---|---|---|---|---|
 | 1 (PMOS, drawn) | sigma, at most 2.5 mV | 2.73 | 2.24 | 3.49 |
 | 31 (NMOS, drawn) | sigma, at most 2.5 mV | 1.85 | 1.84 | 1.83 |
-| 1 (PMOS, drawn) | mean, within 2.5 mV | 0.01 to 0.36 over the corners | | |
-| 31 (NMOS, drawn) | mean, within 2.5 mV | -0.34 to -0.42 over the corners | | |
+| 1 (PMOS, drawn) | mean, within 2.5 mV | 0.17 | 0.01 | 0.36 |
+| 31 (NMOS, drawn) | mean, within 2.5 mV | -0.37 | -0.34 | -0.42 |
 
 Slice 31 meets the target with margin. Drawn, slice 1 goes the way of the drawn slices 14 and 15:
 its schematic read 1.77 to 1.95 mV, and the PMOS comparator's layout adds the clk_p coupling
