@@ -156,5 +156,6 @@ done about it and the test or run that now covers it. The runs named here are be
      - high
      - The ladder fault reruns 3 model runs instead of 30, and the offset bench searches the four
        slices of the core at once on their shares of vin, in a third of the time with the same
-       figures (30 samples at typical, doc/cpu_time.md).
-     - ``doc/cpu_time.md``, from a two-core clean-clone run.
+       figures (30 samples at typical, doc/cpu_time.md). The two-core clean-clone run of commit
+       f2ef028 still took 111.4 minutes against 100, so the item stays on the pending list.
+     - ``doc/cpu_time.md``, from that two-core clean-clone run.

@@ -72,20 +72,8 @@ def search_deck(run, fixture_file, core_file, wiring):
     lines.append(".save " + " ".join(vectors))
 
     total = WARMUP + STEPS
-    control = [
-        ".control",
-        "let n = 1",
-        f"while n le {total}",
-        "  let when = n * 1u + 0.6u",
-        "  stop when time = $&when",
-        "  let n = n + 1",
-        "end",
-        f"let tstop = {total} * 1u + 0.7u",
-        # a 10 ns maximum step, as the sequential search had
-        "tran 5n $&tstop 0 10n",
-        f"let lo = vector({len(SLICES)})",
-        f"let hi = vector({len(SLICES)})",
-    ]
+    # a 10 ns maximum step, as the sequential search had
+    control = blocks.search_start(total, "10n", len(SLICES))
     for n in range(1, total + 1):
         control += ["let last = length(time) - 1", "let half = v(vdd)[last] / 2"]
         for index, (k, (_, bit, tap)) in enumerate(SLICES.items()):

@@ -314,16 +314,9 @@ def trip_block(run, bypass=True, max_step="10n"):
 
 # trip points of a few slices in turn on the converter's shared input
 
-def shared_deck(run, order, steps, max_step):
-    """Successive approximation of each slice of order in turn, on one vin for all 31 slices."""
-    lines = ["* risa trip points of a few slices in turn, every slice on one shared input"]
-    lines += slices_circuit(run, bypass=True, shared=True)
-    vectors = ["v(clk)", "v(vdd)", "v(vin_src)", "v(track)", "v(track_b)"] + [
-        name for k in order for name in (trips.tap_name(k), trips.bit_name(k))]
-    lines.append(".save " + " ".join(vectors))
-
-    total = WARMUP + steps * len(order)
-    control = [
+def search_start(total, max_step, count):
+    """Control lines that stop the run 600 ns after each of total sampling edges and set up a bracket a slice."""
+    return [
         ".control",
         "let n = 1",
         f"while n le {total}",
@@ -333,9 +326,21 @@ def shared_deck(run, order, steps, max_step):
         "end",
         f"let tstop = {total} * 1u + 0.7u",
         f"tran 5n $&tstop 0 {max_step}",
-        f"let lo = vector({len(order)})",
-        f"let hi = vector({len(order)})",
+        f"let lo = vector({count})",
+        f"let hi = vector({count})",
     ]
+
+
+def shared_deck(run, order, steps, max_step):
+    """Successive approximation of each slice of order in turn, on one vin for all 31 slices."""
+    lines = ["* risa trip points of a few slices in turn, every slice on one shared input"]
+    lines += slices_circuit(run, bypass=True, shared=True)
+    vectors = ["v(clk)", "v(vdd)", "v(vin_src)", "v(track)", "v(track_b)"] + [
+        name for k in order for name in (trips.tap_name(k), trips.bit_name(k))]
+    lines.append(".save " + " ".join(vectors))
+
+    total = WARMUP + steps * len(order)
+    control = search_start(total, max_step, len(order))
     # The loop is written out a conversion at a time, which keeps the control language to
     # comparisons and assignments.
     for n in range(1, total + 1):
