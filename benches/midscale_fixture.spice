@@ -3,7 +3,7 @@
 * The other 27 slices load vin, the ladder and the clocks with their ladder segments, both
 * samplers and their comparator's input devices. Tail, input pair and drain resets are copied
 * from risa_comparator_p and risa_comparator_n and must stay equal to them; risa_comparator_p_low
-* of slices 1 to 7 differs only in its latch. The latch, buffers, NAND latch and multiplexer of
+* of slices 1 to 13 differs only in its latch. The latch, buffers, NAND latch and multiplexer of
 * a load slice drive nothing that vin or the ladder sees, so they are left out to keep the
 * offset bench's 90 runs short.
 .subckt slice_load_p vin below tap track track_b clk_p vdd vss

@@ -1,4 +1,4 @@
-* risa PMOS-input StrongARM comparator for the low taps, slices 1 to 7
+* risa PMOS-input StrongARM comparator for the low taps, slices 1 to 13
 * As risa_comparator_p except for the latch pfets.
 
 .subckt risa_comparator_p_low plus minus clk outp outm vdd vss

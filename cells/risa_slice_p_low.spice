@@ -1,4 +1,4 @@
-* risa slice with the low-tap PMOS-input comparator, slices 1 to 7
+* risa slice with the low-tap PMOS-input comparator, slices 1 to 13
 * As risa_slice_p except for its comparator, risa_comparator_p_low.
 
 .subckt risa_slice_p_low vin below tap track track_b clk_p sel selb t tb onehot vdd vss
