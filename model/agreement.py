@@ -48,6 +48,7 @@ def fixture_trips(run):
 
 # slices whose trip points the shared-input search compares with the model, with mismatch on
 SHARED_SLICES = (1, 14, 15, 16, 17, 31)
+SHARED_HALF_WIDTH_V = 5e-3
 
 
 def midscale(run):
@@ -76,8 +77,12 @@ def shared(run):
     # each slice on its own source and so misses what the shared input adds.
     model, found, _, figures = bench.build(run)
     levels = model.ramp(run.vrefl - run.lsb, run.vrefh + run.lsb, run.lsb)
-    # six steps a slice end at 0.625 mV, a quarter of the row's limit
-    transistors = blocks.shared_block(run, SHARED_SLICES, steps=6)
+    # Each slice's search starts at the offset that its own input gave, 5 mV (twice the row's
+    # limit) either side, and four steps end at 0.625 mV, a quarter of the limit. A trip point
+    # outside that bracket is more than twice the limit from its own-input one, and the search
+    # then fails the run rather than give a figure.
+    expected = {k: found["trip"][k] - found["tap"][k] for k in SHARED_SLICES}
+    transistors = blocks.shared_block(run, SHARED_SLICES, expected, SHARED_HALF_WIDTH_V, steps=4)
 
     differences = {k: levels[k - 1] - trip for k, (trip, _) in transistors.items()}
     worst = max(abs(value) for value in differences.values()) / run.lsb

@@ -331,8 +331,11 @@ def search_start(total, max_step, count):
     ]
 
 
-def shared_deck(run, order, steps, max_step):
-    """Successive approximation of each slice of order in turn, on one vin for all 31 slices."""
+def shared_deck(run, order, steps, max_step, expected, half_width):
+    """Successive approximation of each slice of order in turn, on one vin for all 31 slices.
+
+    Each slice's bracket is its tap plus expected[k] (volts), half_width either side.
+    """
     lines = ["* risa trip points of a few slices in turn, every slice on one shared input"]
     lines += slices_circuit(run, bypass=True, shared=True)
     vectors = ["v(clk)", "v(vdd)", "v(vin_src)", "v(track)", "v(track_b)"] + [
@@ -348,7 +351,8 @@ def shared_deck(run, order, steps, max_step):
         if n == WARMUP:
             for index, k in enumerate(order):
                 tap = trips.tap_name(k)
-                control += [f"let lo[{index}] = {tap}[last] - {SEARCH_V}", f"let hi[{index}] = {tap}[last] + {SEARCH_V}"]
+                low, high = expected[k] - half_width, expected[k] + half_width
+                control += [f"let lo[{index}] = {tap}[last] + {low:.7f}", f"let hi[{index}] = {tap}[last] + {high:.7f}"]
         if n > WARMUP:
             index = (n - WARMUP - 1) // steps
             control += [
@@ -369,9 +373,13 @@ def shared_deck(run, order, steps, max_step):
     return "\n".join(lines + control), files, vectors
 
 
-def shared_block(run, order, steps=STEPS, max_step="10n"):
-    """Trip point and tap, in volts, of each slice of order, searched on the shared input."""
-    deck, files, vectors = shared_deck(run, order, steps, max_step)
+def shared_block(run, order, expected, half_width, steps, max_step="10n"):
+    """Trip point and tap, in volts, of each slice of order, searched on the shared input.
+
+    Each slice's trip point comes from its own conversions alone, so a trip point outside its
+    bracket is an error, never a point between its decisions and another slice's.
+    """
+    deck, files, vectors = shared_deck(run, order, steps, max_step, expected, half_width)
     run.simulate("shared", deck)
     data = read_vectors(run, files, vectors)
     vdd, edges = sampling_edges(data)
@@ -382,11 +390,13 @@ def shared_block(run, order, steps=STEPS, max_step="10n"):
     judged = edges[WARMUP:]
     vin = sample(time, data["v(vin_src)"], judged)
     found = {}
-    for k in order:
-        bits = logic_levels(sample(time, data[trips.bit_name(k)], judged + trips.READ_AFTER), vdd)
-        trip = trip_point(vin, bits)
+    for index, k in enumerate(order):
+        own = slice(index * steps, (index + 1) * steps)
+        bits = logic_levels(sample(time, data[trips.bit_name(k)], judged[own] + trips.READ_AFTER), vdd)
+        trip = trip_point(vin[own], bits)
         if trip is None:
-            raise MeasureError(f"the shared search did not bracket the trip point of slice {k}")
+            raise MeasureError(f"the shared search did not find the trip point of slice {k} within "
+                               f"{half_width * 1e3:g} mV of its bracket's centre")
         tap = float(np.median(sample(time, data[trips.tap_name(k)], edges - trips.TAP_BEFORE)))
         found[k] = (trip, tap)
     return found
