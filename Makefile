@@ -13,7 +13,7 @@ MIDSCALE_LVS := build/lvs/risa_midscale.spice
 ARRAY := build/layout/risa_array.gds
 ARRAY_LVS := build/lvs/risa_array.spice
 
-.PHONY: all setup logic layout layout-plot test pytest signoff ramp crossings offset-ends overrange agreement-zeroed clean
+.PHONY: all setup logic layout layout-plot test pytest signoff signoff-risa signoff-risa_midscale signoff-risa_array ramp crossings offset-ends overrange agreement-zeroed clean
 
 all: logic layout
 
@@ -63,10 +63,17 @@ layout-plot: layout
 	$(LAYOUT_PYTHON) scripts/plot_layout.py $(MIDSCALE) doc/risa_midscale_layout.png
 	$(LAYOUT_PYTHON) scripts/plot_layout.py $(ARRAY) doc/risa_array_end.png -2 -1 160 71
 
+# The model, agreement and shared-input benches share their twin block runs through
+# build/block_runs (model/blocks.py); it starts empty, so every block run is simulated once.
+# The converter's sign-off runs beside the core's and then the array's, so that a core left
+# idle at the end of one run group is taken by the other. Each configuration's output is
+# printed whole when it ends; all three run even if one fails, and the recipe then fails.
 signoff: setup logic layout
-	signoff run signoff/risa.toml
-	signoff run signoff/risa_midscale.toml
-	signoff run signoff/risa_array.toml
+	rm -rf build/block_runs
+	$(MAKE) --no-print-directory -j2 -k -Otarget signoff-risa signoff-risa_midscale signoff-risa_array
+
+signoff-risa signoff-risa_midscale signoff-risa_array: signoff-%:
+	signoff run signoff/$*.toml
 
 # the README's test command
 test: pytest signoff
@@ -101,7 +108,8 @@ ZEROED := build/records/zeroed
 agreement-zeroed: setup logic layout
 	rm -rf $(ZEROED)
 	mkdir -p $(ZEROED)/tree
-	tar -c --exclude=./build/signoff --exclude=./build/records --exclude=./.venv --exclude=./.git . | tar -x -C $(ZEROED)/tree
+	tar -c --exclude=./build/signoff --exclude=./build/records --exclude=./build/block_runs --exclude=./.venv \
+		--exclude=./.git . | tar -x -C $(ZEROED)/tree
 	cd $(ZEROED)/tree && patch -p1 < tests/cases/model_offsets_zeroed.patch
 	cd $(ZEROED)/tree && signoff sim signoff/risa.toml agreement_shared --corner fast_hot --samples 3 \
 		-j $(JOBS) --out ../runs

@@ -38,8 +38,10 @@ cvalid valid 0 2f
 * within the tolerances, which is most of them most of the time in a flash converter. It
 * gave the same codes as a full evaluation at every corner and a third less run time; the
 * offset and kick benches read sub-millivolt gate voltages and do not use it.
+* A 100 ns maximum step gave the same 160 codes as 25 ns at every corner, power within 0.11 uW,
+* and 3 to 8% less run time; the clock edges set the step everywhere else.
 .option bypass=1
-.tran 10n 163.2u 0 25n
+.tran 10n 163.2u 0 100n
 .save v(vin_src) v(clk) v(d0) v(d1) v(d2) v(d3) v(d4) v(valid) v(vdd) v(vrefh_src) v(vrefl_src)
 + i(vsupply) i(vrh) i(vrl)
 .control

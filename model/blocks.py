@@ -1,9 +1,13 @@
 """Block simulations on transistors behind the real-number model's parameters."""
+import fcntl
+import hashlib
 import math
 import os
 import re
 import resource
+import shutil
 import subprocess
+import sys
 
 import numpy as np
 
@@ -16,6 +20,9 @@ from measure.wrdata import MeasureError, read
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 FIXTURE = os.path.join(ROOT, "benches", "midscale_fixture.spice")
 CONVERTER = os.path.join(ROOT, "cells", "risa_adc.spice")
+# Block runs of one sign-off, kept by what they simulate (see Run.simulate); `make signoff`
+# empties it before it starts, so a sign-off simulates every block run at least once.
+BLOCK_RUNS = os.path.join(ROOT, "build", "block_runs")
 ARRAY = os.path.join(ROOT, "cells", "risa_array.spice")
 
 WARMUP = 2
@@ -50,23 +57,119 @@ class Run:
         return os.path.join(self.folder, name)
 
     def simulate(self, name, deck):
-        """Write and run one deck in the run folder; its CPU time is kept under its name."""
+        """Write and run one deck in the run folder; its CPU time is kept under its name.
+
+        The model, agreement and shared-input benches run the same block simulations at the
+        same corner and seed (the agreement bench at the model bench's nominal runs, the
+        shared-input bench at its first three fast_hot samples). A run is kept in BLOCK_RUNS
+        under a digest of all that it simulates, and a twin reads its files back instead of
+        simulating again: its CPU time is then zero, and the bench says so on stderr. A lock
+        makes a twin that starts while the run is under way wait for it.
+        """
         deck_path, log_path = self.path(f"{name}.sp"), self.path(f"{name}.log")
         with open(deck_path, "w") as handle:
             handle.write(deck)
-        before = resource.getrusage(resource.RUSAGE_CHILDREN)
-        with open(log_path, "w") as log:
-            done = subprocess.run(["ngspice", "-b", deck_path], cwd=self.folder, stdout=log,
-                                  stderr=subprocess.STDOUT, env=os.environ | {"OMP_NUM_THREADS": "1"})
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        self.cpu_s[name] = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-        with open(log_path, errors="replace") as handle:
-            text = handle.read()
-        failed = FAILED.search(text)
-        if done.returncode != 0 or failed:
-            reason = failed[0].strip() if failed else f"exit code {done.returncode}"
-            raise MeasureError(f"ngspice {name}: {reason}; see {log_path}")
+        kept = os.path.join(BLOCK_RUNS, run_key(deck, self.folder))
+        os.makedirs(BLOCK_RUNS, exist_ok=True)
+        with open(f"{kept}.lock", "w") as lock:
+            fcntl.flock(lock, fcntl.LOCK_EX)
+            if os.path.isfile(os.path.join(kept, DONE)):
+                for file in sorted(os.listdir(kept)):
+                    if file != DONE:
+                        shutil.copyfile(os.path.join(kept, file), self.path(file))
+                self.cpu_s[name] = 0.0
+                print(f"block run {name}: read back from {kept}, simulated by another bench of this sign-off",
+                      file=sys.stderr)
+                return read_text(log_path)
+            before_files = snapshot(self.folder)
+            before = resource.getrusage(resource.RUSAGE_CHILDREN)
+            with open(log_path, "w") as log:
+                done = subprocess.run(["ngspice", "-b", deck_path], cwd=self.folder, stdout=log,
+                                      stderr=subprocess.STDOUT, env=os.environ | {"OMP_NUM_THREADS": "1"})
+            after = resource.getrusage(resource.RUSAGE_CHILDREN)
+            self.cpu_s[name] = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+            text = read_text(log_path)
+            failed = FAILED.search(text)
+            if done.returncode != 0 or failed:
+                reason = failed[0].strip() if failed else f"exit code {done.returncode}"
+                raise MeasureError(f"ngspice {name}: {reason}; see {log_path}")
+            keep(self.folder, before_files, deck_path, kept)
         return text
+
+
+DONE = "done"
+
+
+def read_text(path):
+    with open(path, errors="replace") as handle:
+        return handle.read()
+
+
+def snapshot(folder):
+    """Name, size and modification time of every file in folder."""
+    found = {}
+    for entry in os.scandir(folder):
+        if entry.is_file():
+            status = entry.stat()
+            found[entry.name] = (status.st_size, status.st_mtime_ns)
+    return found
+
+
+def keep(folder, before, deck_path, kept):
+    """Copy the files that a run wrote in folder (its log and data) to kept, then mark it done."""
+    written = [name for name, status in snapshot(folder).items()
+               if before.get(name) != status and os.path.join(folder, name) != deck_path]
+    partial = f"{kept}.partial"
+    shutil.rmtree(partial, ignore_errors=True)
+    os.makedirs(partial)
+    for name in written:
+        shutil.copyfile(os.path.join(folder, name), os.path.join(partial, name))
+    open(os.path.join(partial, DONE), "w").close()
+    shutil.rmtree(kept, ignore_errors=True)
+    os.rename(partial, kept)
+
+
+INCLUDE = re.compile(r"(?im)^\s*\.(include|lib)\s+(\S+)(.*)$")
+
+
+def run_key(deck, folder):
+    """A digest of all that a block run simulates.
+
+    The deck with each included file replaced by a digest of it: the run folder's header and
+    netlist and the project's files by their lines other than comments (the netlist's first
+    line names its bench), and files of the kit by path, size and modification time. The
+    corner, seed and supplies that signoff sets, its ngspice start-up file and the ngspice
+    binary are part of it too.
+    """
+    digest = hashlib.sha256()
+    digest.update(INCLUDE.sub(lambda match: f".{match[1]} {file_key(match[2], folder)}{match[3]}", deck).encode())
+    for name in sorted(os.environ):
+        if name.startswith("SIGNOFF_") and name not in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+            digest.update(f"{name}={os.environ[name]}\n".encode())
+    init = os.path.join(os.environ.get("SPICE_USERINIT_DIR", ""), ".spiceinit")
+    if os.path.isfile(init):
+        digest.update(read_text(init).encode())
+    ngspice = shutil.which("ngspice")
+    if not ngspice:
+        raise MeasureError("ngspice is not on the path")
+    status = os.stat(ngspice)
+    digest.update(f"{ngspice} {status.st_size} {status.st_mtime_ns}".encode())
+    return digest.hexdigest()
+
+
+def file_key(path, folder):
+    """The digest that stands for an included file in a run's key."""
+    full = os.path.realpath(os.path.join(folder, path.strip("'\"")))
+    if not os.path.isfile(full):
+        raise MeasureError(f"{path}: an included file that does not exist")
+    inside = [os.path.realpath(place) + os.sep for place in (folder, ROOT)]
+    if not any(full.startswith(place) for place in inside):
+        status = os.stat(full)
+        return f"{full}:{status.st_size}:{status.st_mtime_ns}"
+    lines = [line for line in read_text(full).splitlines() if not line.lstrip().startswith("*")]
+    nested = "\n".join(INCLUDE.sub(lambda match: f".{match[1]} {file_key(match[2], os.path.dirname(full))}{match[3]}",
+                                   line) for line in lines)
+    return hashlib.sha256(nested.encode()).hexdigest()
 
 
 def subcircuit(text, name):

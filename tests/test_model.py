@@ -273,3 +273,87 @@ def test_noise_figures_must_be_printed_once_and_positive():
         blocks.printed("nothing here\n", "ktc_p_total")
     with pytest.raises(MeasureError):
         blocks.printed("ktc_p_total = nan\n", "ktc_p_total")
+
+
+# block runs kept and read back between benches of one sign-off
+
+STUB_NGSPICE = """#!/bin/sh
+# stands in for ngspice: counts its runs and writes a data file beside the deck
+echo run >> "$STUB_COUNT"
+echo "data of $(basename "$2")" > "$(dirname "$2")/stub0.txt"
+echo "Circuit: stub"
+"""
+
+
+def block_run(tmp_path, monkeypatch, bench, netlist_body, name="trips"):
+    """A Run in a fresh folder of its own, as signoff gives each bench, with the stub ngspice."""
+    folder = tmp_path / bench
+    folder.mkdir()
+    (folder / "header.spice").write_text("* typical\n.option seed=1\n.temp 27\n")
+    (folder / "cells.spice").write_text(f"* The cells of bench {bench}\n{netlist_body}\n")
+    for key, value in {"SIGNOFF_DIR": folder, "SIGNOFF_HEADER": folder / "header.spice",
+                       "SIGNOFF_NETLIST": folder / "cells.spice", "SIGNOFF_VDD": "1.8",
+                       "SIGNOFF_VREFH": "1.3", "SIGNOFF_VREFL": "0.5", "SIGNOFF_CORNER": "typical"}.items():
+        monkeypatch.setenv(key, str(value))
+    run = blocks.Run()
+    deck = f"* a block run\n.include {run.header}\n.include {run.netlist}\n.end\n"
+    return run, run.simulate(name, deck)
+
+
+@pytest.fixture
+def stub(tmp_path, monkeypatch):
+    tools = tmp_path / "tools"
+    tools.mkdir()
+    (tools / "ngspice").write_text(STUB_NGSPICE)
+    (tools / "ngspice").chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tools}{os.pathsep}{os.environ['PATH']}")
+    monkeypatch.setenv("STUB_COUNT", str(tmp_path / "count"))
+    monkeypatch.delenv("SPICE_USERINIT_DIR", raising=False)
+    monkeypatch.setattr(blocks, "BLOCK_RUNS", str(tmp_path / "block_runs"))
+    return tmp_path
+
+
+def runs(stub):
+    return len((stub / "count").read_text().split())
+
+
+def test_a_twin_block_run_is_read_back(stub, monkeypatch, capsys):
+    first, text = block_run(stub, monkeypatch, "model", "r1 a b 1k")
+    second, twin_text = block_run(stub, monkeypatch, "agreement", "r1 a b 1k")
+    assert runs(stub) == 1
+    assert twin_text == text and "Circuit: stub" in text
+    assert (stub / "agreement" / "stub0.txt").read_text() == "data of trips.sp\n"
+    assert second.cpu_s["trips"] == 0.0
+    assert "read back" in capsys.readouterr().err
+
+
+def test_another_netlist_or_corner_is_simulated_again(stub, monkeypatch):
+    block_run(stub, monkeypatch, "model", "r1 a b 1k")
+    block_run(stub, monkeypatch, "agreement", "r1 a b 2k")
+    assert runs(stub) == 2
+    monkeypatch.setenv("SIGNOFF_CORNER", "fast_hot")
+    folder = stub / "other"
+    folder.mkdir()
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    run = blocks.Run()
+    run.simulate("trips", f"* a block run\n.include {stub / 'model' / 'header.spice'}\n"
+                          f".include {stub / 'model' / 'cells.spice'}\n.end\n")
+    assert runs(stub) == 3
+
+
+def test_a_failed_block_run_is_not_kept(stub, monkeypatch):
+    (stub / "tools" / "ngspice").write_text(STUB_NGSPICE + 'echo "Error: stub failure"\n')
+    for bench in ("model", "agreement"):
+        with pytest.raises(MeasureError, match="ngspice trips: Error"):
+            block_run(stub, monkeypatch, bench, "r1 a b 1k")
+    assert runs(stub) == 2
+
+
+def test_a_missing_included_file_raises(stub, monkeypatch):
+    folder = stub / "lone"
+    folder.mkdir()
+    for key, value in {"SIGNOFF_DIR": folder, "SIGNOFF_HEADER": folder / "h", "SIGNOFF_NETLIST": folder / "n",
+                       "SIGNOFF_VDD": "1.8", "SIGNOFF_VREFH": "1.3", "SIGNOFF_VREFL": "0.5"}.items():
+        monkeypatch.setenv(key, str(value))
+    with pytest.raises(MeasureError, match="does not exist"):
+        blocks.Run().simulate("trips", f"* deck\n.include {folder / 'absent.spice'}\n.end\n")

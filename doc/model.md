@@ -95,7 +95,11 @@ fccdb37's block runs) in twice the Icarus time.
 The agreement bench runs the sequential search of `benches/fixture_search.sp` on the extracted
 core in the loaded fixture, where slices 14 to 17 share vin as in the converter, and compares
 each trip point with the model's transition of the same slice from the ramp above. The model side
-comes from the bench's own block runs and nothing passes between the two sides. It prints the
+comes from the block runs at the bench's corner and seed, and nothing passes between the two
+sides. Those block runs are the model bench's nominal ones: whichever of the two benches comes
+second in a sign-off reads the first one's files back from build/block_runs, kept under a digest
+of the deck, every file it includes (the kit's by path, size and time), the corner, seed,
+start-up file and ngspice binary, and its output says so. `make signoff` empties that folder first. It prints the
 worst difference in LSB. It runs without mismatch, so both sides are near-nominal trip points.
 
 ## Agreement with mismatch
@@ -104,14 +108,21 @@ The bench `agreement_shared` judges the model with mismatch on, at three of the 
 seeds at fast_hot, against an own row of 0.1 LSB. Its transistor side is the model bench's own
 31-slice circuit with every slice on one vin behind 1 kohm and the converter's vin wiring, so the
 seed gives every device the same draw on both sides (both place the same devices in the same
-order). Slices 1, 14 to 17 and 31 are searched in turn on that vin, six steps each. It prints
-each slice's difference, its offset on the shared input and on its own source, and the model's.
+order). Slices 1, 14 to 17 and 31 are searched in turn on that vin. Each search starts at the
+offset that the slice's own-input search gave, 5 mV (twice the row's limit) either side, and four
+steps end at 0.625 mV; each slice's trip point comes from its own conversions alone, and one
+outside its bracket fails the run rather than give a figure. It prints each slice's difference,
+its offset on the shared input and on its own source, and the model's. Its block runs are the
+model bench's at the same seed, read back as above.
 
 A model without offsets must miss the row. `make agreement-zeroed` applies
 `tests/cases/model_offsets_zeroed.patch` (every trip point written at its tap) to a copy of the
 project and runs the bench there: on commit 3326fc2's cells it read 0.106 to 0.138 LSB over the
 three seeds, every one over 0.1 LSB, against 0.025 to 0.066 LSB for the model as it is (`signoff
 sim signoff/risa.toml agreement_shared --corner fast_hot --samples 3`, commit 3326fc2's cells).
+With the search bracketed around each slice's own-input offset (commit 74058e1 and the block-run
+sharing after it) the zeroed model read 0.134, 0.103 and 0.133 LSB at seeds 1 to 3, all three
+over the row, against 0.035, 0.053 and 0.023 LSB for the model as it is.
 
 ## Ladder fault
 
