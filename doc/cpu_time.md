@@ -153,6 +153,50 @@ misses the 100 minutes, and it stays on the pending list. The largest remaining 
 ramp and the model; neither has a cut yet that keeps its figures (the ramp's options are in the
 table above, and the model's trip run is the circuit's own time).
 
+### Third attempt
+
+Profiled from the two-core run above: about 214 busy core-minutes in 111.4 minutes, so about 9
+core-minutes idle, mostly at the ends of run groups (the array's third staircase ran alone). The
+agreement benches repeated the model bench's work: each agreement run simulated the same trip,
+settling and noise runs as the model's nominal run at its corner, and each shared-input run the
+same as the model's run at its seed. Four changes, each compared on the same samples:
+
+- The shared-input search starts each slice at the offset that its own-input search gave, 5 mV
+  either side (twice the row's limit), and four steps end at 0.625 mV as the six from 20 mV did;
+  each slice's trip point comes from its own conversions, and one outside its bracket fails the
+  run. On fast_hot samples 1 to 3 (`signoff sim signoff/risa.toml agreement_shared --corner
+  fast_hot --samples 3 -j 3`, commit 6b52bbb against the change) worst_lsb read 0.0353, 0.0534 and
+  0.0230 against 0.0173, 0.0524 and 0.0208, the shared offsets moved by 0.46 mV at most (within
+  the 0.625 mV step), and the search took 167 to 173 s against 226 to 252 s. The zeroed model
+  still misses the row at all three seeds (doc/model.md).
+- Block runs are kept in build/block_runs under a digest of all they simulate (model/blocks.py)
+  and read back by a twin in another bench of the same sign-off. The model and shared-input
+  benches at fast_hot seeds 1 and 2, started together: the model's seed 1 read its three block
+  runs back from the shared-input run and the shared-input's seed 2 from the model's (CPU 0), and
+  worst_lsb read 0.0353 and 0.0534 as in runs that simulated them. The model and agreement benches
+  at typical without mismatch: the model read the settling and noise runs back (its trip run
+  was simulated twice, since the lock file had been removed by hand during that test), and its
+  figures equalled those of an agreement run that simulated everything (`signoff sim` of each
+  bench, the tree of commit 8ee13fa).
+  In the sign-off this takes the trip, settling and noise runs out of the three agreement runs
+  and the three shared-input runs, about 80 s a run at typical and 90 s at fast_hot.
+- The ramp runs at a 100 ns maximum step instead of 25 ns. All three corners gave the same 160
+  codes, with power 29.273 against 29.198 uW at typical, 21.805 against 21.821 at slow_cold and
+  44.720 against 44.612 at fast_hot, and 3 to 8% less run time (one run of each at every corner,
+  six side by side, `signoff sim signoff/risa.toml ramp --corner typical,slow_cold,fast_hot -j 3`,
+  commit 6b52bbb's ramp deck against the change).
+- `make signoff` runs the converter's configuration beside the core's and then the array's
+  (`make -j2`), so that the cores left idle at the end of a run group are taken by the other
+  configuration; each configuration's output is printed whole when it ends.
+
+Tried and not taken: the model's trip run at a 15 or 20 ns maximum step instead of 10 ns took 8
+to 18% less time (56 to 65 s against 67 to 70 s), but moved trip points by up to 0.54 mV (15 ns,
+seed 3) and the INL at fast_hot by up to 0.03 LSB, more than the search's 0.31 mV resolution
+(`signoff sim signoff/risa.toml model --corner fast_hot --samples 3`, nominal and seeds 1 to 3).
+The kick bench with device bypass took 3.0 against 4.5 minutes at typical but moved its figures
+by up to 0.10 mV (kick 0.898 to 0.943 mV, step 0.826 to 0.723 mV), and it reads sub-millivolt
+gate errors, so it keeps a full evaluation.
+
 ## Whole sign-off
 
 The last clean-clone run of this release (`../shared/bin/ci-clean-clone` on commit fbecb85 of
