@@ -72,8 +72,9 @@ signoff: setup logic layout
 	rm -rf build/block_runs
 	$(MAKE) --no-print-directory -j2 -k -Otarget signoff-risa signoff-risa_midscale signoff-risa_array
 
+# signoff and the tools it starts run without this make's flags and job slots
 signoff-risa signoff-risa_midscale signoff-risa_array: signoff-%:
-	signoff run signoff/$*.toml
+	env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL -u MAKEOVERRIDES signoff run signoff/$*.toml
 
 # the README's test command
 test: pytest signoff

@@ -159,8 +159,12 @@ def run_flow(flow_home, run, cores):
     command = ["make", "-C", str(run), "-f", str(flow_home / "Makefile"),
                f"DESIGN_CONFIG={run / 'config.mk'}", f"WORK_HOME={run}", f"NUM_CORES={cores}", "finish"]
     log = run / "flow.log"
+    # The flow's make runs on its own: a make above this script (make -j2 -k of `make signoff`)
+    # would hand it its flags and job slots, and -k with -j broke the flow's ordering.
+    environment = {name: value for name, value in os.environ.items()
+                   if name not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES")}
     with open(log, "w") as handle:
-        done = subprocess.run(command, stdout=handle, stderr=subprocess.STDOUT)
+        done = subprocess.run(command, stdout=handle, stderr=subprocess.STDOUT, env=environment)
     if done.returncode:
         raise FlowError(f"the flow failed (make exit {done.returncode}), see {log}")
 

@@ -269,3 +269,17 @@ signoff/risa.toml BENCH --corner CORNER` unless a note says otherwise.
   0.89 um off its drain column cut that coupling by about 9% on the latch nodes and not at all on
   dp and dm (signoff extract of the comparator, before and after).
 - Open: the 2.5 mV target stays on the pending list; the specification's 5 mV holds.
+
+## The flow bench failed under `make -j2 -k`
+
+- Seen: the two-core clean-clone run of commit 44bf731 ended SIGNOFF FAIL on the rows
+  flow_routed, flow_setup_slack and flow_hold_slack: the stock flow's make stopped with "No rule
+  to make target .../2_1_floorplan.sdc" and exit 2. Every other row passed.
+- Cause: `make signoff` now runs the configurations two at a time with `make -j2 -k -Otarget`,
+  and the flow's make, started by scripts/flow.py under signoff, inherited those flags through
+  MAKEFLAGS. Keep-going and parallel jobs broke the order of the flow's own targets. The same
+  flow bench with MAKEFLAGS="-k -j2 -Otarget" set failed on commit 6b52bbb's tree too.
+- Fix: scripts/flow.py starts the flow's make without MAKEFLAGS, MFLAGS, MAKELEVEL and
+  MAKEOVERRIDES, and the Makefile starts signoff without them. With the same MAKEFLAGS set, the
+  flow bench then met its rows (349.39 ns setup slack, 0.22 ns hold slack; `signoff sim
+  signoff/risa.toml flow`).
