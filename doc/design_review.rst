@@ -157,5 +157,10 @@ done about it and the test or run that now covers it. The runs named here are be
      - The ladder fault reruns 3 model runs instead of 30, and the offset bench searches the four
        slices of the core at once on their shares of vin, in a third of the time with the same
        figures (30 samples at typical, doc/cpu_time.md). The two-core clean-clone run of commit
-       f2ef028 still took 111.4 minutes against 100, so the item stays on the pending list.
-     - ``doc/cpu_time.md``, from that two-core clean-clone run.
+       f2ef028 still took 111.4 minutes against 100. A third attempt shares the model bench's
+       block runs with the agreement benches, narrows the shared-input search, runs the ramp at a
+       100 ns step and the three configurations side by side; its two-core run (commit 44bf731)
+       took 110.9 minutes on a machine where the same ramp and offset decks ran about 30
+       CPU-minutes slower, so the item stays on the pending list.
+     - ``doc/cpu_time.md``, from the two-core clean-clone runs of commits f2ef028 and 44bf731;
+       ``tests/test_model.py`` for the block runs read back.

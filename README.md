@@ -2,7 +2,7 @@
 
 risa is a 5-bit, 1 MS/s flash ADC on SKY130 for the pacing-pulse and artifact detector of
 wearable biopotential chips. It converts 0.5 to 1.3 V (25 mV a code) from a 1 kohm source and
-takes 29.2 uW from its supply and references at 1.8 V (ramp bench, typical). Its 31 comparators are clocked StrongARM latches with no static
+takes 29.3 uW from its supply and references at 1.8 V (ramp bench, typical). Its 31 comparators are clocked StrongARM latches with no static
 current, PMOS-input below mid-scale and NMOS-input from mid-scale up, so every input pair keeps
 gate drive at 1.62 V in the slow corner at 0 C. Each comparator sets a NAND SR latch, a 2:1
 transmission-gate multiplexer in every slice turns the thermometer code into a 1-of-N code, a
@@ -45,17 +45,19 @@ decode fixture the core and slices 1 and 31); the clock buffer, the encoder and 
 schematics with the array's extracted wiring as their loads. The figures below are from the
 two-core clean-clone run of commit f2ef028 (`make test`, which runs `signoff run` on
 signoff/risa.toml, signoff/risa_midscale.toml and signoff/risa_array.toml), one run per bench,
-corner and sample. The core's 1-of-N figures at typical and fast_hot come from its own configuration, the slow_cold one from the converter's. All three configurations ended SIGNOFF PASS, and the four planted faults (multiplexer, ladder, register, layout) were caught. doc/datasheet.md has every row with its source.
+corner and sample. The core's 1-of-N figures at typical and fast_hot come from its own configuration, the slow_cold one from the converter's. All three configurations ended SIGNOFF PASS, and the four planted faults (multiplexer, ladder, register, layout) were caught. The power row is from the eight-core clean-clone run of commit ee24b8e, whose ramp
+runs at a 100 ns maximum step (all three configurations SIGNOFF PASS); that run gave every
+other figure of this table as the earlier run did. doc/datasheet.md has every row with its source.
 
 Power is the power that the sources deliver: vdd and vrefh, each averaged over the ramp. vrefl
 sinks the ladder's current, and a reference that sinks gives nothing back, so it counts as zero;
-the power dissipated in risa (26.8 uW at typical) is printed beside it.
+the power dissipated in risa (26.9 uW at typical) is printed beside it.
 
 | Row | Limit | typical | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
 | Missing codes, full-scale ramp, every slice extracted | 0 | 0 | 0 | 0 | ramp |
 | Conversions more than one code from ideal | 0 | 0 | 0 | 0 | ramp |
-| Power delivered at 1.8 V, 27 C, 1 MS/s | 35 uW (stretch 20 uW, missed) | 29.2 uW | | | ramp |
+| Power delivered at 1.8 V, 27 C, 1 MS/s | 35 uW (stretch 20 uW, missed) | 29.3 uW | | | ramp |
 | PMOS comparator offset sigma (slice 15), 30 samples, extracted | 5 mV | 2.11 mV | 1.94 mV | 2.96 mV | offset |
 | NMOS comparator offset sigma (slice 16), 30 samples, extracted | 5 mV | 1.46 mV | 1.46 mV | 1.50 mV | offset |
 | Largest mean offset of slices 14 to 17, extracted (own rows) | 2.5 mV | 0.33 mV | 0.28 mV | 0.71 mV | offset |
@@ -77,7 +79,7 @@ the power dissipated in risa (26.8 uW at typical) is printed beside it.
 
 Our 2.5 mV offset design target is missed by the drawn PMOS slices (slices 14 and 15 at
 fast_hot, and slice 1, doc/offset.md), although the specification's 5 mV rows are met. It is
-listed in `signoff/pending`, which CI prints after each run, with the two-core run's time: 111.4 minutes and about 214 CPU-minutes against the plan's 100 minutes and 190 (doc/cpu_time.md).
+listed in `signoff/pending`, which CI prints after each run, with the two-core run's time: 110.9 minutes and about 213 CPU-minutes against the plan's 100 minutes and 190, after three recorded attempts to cut it (two-core clean-clone run of commit 44bf731, doc/cpu_time.md).
 
 ![Code against input, ramp bench at typical](doc/ramp_typical.png)
 

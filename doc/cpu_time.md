@@ -153,6 +153,13 @@ misses the 100 minutes, and it stays on the pending list. The largest remaining 
 ramp and the model; neither has a cut yet that keeps its figures (the ramp's options are in the
 table above, and the model's trip run is the circuit's own time).
 
+### Second attempt
+
+The kick bench with device bypass took 3.0 against 4.5 minutes at typical, but moved its figures
+by up to 0.10 mV (kick 0.898 to 0.943 mV, step 0.826 to 0.723 mV, clock gap 1.455 to 1.443 ns),
+and it reads sub-millivolt gate errors, so it keeps a full evaluation (one run of each at
+typical, the tree of commit f2ef028). No cut was kept.
+
 ### Third attempt
 
 Profiled from the two-core run above: about 214 busy core-minutes in 111.4 minutes, so about 9
@@ -193,9 +200,51 @@ Tried and not taken: the model's trip run at a 15 or 20 ns maximum step instead 
 to 18% less time (56 to 65 s against 67 to 70 s), but moved trip points by up to 0.54 mV (15 ns,
 seed 3) and the INL at fast_hot by up to 0.03 LSB, more than the search's 0.31 mV resolution
 (`signoff sim signoff/risa.toml model --corner fast_hot --samples 3`, nominal and seeds 1 to 3).
-The kick bench with device bypass took 3.0 against 4.5 minutes at typical but moved its figures
-by up to 0.10 mV (kick 0.898 to 0.943 mV, step 0.826 to 0.723 mV), and it reads sub-millivolt
-gate errors, so it keeps a full evaluation.
+
+### The two-core run of the third attempt
+
+`taskset -c 0,1 ../shared/bin/ci-clean-clone` on commit 44bf731, nothing else on those two
+cores (one four-run offset check ran on two other cores for 3 minutes), took 110.9 minutes from
+clone to the last verdict (00:35:39 to 02:26:33): risa_midscale ended after 9.5 minutes,
+risa_array after 29.6, and the converter's configuration after 110.9, its three faults taking the
+last 4.5. risa_midscale and risa_array ended SIGNOFF PASS; the converter's configuration ended
+SIGNOFF FAIL on the three flow rows alone, since the flow's make inherited `make -j2 -k` (a
+failure of the change, doc/failures.md; the flow normally takes under a minute, here it stopped
+after seconds). Every other row passed. CPU time a bench, from each process's own CPU time
+(`ps` every 5 s, and the benches' printed cpu_*_s for the command benches):
+
+| Bench | Runs | CPU-minutes | Against the run of commit f2ef028 |
+|---|---|---|---|
+| ramp (100 ns maximum step) | 3 | 73.9 (24.2 to 25.3 min a run) | 55.4 (18.5 a run) |
+| model (3 nominal runs read back from the agreement bench) | 33 | 49.0 | 56.8 |
+| offset (deck unchanged) | 90 | 34.1 (22.8 s a run) | 23.0 (about 15 s a run) |
+| risa_array staircase | 3 | 15.8 | 15.3 |
+| kick | 3 | 13.3 | 16.6 |
+| agreement_shared (block runs read back, narrowed search) | 3 | 9.4 (188 s a run) | 21.8 (436 s a run) |
+| agreement | 3 | 5.8 | 7.9 |
+| faults: ladder fault's 3 model runs and the multiplexer fault's decode | 4 | 4.7 | 9.4 with the rest |
+| decode | 1 | 1.9 | 1.1 |
+| risa_midscale decode | 3 | not sampled (the sampler started at minute 10) | 5.0 |
+| whole sign-off | | about 213 with risa_midscale's decode at 5 | about 214 |
+
+The cuts gave back about what they were measured to: agreement_shared took 12.4 CPU-minutes
+less, the agreement and model benches together 9.9 less, and the configurations side by side
+filled the cores that the array's third staircase had left idle (of the run's 222 core-minutes,
+about 213 went to the benches above).
+But the same decks ran slower on this machine than on the one of commit f2ef028's run: an offset
+run, whose deck has not changed, took 22.8 s of ngspice CPU time against about 15 s, and 17 to
+21 s on two other cores of the same machine outside the run (`signoff sim signoff/risa.toml
+offset --corner typical --samples 4 -j 2`, commit 6b52bbb's tree); a ramp run took 24 to 25
+minutes against 18.5. The ramp and offset benches alone took 29.6 CPU-minutes more than in the
+earlier run, about as much as the cuts saved. So the run missed the 100 minutes again, and after
+three recorded attempts the item stays on the pending list with this run's figure. With the
+earlier machine's run times for the ramp and offset benches, the same run would have needed
+about 183 CPU-minutes, about 93 minutes on two cores; that is an estimate from the table, not a
+run.
+
+With the flow's make fixed (commit ee24b8e), `../shared/bin/ci-clean-clone` on all eight cores
+took 29.5 minutes (02:41:48 to 03:11:15), and all three configurations ended SIGNOFF PASS, the
+converter's three faults caught in 140 s. No two-core run of that commit was made.
 
 ## Whole sign-off
 
