@@ -39,7 +39,8 @@ cvalid valid 0 2f
 * gave the same codes as a full evaluation at every corner and a third less run time; the
 * offset and kick benches read sub-millivolt gate voltages and do not use it.
 * A 100 ns maximum step gave the same 160 codes as 25 ns at every corner, power within 0.11 uW,
-* and 3 to 8% less run time; the clock edges set the step everywhere else.
+* and 3 to 8% less run time (one run of each at every corner, commit 6b52bbb's deck against
+* this one, doc/cpu_time.md); the clock edges set the step everywhere else.
 .option bypass=1
 .tran 10n 163.2u 0 100n
 .save v(vin_src) v(clk) v(d0) v(d1) v(d2) v(d3) v(d4) v(valid) v(vdd) v(vrefh_src) v(vrefl_src)

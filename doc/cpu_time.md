@@ -172,7 +172,7 @@ same as the model's run at its seed. Four changes, each compared on the same sam
   either side (twice the row's limit), and four steps end at 0.625 mV as the six from 20 mV did;
   each slice's trip point comes from its own conversions, and one outside its bracket fails the
   run. On fast_hot samples 1 to 3 (`signoff sim signoff/risa.toml agreement_shared --corner
-  fast_hot --samples 3 -j 3`, commit 6b52bbb against the change) worst_lsb read 0.0353, 0.0534 and
+  fast_hot --samples 3 -j 3`, commit 6b52bbb against 74058e1) worst_lsb read 0.0353, 0.0534 and
   0.0230 against 0.0173, 0.0524 and 0.0208, the shared offsets moved by 0.46 mV at most (within
   the 0.625 mV step), and the search took 167 to 173 s against 226 to 252 s. The zeroed model
   still misses the row at all three seeds (doc/model.md).

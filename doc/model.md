@@ -120,9 +120,10 @@ A model without offsets must miss the row. `make agreement-zeroed` applies
 project and runs the bench there: on commit 3326fc2's cells it read 0.106 to 0.138 LSB over the
 three seeds, every one over 0.1 LSB, against 0.025 to 0.066 LSB for the model as it is (`signoff
 sim signoff/risa.toml agreement_shared --corner fast_hot --samples 3`, commit 3326fc2's cells).
-With the search bracketed around each slice's own-input offset (commit 74058e1 and the block-run
-sharing after it) the zeroed model read 0.134, 0.103 and 0.133 LSB at seeds 1 to 3, all three
-over the row, against 0.035, 0.053 and 0.023 LSB for the model as it is.
+With the search bracketed around each slice's own-input offset (the model and cells of commit
+8ee13fa, `make agreement-zeroed JOBS=3`) the zeroed model read 0.134, 0.103 and 0.133 LSB at seeds 1 to 3, all three
+over the row, against 0.035, 0.053 and 0.023 LSB for the model as it is (the same seeds in the
+eight-core clean-clone run of commit ee24b8e).
 
 ## Ladder fault
 
