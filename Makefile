@@ -26,8 +26,8 @@ $(VENV)/.done: requirements.txt
 
 logic: $(LOGIC)
 
-$(LOGIC): rtl/risa_logic.sv scripts/synth_logic.py
-	$(PYTHON) scripts/synth_logic.py
+$(LOGIC): rtl/risa_logic.sv flow/synth_logic.py
+	$(PYTHON) flow/synth_logic.py
 
 pytest: setup
 	$(BIN)/python -m pytest -q tests
@@ -41,27 +41,27 @@ BLOCK_NETLISTS := risa_sampler risa_latch risa_mux risa_comparator_n risa_compar
 
 layout: $(SLICE_GDS) $(SLICE_LVS) $(MIDSCALE) $(MIDSCALE_LVS) $(ARRAY) $(ARRAY_LVS)
 
-$(SLICE_LVS) $(MIDSCALE_LVS): build/lvs/%.spice: cells/*.spice scripts/lvs_netlist.py
-	$(PYTHON) scripts/lvs_netlist.py $*
+$(SLICE_LVS) $(MIDSCALE_LVS): build/lvs/%.spice: cells/*.spice layout/lvs_netlist.py
+	$(PYTHON) layout/lvs_netlist.py $*
 
 $(SLICE_GDS) &: layout/*.py $(SLICE_LVS)
-	for cell in $(BLOCK_NETLISTS); do $(PYTHON) scripts/lvs_netlist.py $$cell || exit 1; done
+	for cell in $(BLOCK_NETLISTS); do $(PYTHON) layout/lvs_netlist.py $$cell || exit 1; done
 	$(LAYOUT_PYTHON) layout/risa_slice.py
 
 $(MIDSCALE): layout/*.py $(SLICE_LVS) $(MIDSCALE_LVS) $(SLICE_GDS)
 	$(LAYOUT_PYTHON) layout/risa_midscale.py
 
 # slices 1 to 31 tiled with the whole ladder
-$(ARRAY_LVS): cells/*.spice scripts/lvs_netlist.py
-	$(PYTHON) scripts/lvs_netlist.py risa_array
+$(ARRAY_LVS): cells/*.spice layout/lvs_netlist.py
+	$(PYTHON) layout/lvs_netlist.py risa_array
 
 $(ARRAY): layout/*.py $(SLICE_LVS) $(ARRAY_LVS) $(SLICE_GDS)
 	$(LAYOUT_PYTHON) layout/risa_array.py
 
 # the committed pictures of the drawn core and of the array's vrefl end
 layout-plot: layout
-	$(LAYOUT_PYTHON) scripts/plot_layout.py $(MIDSCALE) doc/risa_midscale_layout.png
-	$(LAYOUT_PYTHON) scripts/plot_layout.py $(ARRAY) doc/risa_array_end.png -2 -1 160 71
+	$(LAYOUT_PYTHON) layout/plot_layout.py $(MIDSCALE) doc/risa_midscale_layout.png
+	$(LAYOUT_PYTHON) layout/plot_layout.py $(ARRAY) doc/risa_array_end.png -2 -1 160 71
 
 # The model, agreement and shared-input benches share their twin block runs through
 # build/block_runs (model/blocks.py); it starts empty, so every block run is simulated once.
@@ -82,7 +82,7 @@ test: pytest signoff
 # the converter's ramp at typical, and its plot of code against input
 ramp: setup logic
 	signoff sim signoff/risa.toml ramp --corner typical
-	$(BIN)/python scripts/plot_ramp.py $(RAMP_RUN)/ramp_codes.csv doc/ramp_typical.png
+	$(BIN)/python doc/plot_ramp.py $(RAMP_RUN)/ramp_codes.csv doc/ramp_typical.png
 
 # recorded runs outside CI, figures in doc/crossings.md and doc/offset.md
 JOBS ?= 6
@@ -133,7 +133,7 @@ BLOCKS := risa_sampler risa_latch risa_mux risa_inverters risa_ladder risa_compa
 layout-blocks:
 	for cell in risa_sampler risa_latch risa_mux risa_comparator_n risa_comparator_p \
 		risa_comparator_p_low risa_slice_p risa_midscale; do \
-		$(PYTHON) scripts/lvs_netlist.py $$cell || exit 1; done
+		$(PYTHON) layout/lvs_netlist.py $$cell || exit 1; done
 	for block in $(BLOCKS); do $(LAYOUT_PYTHON) layout/$$block.py || exit 1; done
 	signoff run $(BLOCK_CHECKS) --only drc,lvs
 

@@ -103,7 +103,7 @@ done about it and the test or run that now covers it. The runs named here are be
      - None in the circuit. The DNL row keeps thresholds monotonic, and the datasheet states the
        sparkle and how rare it is at the measured offsets.
      - ``tests/test_bubble.py``: the model with slice 15's trip point 3 mV above slice 16's reads
-       code 31 between them, as the circuit's decoder does; ``scripts/sparkle.py`` for the odds.
+       code 31 between them, as the circuit's decoder does; ``doc/sparkle.py`` for the odds.
    * - The sign-off would not fit a two-core CI run once complete.
      - high
      - KLU, a 25 ns maximum step in the converter benches and 10 ns in the offset bench (same codes

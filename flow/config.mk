@@ -1,4 +1,4 @@
-# risa_logic through the stock flow, run from a copy of this folder by scripts/flow.py
+# risa_logic through the stock flow, run from a copy of this folder by flow/flow.py
 export DESIGN_NAME = risa_logic
 export PLATFORM = sky130hd
 

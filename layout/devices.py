@@ -146,7 +146,7 @@ def netlist_sizes(cell):
     netlist = ROOT / "build" / "lvs" / f"{cell}.spice"
     schematic = ROOT / "cells" / f"{cell}.spice"
     if not netlist.exists() or netlist.stat().st_mtime < schematic.stat().st_mtime:
-        subprocess.run([sys.executable, str(ROOT / "scripts" / "lvs_netlist.py"), cell], check=True)
+        subprocess.run([sys.executable, str(ROOT / "layout" / "lvs_netlist.py"), cell], check=True)
     sizes = {}
     for line in netlist.read_text().splitlines():
         words = line.split()
@@ -163,7 +163,7 @@ def netlist_nodes(cell):
     netlist = ROOT / "build" / "lvs" / f"{cell}.spice"
     schematic = ROOT / "cells" / f"{cell}.spice"
     if not netlist.exists() or netlist.stat().st_mtime < schematic.stat().st_mtime:
-        subprocess.run([sys.executable, str(ROOT / "scripts" / "lvs_netlist.py"), cell], check=True)
+        subprocess.run([sys.executable, str(ROOT / "layout" / "lvs_netlist.py"), cell], check=True)
     nodes = {}
     for line in netlist.read_text().splitlines():
         words = line.split()

@@ -14,7 +14,6 @@ import risa_logic_row as row  # noqa: E402
 import risa_slice  # noqa: E402
 from devices import box, label  # noqa: E402
 
-sys.path.insert(0, str(devices.ROOT / "scripts"))
 import lvs_netlist  # noqa: E402
 
 NAME = "risa_array"

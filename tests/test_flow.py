@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-SCRIPT = Path(__file__).resolve().parent.parent / "scripts" / "flow.py"
+SCRIPT = Path(__file__).resolve().parent.parent / "flow" / "flow.py"
 CASES = Path(__file__).resolve().parent / "cases" / "flow"
 
 spec = importlib.util.spec_from_file_location("flow_script", SCRIPT)

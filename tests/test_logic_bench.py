@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-SCRIPT = Path(__file__).resolve().parent.parent / "scripts" / "logic_bench.py"
+SCRIPT = Path(__file__).resolve().parent.parent / "benches" / "logic_bench.py"
 
 spec = importlib.util.spec_from_file_location("logic_bench_script", SCRIPT)
 logic_bench = importlib.util.module_from_spec(spec)

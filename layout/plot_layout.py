@@ -1,7 +1,7 @@
 """Draw a drawn cell as a PNG with the kit's layer colours (run with $PYTHON_EXE).
 
-    $PYTHON_EXE scripts/plot_layout.py build/layout/risa_midscale.gds doc/risa_midscale_layout.png
-    $PYTHON_EXE scripts/plot_layout.py build/layout/risa_array.gds doc/risa_array_end.png -30 -2 130 71
+    $PYTHON_EXE layout/plot_layout.py build/layout/risa_midscale.gds doc/risa_midscale_layout.png
+    $PYTHON_EXE layout/plot_layout.py build/layout/risa_array.gds doc/risa_array_end.png -30 -2 130 71
 """
 import os
 import sys

@@ -1,6 +1,6 @@
 """Histograms of the offsets of slices 14 to 17, per corner, from offset bench runs.
 
-    python3 scripts/plot_offset.py build/signoff/risa doc/offset_histogram.png
+    python3 doc/plot_offset.py build/signoff/risa doc/offset_histogram.png
 """
 import argparse
 import glob

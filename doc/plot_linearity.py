@@ -1,6 +1,6 @@
 """DNL and INL against code from model bench runs (transitions.csv: code, transition_v), one line a run.
 
-    python3 scripts/plot_linearity.py build/signoff/risa/spec/model/fast_hot_sample_* doc/linearity.png
+    python3 doc/plot_linearity.py build/signoff/risa/spec/model/fast_hot_sample_* doc/linearity.png
 """
 import argparse
 import csv

@@ -6,7 +6,7 @@ cells/ files into one subcircuit, drops those estimates, and names an inner net 
 as x1_net, which is how the extraction names it. Being flat, the output defines no child cell
 that could stand beside the simulated one in a deck.
 
-    python3 scripts/lvs_netlist.py risa_midscale            writes build/lvs/risa_midscale.spice
+    python3 layout/lvs_netlist.py risa_midscale            writes build/lvs/risa_midscale.spice
 """
 import argparse
 import os
@@ -104,7 +104,7 @@ def main():
     os.makedirs(args.out, exist_ok=True)
     path = os.path.join(args.out, f"{args.cell}.spice")
     with open(path, "w") as handle:
-        handle.write(f"* {args.cell}, flattened from cells/ by scripts/lvs_netlist.py, "
+        handle.write(f"* {args.cell}, flattened from cells/ by layout/lvs_netlist.py, "
                      "without wire-load estimates\n")
         handle.write(f".subckt {args.cell} {' '.join(ports)}\n")
         handle.writelines(line + "\n" for line in devices)

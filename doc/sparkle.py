@@ -1,6 +1,6 @@
 """Code that one bubble gives through the multiplexer decoder and fat-tree OR, and how rare a bubble is.
 
-    python3 scripts/sparkle.py [OFFSET_RUN ...]
+    python3 doc/sparkle.py [OFFSET_RUN ...]
 
 With offset bench run folders, the neighbour pairs of slices 14 to 17 are taken from their samples.
 """

@@ -1,6 +1,6 @@
 """Clock-to-switch, clock-to-comparator and clock-to-output times from bench records.
 
-    python3 scripts/timing.py --kick build/signoff/risa/spec/kick/typical/kick.txt \\
+    python3 doc/timing.py --kick build/signoff/risa/spec/kick/typical/kick.txt \\
         --outputs build/signoff/risa/spec/ramp/typical/ramp.txt
 """
 import argparse

@@ -1,6 +1,6 @@
 """Spectrum of a model bench's coherent sine record (codes_sine.csv, one code a line).
 
-    python3 scripts/plot_spectrum.py build/signoff/risa/spec/model/typical_sample_1 doc/spectrum.png
+    python3 doc/plot_spectrum.py build/signoff/risa/spec/model/typical_sample_1 doc/spectrum.png
 """
 import argparse
 import os

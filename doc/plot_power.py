@@ -1,6 +1,6 @@
 """Average power from vdd, vrefh and vrefl over a ramp run, as a bar chart.
 
-    python3 scripts/plot_power.py build/signoff/risa/spec/ramp/typical/ramp.txt doc/power_split.png
+    python3 doc/plot_power.py build/signoff/risa/spec/ramp/typical/ramp.txt doc/power_split.png
 """
 import argparse
 import os

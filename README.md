@@ -128,9 +128,9 @@ on the pending list.
 | Path | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit per block, the slice array risa_array and the top level risa_adc |
-| rtl/risa_logic.sv | output register, synthesised by `scripts/synth_logic.py` into kit standard cells (build/risa_logic.spice), which the transistor runs simulate |
-| flow/ | settings and constraints of the output register in the stock OpenROAD flow, which `scripts/flow.py` runs |
-| benches/ | ngspice decks: ramp, kick, decode, the array's staircase, the sequential fixture search of the mid-scale agreement (and offset_ends and overrange outside CI), and the mid-scale fixture; the Icarus testbench and reset test of the output logic, which `scripts/logic_bench.py` runs |
+| rtl/risa_logic.sv | output register, synthesised by `flow/synth_logic.py` into kit standard cells (build/risa_logic.spice), which the transistor runs simulate |
+| flow/ | settings and constraints of the output register in the stock OpenROAD flow, which `flow/flow.py` runs |
+| benches/ | ngspice decks: ramp, kick, decode, the array's staircase, the sequential fixture search of the mid-scale agreement (and offset_ends and overrange outside CI), and the mid-scale fixture; the Icarus testbench and reset test of the output logic, which `benches/logic_bench.py` runs |
 | measure/ | Python that reads what the decks write and prints the figures, and the offset bench, which writes its own deck |
 | tests/ | pytest tests of the measurements and of the flow's report reader, on records in tests/cases/ with known answers |
 | layout/ | klayout.db scripts that draw the blocks, the three slice kinds, the core and the array, one block a file, on devices that Magic's generators draw |

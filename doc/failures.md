@@ -182,7 +182,7 @@ signoff/risa.toml BENCH --corner CORNER` unless a note says otherwise.
 ## valid vouched for unknown codes after power-up
 
 - Seen: the reset test counted 60 unknown output bits on the register that raised valid at the
-  first load after reset (`python3 scripts/logic_bench.py --rtl FILE`, with FILE the earlier
+  first load after reset (`python3 benches/logic_bench.py --rtl FILE`, with FILE the earlier
   rtl/risa_logic.sv). All of them were in the copies powered up with clk high and released
   before the first falling edge, where d was unknown for one period while valid was high.
 - Cause: that first load encodes hold nodes that were never tracked and latch states from
@@ -276,10 +276,10 @@ signoff/risa.toml BENCH --corner CORNER` unless a note says otherwise.
   flow_routed, flow_setup_slack and flow_hold_slack: the stock flow's make stopped with "No rule
   to make target .../2_1_floorplan.sdc" and exit 2. Every other row passed.
 - Cause: `make signoff` now runs the configurations two at a time with `make -j2 -k -Otarget`,
-  and the flow's make, started by scripts/flow.py under signoff, inherited those flags through
+  and the flow's make, started by flow/flow.py under signoff, inherited those flags through
   MAKEFLAGS. Keep-going and parallel jobs broke the order of the flow's own targets. The same
   flow bench with MAKEFLAGS="-k -j2 -Otarget" set failed on commit 6b52bbb's tree too.
-- Fix: scripts/flow.py starts the flow's make without MAKEFLAGS, MFLAGS, MAKELEVEL and
+- Fix: flow/flow.py starts the flow's make without MAKEFLAGS, MFLAGS, MAKELEVEL and
   MAKEOVERRIDES, and the Makefile starts signoff without them. With the same MAKEFLAGS set, the
   flow bench then met its rows (349.39 ns setup slack, 0.22 ns hold slack; `signoff sim
   signoff/risa.toml flow`).

@@ -28,7 +28,7 @@ pad is under met1's minimum area.
 
 The block scripts read each device's size from the flattened netlist of their cell, so a size
 changed in cells/ only needs `make layout` again. That netlist is written by
-`scripts/lvs_netlist.py`: the block flattened from cells/ without the wire-load estimates (the
+`layout/lvs_netlist.py`: the block flattened from cells/ without the wire-load estimates (the
 cw_ capacitors) that the schematic slices carry, because a drawing has no ideal capacitor. Inner
 nets are named as the extraction names them (x1/n becomes x1_n).
 
