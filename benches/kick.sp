@@ -27,7 +27,7 @@ vin vin_src 0 pwl(0 {vrefl+1.5*lsb}
 + 20.01u {vrefl+16.5*lsb} 20.011u {vrefl+15.5*lsb})
 rin vin_src vin 1k
 
-xadc vin vrefh vrefl clk rst_n d0 d1 d2 d3 d4 valid vdd 0 risa_adc
+xadc vin vrefh vrefl clk rst_n 0 d0 d1 d2 d3 d4 valid vdd 0 risa_adc
 
 cd0 d0 0 2f
 cd1 d1 0 2f

@@ -32,7 +32,7 @@ xrstdm dm clk_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps
 * offset bench reads the thermometer bits, which the multiplexers and encoder do not load back.
 .subckt midscale_fixture vin clk vrefl vrefh onehot13 onehot14 onehot15 onehot16 onehot17 vdd vss
 
-xclock clk track track_b clk_n clk_p vdd vss risa_clock
+xclock clk vss track track_b clk_n clk_p vdd vss risa_clock
 xdut vin tap13 tap17 track track_b clk_n clk_p vss vdd t14 tb14
 + onehot14 onehot15 onehot16 onehot17 vdd vss risa_midscale
 

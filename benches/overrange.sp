@@ -19,7 +19,7 @@ vin vin_src 0 pwl(0 0.91 2.25u 0.91 2.26u 0.3 4.25u 0.3 4.26u 0.45 6.25u 0.45 6.
 + 8.25u 1.35 8.26u 1.6 10.25u 1.6 10.26u 1.8 12.25u 1.8 12.26u 0.91)
 rin vin_src vin 1k
 
-xadc vin vrefh vrefl clk rst_n d0 d1 d2 d3 d4 valid vdd 0 risa_adc
+xadc vin vrefh vrefl clk rst_n 0 d0 d1 d2 d3 d4 valid vdd 0 risa_adc
 
 * receiving register inputs
 cd0 d0 0 2f

@@ -14,7 +14,7 @@ rrl vrefl_src vrefl 100
 * clock with 1 ns edges, 50% points on whole microseconds, through the converter's buffer
 vclk clk_src 0 pulse(0 {vdd} 0.9995u 1n 1n 499n 1u)
 rclk clk_src clk 50
-xclock clk track track_b clk_n clk_p vdd 0 risa_clock
+xclock clk 0 track track_b clk_n clk_p vdd 0 risa_clock
 
 * input through 1 kohm. Two warm-up conversions at code 0, then code n is sampled at
 * (n + 3) us, each step landing 10 ns after the sampling edge before it.
@@ -40,7 +40,7 @@ vin vin_src 0 pwl(0 {vrefl+0.5*lsb} 3.01u {vrefl+0.5*lsb} 3.011u {vrefl+1.5*lsb}
 + 33.01u {vrefl+30.5*lsb} 33.011u {vrefl+31.5*lsb})
 rin vin_src vin 1k
 
-xarray vin vrefh vrefl track track_b clk_n clk_p
+xarray vin vrefh vrefl 0 track track_b clk_n clk_p
 + onehot1 onehot2 onehot3 onehot4 onehot5 onehot6 onehot7 onehot8 onehot9 onehot10
 + onehot11 onehot12 onehot13 onehot14 onehot15 onehot16 onehot17 onehot18 onehot19 onehot20
 + onehot21 onehot22 onehot23 onehot24 onehot25 onehot26 onehot27 onehot28 onehot29 onehot30

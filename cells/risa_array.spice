@@ -1,6 +1,6 @@
 * risa slice array: slices 1 to 31 in ladder order with the whole ladder
 
-.subckt risa_array vin vrefh vrefl track track_b clk_n clk_p
+.subckt risa_array vin vrefh vrefl pd track track_b clk_n clk_p
 + onehot1 onehot2 onehot3 onehot4 onehot5 onehot6 onehot7 onehot8 onehot9 onehot10
 + onehot11 onehot12 onehot13 onehot14 onehot15 onehot16 onehot17 onehot18 onehot19 onehot20
 + onehot21 onehot22 onehot23 onehot24 onehot25 onehot26 onehot27 onehot28 onehot29 onehot30
@@ -45,5 +45,12 @@ xs30 vin tap29 tap30 track track_b clk_n t31 tb31 t30 tb30 onehot30 vdd vss risa
 xs31 vin tap30 tap31 track track_b clk_n vss vdd t31 tb31 onehot31 vdd vss risa_slice_n
 
 * top ladder segment, equal to the segment in every slice
-xtop tap31 vrefh vss sky130_fd_pr__res_high_po w=1.41 l=21.5
+xtop tap31 ladder_top vss sky130_fd_pr__res_high_po w=1.41 l=21.5
+
+* Power-down switch in series with the top of the ladder: off while pd is high, so no ladder
+* current flows and every tap rests at vrefl. Its on-resistance must stay under 0.1% of the
+* ladder's 164 kohm (at typical): w=48 gives 138 ohm at slow_cold and 120 ohm at typical with
+* vrefh at its source (w=25 gave 265 ohm at slow_cold); lvt for gate drive at 1.3 V of source,
+* minimum length for the least area, and the body on vdd like every pfet of the array.
+xpd_switch ladder_top pd vrefh vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 as=13.92 ad=13.92 ps=96.58 pd=96.58
 .ends risa_array

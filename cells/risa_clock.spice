@@ -1,10 +1,33 @@
-* risa_clock: clock input buffer, sampling switch drivers and delayed comparator clocks
+* risa_clock: clock input buffer with a power-down gate, sampling switch drivers and delayed
+* comparator clocks
 
-.subckt risa_clock clk track track_b clk_n clk_p vdd vss
+.subckt risa_clock clk pd track track_b clk_n clk_p vdd vss
 
-* input stage
-xn_input clk_buffered_b clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ min, keeps the clk pin load small
-xp_input clk_buffered_b clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ about 2.4 times n for equal edges
+* Power-down gate, as in an integrated clock gate: a latch that is transparent while clk is low
+* passes pd, and the input stage is a NAND of clk and the latched enable. The internal clocks
+* therefore stop and restart only while clk is low (the track phase): a pd edge during the high
+* phase waits for the falling edge, so no sampling edge is cut short or started late. While pd
+* is high the samplers track and both comparator kinds rest in reset.
+xn_clk_b clk_b clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ min, clocks the latch only
+xp_clk_b clk_b clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ min, clocks the latch only
+* latch input: a clocked inverter, on while clk is low, drives enable = not pd
+xp_pass_pd pass_p pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ min, pd is slow
+xp_pass_clk enable clk pass_p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ on while clk is low
+xn_pass_clk enable clk_b pass_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ on while clk is low
+xn_pass_pd pass_n pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ min, pd is slow
+* latch keeper: an inverter and a clocked inverter, on while clk is high, hold enable
+xn_hold hold enable vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ min
+xp_hold hold enable vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ min
+xp_keep_in keep_p hold vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ min
+xp_keep_clk enable clk_b keep_p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ on while clk is high
+xn_keep_clk enable clk keep_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ on while clk is high
+xn_keep_in keep_n hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ min
+
+* input stage: NAND of clk and enable
+xn_input clk_buffered_b clk input_n vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ twice the old inverter's 0.42, two in series
+xn_input_enable input_n enable vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ in series with the clk nfet
+xp_input clk_buffered_b clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ as the old inverter, for equal edges
+xp_input_enable clk_buffered_b enable vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ min, holds the stage high in power-down
 
 * sampling switch drivers
 * track_b carries the 62 sampler pfets (about 1 pF) and track the 62 nfets (about 0.25 pF).

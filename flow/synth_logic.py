@@ -12,7 +12,7 @@ from pathlib import Path
 
 REPO = Path(__file__).resolve().parent.parent
 TOP = "risa_logic"
-PORTS = ["clk", "rst_n", "code0", "code1", "code2", "code3", "code4",
+PORTS = ["clk", "rst_n", "pd", "code0", "code1", "code2", "code3", "code4",
          "d0", "d1", "d2", "d3", "d4", "valid", "vdd", "vss"]
 SUPPLIES = {"VPWR": "vdd", "VPB": "vdd", "VGND": "vss", "VNB": "vss"}
 TRANSISTOR = re.compile(r"sky130_fd_pr__\w*fet\w*")

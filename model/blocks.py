@@ -300,7 +300,7 @@ def slices_circuit(run, bypass, shared):
     if bypass:
         lines.append(".option bypass=1")
     lines += REFERENCES + CLOCK
-    lines += ["xclock clk track track_b clk_n clk_p vdd 0 risa_clock", ""]
+    lines += ["xclock clk 0 track track_b clk_n clk_p vdd 0 risa_clock", ""]
 
     if shared:
         lines.append("* one input for every slice, which the loop below sets between conversions")
