@@ -200,6 +200,11 @@ LOW_TAPS = [
     device("pfet_01v8_lvt", 4, 1),
 ]
 
+# the power-down switch of risa_array
+ARRAY = [
+    device("pfet_01v8_lvt", 6, 0.35, 8),
+]
+
 
 # build step
 def gds_path(variant):
@@ -402,7 +407,7 @@ def snap(value):
 
 
 def cut_array(cell, cut, x, y, columns=1, rows=1):
-    """Cuts of one kind centred on (x, y), with their enclosures on both layers."""
+    """Cuts of one kind centred on (x, y), with their enclosures on both layers; returns the upper pad."""
     lower, upper, size, spacing, lower_enclosure, upper_enclosure = CUTS[cut]
     pitch = size + spacing
     span_x = columns * size + (columns - 1) * spacing
@@ -418,11 +423,12 @@ def cut_array(cell, cut, x, y, columns=1, rows=1):
         if width * height < MIN_AREA[layer]:
             side = snap(pad_size(layer, max(width, height)))
             width = height = side
-        box(cell, layer, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
+        pad = box(cell, layer, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
     if cut == "licon":
         margin = NPC_ENCLOSURE
         box(cell, "npc", x - span_x / 2 - margin, y - span_y / 2 - margin,
             x + span_x / 2 + margin, y + span_y / 2 + margin)
+    return pad
 
 
 STACK = ["poly", "li1", "met1", "met2", "met3", "met4"]
@@ -490,6 +496,20 @@ def gate_strap(cell, pins, side="top"):
     return Pin("met1", bar)
 
 
+# a finger bar's centre this far inside the strips' lower or upper end
+FINGER_BAR_INSET = 0.6
+
+
+def join_fingers(cell, pins, terminal, side):
+    """Join a MOSFET's source or drain strips on a met2 bar near their lower or upper end, two vias a strip."""
+    strips = sorted((pin.box for pin in pins[terminal]), key=lambda strip: strip.left)
+    end = strips[0].bottom + FINGER_BAR_INSET if side == "bottom" else strips[0].top - FINGER_BAR_INSET
+    y = round(round(end / GRID) * GRID, 3)
+    pads = [cut_array(cell, "via", strip.center().x, y, rows=2) for strip in strips]
+    bar = box(cell, "met2", pads[0].left, pads[0].bottom, pads[-1].right, pads[0].top)
+    return Pin("met2", bar)
+
+
 # one-device check cells
 TERMINAL_NAMES = {
     "mos": ["drain", "gate", "source", "body"],
@@ -518,12 +538,15 @@ def check_name(variant):
 
 
 def check_cell(variant):
-    """The device alone in a top cell, gates strapped, every terminal labelled."""
+    """The device alone in a top cell, gates strapped, fingers joined, every terminal labelled."""
     layout = new_layout()
     top = layout.create_cell(check_name(variant))
     pins = place(top, variant, 0, 0)
     if variant.is_mos:
         pins["gate"] = [gate_strap(top, pins, "top"), gate_strap(top, pins, "bottom")]
+        if variant.nf > 1:
+            pins["source"] = [join_fingers(top, pins, "source", "bottom")]
+            pins["drain"] = [join_fingers(top, pins, "drain", "top")]
         names = TERMINAL_NAMES["mos"]
     else:
         names = TERMINAL_NAMES[variant.kind]
@@ -539,7 +562,7 @@ def write_checks(variants):
 
 
 def main():
-    variants = MIDSCALE + LOW_TAPS
+    variants = MIDSCALE + LOW_TAPS + ARRAY
     build(variants, force="--force" in sys.argv)
     write_checks(variants)
     print(f"devices: {len(variants)} drawn in {BUILD}, check cells in {CHECK}")

@@ -38,6 +38,16 @@ SELECT_DROP = 0.3
 SELECT_WIDTH = 0.3
 GRID = 0.005
 
+# power-down switch (um)
+SWITCH = "xpd_switch"
+SWITCH_FINGERS = 8
+# from the ladder row's implant to the switch's guard ring, well clear of the row's p-tap
+SWITCH_GAP = 1.5
+# from the switch's guard ring to its source riser and its gate's via
+RISER_GAP = 1.0
+RISER_WIDTH = 0.5
+BODY_WIDTH = 0.3
+
 
 def on_grid(value):
     return round(round(value / GRID) * GRID, 3)
@@ -76,6 +86,13 @@ def crossing(profile, y):
     raise ValueError(f"no wire crosses the leaf's edge at {y:g} um")
 
 
+def riser(cell, x, y1, y2):
+    """A met3 riser between two met2 wires, with a via2 at each end."""
+    for y in [y1, y2]:
+        devices.cut_array(cell, "via2", x, y)
+    devices.path(cell, "met3", [(x, y1), (x, y2)], RISER_WIDTH)
+
+
 def slice_kinds():
     """The cell of each slice, from the array's schematic."""
     _, body = lvs_netlist.read_cell(NAME, str(devices.ROOT / "cells"))
@@ -90,6 +107,23 @@ def slice_kinds():
 
 
 KINDS = slice_kinds()
+
+
+def switch_variant():
+    """The power-down pfet in SWITCH_FINGERS fingers, checked against its place in the schematic."""
+    sizes = row.read_sizes(NAME)
+    nodes = devices.netlist_nodes(NAME)
+    expected = [nodes["xtop"][1], "pd", "vrefh", "vdd"]
+    if nodes.get(SWITCH) != expected:
+        raise ValueError(f"{SWITCH} has nodes {nodes.get(SWITCH)}, the drawing puts it on {expected}")
+    size = row.pick(sizes, SWITCH)
+    if not size.kind.startswith("pfet"):
+        raise ValueError(f"{SWITCH} is a {size.kind}, the drawing holds a pfet")
+    return devices.device(size.kind, round(size.w / SWITCH_FINGERS, 3), size.l, SWITCH_FINGERS)
+
+
+def switch_outline(layout, variant):
+    return devices.terminals(devices.master(layout, variant), variant)["outline"][0].box
 
 
 def ladder_rows(variants):
@@ -112,6 +146,7 @@ class Array:
 
     def __init__(self, layout, stand_in=False):
         self.layout = layout
+        self.stand_in = stand_in
         self.segments, self.top_segment = reference_sizes()
         self.top = layout.create_cell(ENDS if stand_in else NAME)
         count = 1 if stand_in else len(SLICES)
@@ -122,7 +157,9 @@ class Array:
 
         if stand_in:
             self.rows = ladder_rows([*self.segments.values(), self.top_segment])
-            self.height = self.rows.top
+            # tall enough for the straps to reach the switch's body tie
+            outline = switch_outline(layout, switch_variant())
+            self.height = on_grid(self.rows.top + 2 * SWITCH_GAP + outline.height())
             insert(self.top, ladder.draw_segment(layout, self.segments[1], self.rows), self.first)
             rails = [("vss", y, ladder.RAIL_WIDTH) for y in [self.rows.ring_bottom, self.rows.ring_top]]
             self.rails = {"left": rails, "right": rails}
@@ -131,6 +168,7 @@ class Array:
         self.end_columns()
         self.references()
         self.power()
+        self.power_down_switch()
         if not stand_in:
             self.inputs()
             self.outputs()
@@ -173,14 +211,12 @@ class Array:
         insert(top, ladder.draw_end(layout, self.top_segment, rows, "right"), self.right_end)
 
     def references(self):
-        """vrefl and vrefh on met2 from the outer segments' stubs, over the dummies to the edges."""
+        """vrefl on met2 from the first segment's stub, over the dummy to the left edge."""
         top, y = self.top, self.rows.centre
-        for name, x, edge in [("vrefl", self.first + STUB_VIA, 0.0),
-                              ("vrefh", self.right_end - STUB_VIA, self.width)]:
-            devices.cut_array(top, "via", x, y)
-            devices.path(top, "met2", [(x, y), (edge - 0.07 if edge else 0.07, y)])
-            inset = PORT_PAD / 2 if edge == 0 else -PORT_PAD / 2
-            port(top, "met2", name, edge + inset, y)
+        x = self.first + STUB_VIA
+        devices.cut_array(top, "via", x, y)
+        devices.path(top, "met2", [(x, y), (0.07, y)])
+        port(top, "met2", "vrefl", PORT_PAD / 2, y)
 
     def power(self):
         """A vss and a vdd strap on met3 at each end, and every rail of the end slices run out to them."""
@@ -203,8 +239,63 @@ class Array:
                     box(top, "met2", outer, y - width / 2, edges[side], y + width / 2)
                     for shift in [-0.2, 0.2]:
                         cut(top, "via2", x + shift, y)
+        # In the stand-in only the right vdd strap has a device, the switch's body.
         for net in ["vss", "vdd"]:
-            label(top, "met3", net, self.straps[net]["left"], self.height - 0.4)
+            side = "right" if self.stand_in and net == "vdd" else "left"
+            label(top, "met3", net, self.straps[net][side], self.height - 0.4)
+
+    def power_down_switch(self):
+        """The power-down pfet above the ladder row in the vrefh end column, from vrefh to the top segment.
+
+        Its source and drain leave on met2 bars and cross the ladder row's rails on met3 risers,
+        the gate goes out to pd at the right edge, and its guard ring joins vdd.
+        """
+        top, rows = self.top, self.rows
+        variant = switch_variant()
+        size = switch_outline(self.layout, variant)
+        left = on_grid(self.right_end + (END_WIDTH - size.width()) / 2)
+        bottom = on_grid(rows.top + SWITCH_GAP)
+        pins = devices.place(top, variant, left, bottom)
+        right = left + size.width()
+        riser_x = on_grid(right + RISER_GAP)
+        stub_x = on_grid(self.right_end - STUB_VIA)
+
+        # gate: upper bar out to pd, lower bar for met1 area only
+        gate = devices.gate_strap(top, pins, "top")
+        devices.gate_strap(top, pins, "bottom")
+        gate_y = on_grid(gate.box.center().y)
+        box(top, "met1", gate.box.right, gate.box.bottom, riser_x, gate.box.top)
+        devices.cut_array(top, "via", riser_x, gate_y)
+        devices.path(top, "met2", [(riser_x, gate_y), (self.width - 0.07, gate_y)])
+        port(top, "met2", "pd", self.width - PORT_PAD / 2, gate_y)
+
+        # source to vrefh
+        source = devices.join_fingers(top, pins, "source", "bottom")
+        source_y = on_grid(source.box.center().y)
+        box(top, "met2", source.box.right, source.box.bottom, riser_x, source.box.top)
+        riser(top, riser_x, source_y, rows.centre)
+        devices.path(top, "met2", [(riser_x, rows.centre), (self.width - 0.07, rows.centre)])
+        port(top, "met2", "vrefh", self.width - PORT_PAD / 2, rows.centre)
+
+        # drain to the top segment's stub
+        drain = devices.join_fingers(top, pins, "drain", "top")
+        drain_y = on_grid(drain.box.center().y)
+        box(top, "met2", stub_x, drain.box.bottom, drain.box.left, drain.box.top)
+        riser(top, stub_x, drain_y, rows.centre)
+        devices.cut_array(top, "via", stub_x, rows.centre)
+
+        # body: slice 31's vdd rail runs on to the ring, or a wire of its own in the stand-in
+        ring = devices.ring_side(pins, "left").box
+        low, high = ring.bottom + 1.0, ring.top - 1.0
+        vdd_x = self.straps["vdd"]["right"]
+        rails = [(y, width) for net, y, width in self.rails["right"] if net == "vdd" and low <= y <= high]
+        if rails:
+            body_y, width = rails[0]
+        else:
+            body_y, width = on_grid((low + high) / 2), BODY_WIDTH
+            devices.cut_array(top, "via2", vdd_x, body_y)
+        box(top, "met2", vdd_x, body_y - width / 2, left, body_y + width / 2)
+        devices.via_stack(top, left, body_y, "li1", "met2")
 
     # ports
     def inputs(self):

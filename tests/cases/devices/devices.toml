@@ -1,5 +1,5 @@
-# Every device size of risa_midscale and of the low-tap comparator, drawn alone by layout/devices.py
-# and checked for DRC and LVS.
+# Every device size of risa_midscale, of the low-tap comparator and of the array's power-down
+# switch, drawn alone by layout/devices.py and checked for DRC and LVS.
 kind = "analog"
 kit = "sky130"
 
@@ -23,6 +23,7 @@ cells = [
     "check_res_high_po_w0p69_l5p3",
     "check_cap_mim_m3_1_w10_l10",
     "check_pfet_01v8_lvt_w4_l1",
+    "check_pfet_01v8_lvt_w6_l0p35_nf8",
 ]
 layout = "build/layout/check/{cell}.gds"
 schematic = "tests/cases/devices/{cell}.spice"

@@ -6,13 +6,18 @@ risa_midscale (slices 14 and 15 with PMOS-input comparators, 16 and 17 with NMOS
 which the offset and decode benches hold in their fixture, and the array risa_array, slices 1 to
 31 in one row with the whole ladder, which the converter places. `make layout` writes all of them
 to build/layout/ with the netlists they are matched against, and `make layout-plot` redraws the
-pictures below.
+core's picture and the array's two ends below.
 
 ![risa_midscale](risa_midscale_layout.png)
 
 The vrefl end of the array, with the end column and slices 1 to 6:
 
 ![risa_array, vrefl end](risa_array_end.png)
+
+The vrefh end, with the right edge of slice 31, the top segment's column and the end column,
+where the power-down switch sits above the ladder row:
+
+![risa_array, vrefh end](risa_array_vrefh_end.png)
 
 ## Devices
 
@@ -32,9 +37,11 @@ changed in cells/ only needs `make layout` again. That netlist is written by
 cw_ capacitors) that the schematic slices carry, because a drawing has no ideal capacitor. Inner
 nets are named as the extraction names them (x1/n becomes x1_n).
 
-Each device size was drawn alone and matched first, then each block alone:
+Each device size was drawn alone and matched first, then each block alone. A device of
+several fingers is checked with its source fingers joined on one met2 bar and its drain fingers
+on another, as the array draws its power-down switch.
 
-    make layout-devices     # 16 device cells, DRC and LVS
+    make layout-devices     # 19 device cells, DRC and LVS
     make layout-blocks      # sampler, latch, multiplexer, inverters, ladder, the three comparators
 
 ## Floorplan
@@ -137,10 +144,27 @@ edge, and slice 31's select is tied low in the right end column. The PMOS compar
 each other by abutment and the NMOS ones too, and the end columns' met3 straps take every rail of
 the first and last slice. Every port is labelled on metal at the array's edge.
 
-The array is 885.2 x 69.0 um (61,106 um2). It is DRC clean in the kit's KLayout deck and in
-Magic's full rules, and LVS matches its 1301 devices and 40 ports (`signoff run
-signoff/risa_array.toml`, which also runs its own row, a staircase over every code on its full
-extraction). Its extraction less the sum over its 31 leaves gives the wiring that the converter's
+The power-down switch is centred in the vrefh end column, above the ladder row. It is the
+schematic's pfet_01v8_lvt of 48 um and l = 0.35 um, drawn as eight fingers of 6 um in its own
+n-tap ring, with the source fingers joined on a met2 bar near their lower end and the drain
+fingers on one near their upper end. vrefh enters at the right edge on met2 at the ladder's
+height (y = 1.48 um) and climbs a met3 riser to the source bar. The drain bar runs left to the
+top segment's outer head and drops onto it on a second riser, so that head is ladder_top, and
+with the switch off every tap rests at vrefl. Both risers cross the ladder row's rails on met3.
+The gate strap runs out on met2 to the pd pin at the right edge (y = 11.61 um, about 10 um of
+wire), and the ring takes vdd from slice 31's vdd rail at y = 8.5 um, which runs on past the
+right vdd strap.
+
+The switch fits in the end column, so the array stays 885.2 x 69.0 um (61,106 um2). It is DRC
+clean in the kit's KLayout deck and in Magic's full rules, LVS matches its 1302 devices and 41
+ports, and its extraction holds 6,968 fF of wiring capacitance, 6.6 fF of it on pd
+(`signoff run signoff/risa_array.toml --only drc,lvs,pex`, working tree of commit d509e83).
+The configuration's own row is a staircase over every code on the full extraction, with pd tied
+low. At typical all 32 conversions raised the right line, and the slowest 1-of-N line was
+valid 12.9 ns after the sampling edge
+(`signoff sim signoff/risa_array.toml staircase --corner typical -j 1`, the same working tree).
+
+The array's extraction less the sum over its 31 leaves gives the wiring that the converter's
 netlist carries as estimates (cells/risa_adc.spice): 3.7 fF on vin, 3.4 fF on track, 4.6 fF on
 track_b, and on the clocks 67.9 fF (clk_n) and 78.4 fF (clk_p), of which about 45 fF is the two
 clocks coupling to each other along the array (`signoff extract` of risa_array and of the three
