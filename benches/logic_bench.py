@@ -23,6 +23,7 @@ SEED = 1
 # Timing of the model, fixed here so that the logic is tested without a transistor run
 TIMING = {
     "vdd": 1.8,
+    "vrefl": VREFL,
     "tau_s": 2e-9,
     "aperture_s": 1e-9,
     "t0_p_s": 6e-9,
@@ -30,12 +31,15 @@ TIMING = {
     "t0_n_s": 4e-9,
     "tau_n_s": 0.8e-9,
     "noise_v": 0.0,
+    # the ladder's slowest mode at slow_cold in the architecture plan, Power-down mode
+    "ladder_tau_s": 200e-9,
 }
 
 # figures that each testbench must print
 BENCHES = {
-    "logic_bench": ["checks", "codes_covered", "failures"],
-    "logic_reset": ["reset_samples", "reset_releases", "near_edge_releases", "unknown_outputs"],
+    "logic_bench": ["checks", "codes_covered", "failures", "power_downs", "near_edge_power_downs"],
+    "logic_reset": ["reset_samples", "reset_releases", "near_edge_releases", "unknown_outputs",
+                    "reset_checks", "reset_failures"],
 }
 
 
@@ -79,14 +83,24 @@ def read_figures(text, names):
 
 def judge(figures):
     """A testbench that checked nothing, or missed part of its stimuli, has not run."""
-    if figures["checks"] <= 0 or figures["reset_samples"] <= 0:
+    if min(figures["checks"], figures["reset_samples"], figures["reset_checks"]) <= 0:
         raise BenchError("a testbench made no check")
     if figures["codes_covered"] != 32:
         raise BenchError(f"the checks covered {figures['codes_covered']} of the 32 codes")
     if figures["near_edge_releases"] <= 0:
         raise BenchError("no reset was released near a clock edge")
-    if min(figures["failures"], figures["unknown_outputs"]) < 0:
+    if figures["near_edge_power_downs"] <= 0:
+        raise BenchError("pd was never released near a clock edge")
+    if min(figures["failures"], figures["unknown_outputs"], figures["reset_failures"]) < 0:
         raise BenchError("a negative count")
+
+
+def combine(figures):
+    """Figures to print, with failures counting the failed checks of both testbenches."""
+    combined = dict(figures)
+    combined["bench_failures"] = figures["failures"]
+    combined["failures"] = figures["failures"] + figures["reset_failures"]
+    return combined
 
 
 def simulate(name, folder, parameter_file, rtl):
@@ -130,6 +144,7 @@ def main():
         for name in BENCHES:
             figures |= simulate(name, folder, parameter_file, args.rtl.resolve())
         judge(figures)
+        figures = combine(figures)
     except (BenchError, OSError) as error:
         print(f"logic_bench: {error}", file=sys.stderr)
         return 1

@@ -7,14 +7,22 @@ module logic_bench;
   localparam real VREFL = 0.5;
   localparam real VREFH = 1.3;
   localparam real LSB = (VREFH - VREFL) / 32.0;
+  localparam int  LOADS_TO_VALID = 4;
+  localparam int  EVENTS = 160;
+
+  // kinds of instant for pd and rst_n
+  localparam int NEAR_FALL = 0;
+  localparam int NEAR_RISE = 1;
+  localparam int ANY_TIME = 2;
 
   real        vin = 0.0;
   logic       clk;
   logic       rst_n;
+  logic       pd;
   logic [4:0] d;
   logic       valid;
 
-  risa_model dut (.vin(vin), .clk(clk), .rst_n(rst_n), .d(d), .valid(valid));
+  risa_model dut (.vin(vin), .clk(clk), .rst_n(rst_n), .pd(pd), .d(d), .valid(valid));
 
   // trip points of the parameter file
   real trip [1:31];
@@ -63,26 +71,21 @@ module logic_bench;
     forever #(PERIOD / 2) clk = ~clk;
   end
 
-  // reference of the register: the code sampled at a rising edge is loaded at the next
-  // falling edge, and only from the second load after reset
+  // Reference of the register. A rising edge of clk reaches the converter only if pd is low
+  // at that edge, and the falling edge after it then loads the code sampled there, unless
+  // rst_n or pd holds the register. valid rises on the fourth load after the later of the
+  // two is released, and d reads 0 until then.
   logic [4:0] sampled = '0;
+  bit         passed = 1'b0;
   int         loads = 0;
   logic [4:0] expected_d = '0;
   logic       expected_valid = 1'b0;
 
-  always @(negedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      loads = 0;
-      expected_d = '0;
-      expected_valid = 1'b0;
-    end else begin
-      loads++;
-      expected_d = loads >= 2 ? sampled : 5'd0;
-      expected_valid = loads >= 2;
-    end
-  end
+  function automatic bit holding();
+    return rst_n !== 1'b1 || pd !== 1'b0;
+  endfunction
 
-  // checks where the receiving block takes the outputs, just before each rising edge
+  // checks
   int failures = 0;
   int checks = 0;
   bit covered [0:31];
@@ -92,16 +95,39 @@ module logic_bench;
     if (seen !== wanted) begin
       failures++;
       if (failures <= 20)
-        $display("logic_bench: %0s is %0d, expected %0d, at %0.1f ns (vin %0.4f V)", name, seen,
-                 wanted, $realtime, vin);
+        $display("logic_bench: %0s is %0d, expected %0d, at %0.3f ns (vin %0.4f V, load %0d)", name, seen,
+                 wanted, $realtime, vin, loads);
     end
   endtask
 
+  // where the receiving block takes the outputs, just before each rising edge
   always @(posedge clk) begin
     check("d", d, expected_d);
     check("valid", {4'b0, valid}, {4'b0, expected_valid});
     if (expected_valid) covered[expected_d] = 1'b1;
-    sampled = ideal(vin);
+    passed = pd === 1'b0;
+    if (passed) sampled = ideal(vin);
+  end
+
+  // each load, right after it
+  always @(negedge clk)
+    if (passed && !holding()) begin
+      loads++;
+      expected_d = loads >= LOADS_TO_VALID ? sampled : 5'd0;
+      expected_valid = loads >= LOADS_TO_VALID;
+      #0.001;
+      check("d after a load", d, expected_d);
+      check("valid after a load", {4'b0, valid}, {4'b0, expected_valid});
+    end
+
+  // each clear, right after pd rises or rst_n falls
+  always @(posedge pd or negedge rst_n) begin
+    loads = 0;
+    expected_d = '0;
+    expected_valid = 1'b0;
+    #0.001;
+    check("d after a clear", d, 5'd0);
+    check("valid after a clear", {4'b0, valid}, 5'd0);
   end
 
   // stimuli: the input moves at falling edges, so it has settled when it is sampled
@@ -127,6 +153,75 @@ module logic_bench;
     return low + (high - low) * ($dist_uniform(seed, 0, 1000000) / 1.0e6);
   endfunction
 
+  // the middle of a random code, at least 8 mV from every trip point
+  function automatic real centre();
+    return VREFL + ($dist_uniform(seed, 0, 31) + 0.5) * LSB;
+  endfunction
+
+  // instants of pd and rst_n: the clock's edges are on whole multiples of half a period
+  function automatic real next_edge(input real after, input bit falling);
+    real edge_time = PERIOD * $ceil(after / PERIOD);
+    if (!falling) edge_time -= PERIOD / 2;
+    while (edge_time < after) edge_time += PERIOD;
+    return edge_time;
+  endfunction
+
+  // within a nanosecond of the edge, before or after it, never on it
+  function automatic real near(input real edge_time);
+    real offset = $dist_uniform(seed, 1, 1000) / 1000.0;
+    return $dist_uniform(seed, 0, 1) ? edge_time + offset : edge_time - offset;
+  endfunction
+
+  function automatic real instant(input int kind, input real after);
+    case (kind)
+      NEAR_FALL: return near(next_edge(after + 1.0, 1'b1));
+      NEAR_RISE: return near(next_edge(after + 1.0, 1'b0));
+      default:   return after + $dist_uniform(seed, 1, 3000);
+    endcase
+  endfunction
+
+  task automatic wait_until(input real moment);
+    #(moment - $realtime);
+  endtask
+
+  int power_downs = 0;
+  int near_edge_power_downs = 0;
+
+  // assert or release pd or rst_n at a random instant of a random kind
+  task automatic change(input bit on_pd, input bit asserted);
+    int kind = $dist_uniform(seed, NEAR_FALL, ANY_TIME);
+    wait_until(instant(kind, $realtime + 10.0));
+    if (on_pd) pd = asserted;
+    else rst_n = !asserted;
+    if (on_pd && !asserted) begin
+      power_downs++;
+      near_edge_power_downs += kind != ANY_TIME;
+    end
+  endtask
+
+  // pd alone, rst_n alone, or both in a random order with either released last
+  task automatic random_event();
+    int form = $dist_uniform(seed, 0, 3);
+    bit first_pd = $dist_uniform(seed, 0, 1);
+    bit last_pd = form == 2;
+    case (form)
+      0: begin
+        change(1'b1, 1'b1);
+        change(1'b1, 1'b0);
+      end
+      1: begin
+        change(1'b0, 1'b1);
+        change(1'b0, 1'b0);
+      end
+      default: begin
+        change(first_pd, 1'b1);
+        change(!first_pd, 1'b1);
+        change(!last_pd, 1'b0);
+        change(last_pd, 1'b0);
+      end
+    endcase
+  endtask
+
   reg [8*256:1] path;
   int           codes = 0;
 
@@ -136,6 +231,7 @@ module logic_bench;
 
     // reset from power-up, released while clk is low
     rst_n <= 1'b0;
+    pd <= 1'b0;
     vin = VREFL + 10.5 * LSB;
     #(PERIOD / 4) rst_n = 1'b1;
 
@@ -170,11 +266,22 @@ module logic_bench;
     reset_pulse(PERIOD / 4, 1.5 * PERIOD);
     repeat (40) convert(uniform(VREFL - 0.1, VREFH + 0.1));
 
+    // pd and rst_n at random instants. The taps recover from vrefl for a few microseconds
+    // after pd falls, so the input then stays at code centres until two loads after valid.
+    repeat (EVENTS) begin
+      convert(centre());
+      random_event();
+      repeat (LOADS_TO_VALID + 2) convert(centre());
+      repeat (2) convert(uniform(VREFL - 0.1, VREFH + 0.1));
+    end
+
     repeat (2) @(posedge clk);
     for (int code = 0; code < 32; code++) codes += covered[code];
     $display("checks = %0d", checks);
     $display("codes_covered = %0d", codes);
     $display("failures = %0d", failures);
+    $display("power_downs = %0d", power_downs);
+    $display("near_edge_power_downs = %0d", near_edge_power_downs);
     $finish;
   end
 

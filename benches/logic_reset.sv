@@ -1,14 +1,16 @@
 `timescale 1ns/1ps
 
 // Reset test of the output logic: copies of the real-number model of risa, each powered up
-// with its clock high or low, and reset at random instants
+// with its clock high or low and with pd high or low, then reset and powered down at random
+// instants
 module logic_reset;
 
   localparam int  COPIES = 32;
-  localparam int  PULSES = 6;
+  localparam int  PULSES = 8;
   localparam real PERIOD = 1000.0;
+  localparam int  LOADS_TO_VALID = 4;
 
-  // kinds of reset instant
+  // kinds of instant
   localparam int BEFORE_FIRST_FALL = 0;
   localparam int NEAR_FALL = 1;
   localparam int NEAR_RISE = 2;
@@ -20,6 +22,8 @@ module logic_reset;
   int                unknown_bits = 0;
   int                releases = 0;
   int                near_edge = 0;
+  int                checks = 0;
+  int                failures = 0;
 
   function automatic int count_unknown(input logic [5:0] bits);
     int count = 0;
@@ -27,6 +31,14 @@ module logic_reset;
       if (bits[b] !== 1'b0 && bits[b] !== 1'b1) count++;
     return count;
   endfunction
+
+  task automatic check(input int copy, input string what, input bit good);
+    checks++;
+    if (!good) begin
+      failures++;
+      if (failures <= 20) $display("logic_reset: copy %0d, %0s, at %0.3f ns", copy, what, $realtime);
+    end
+  endtask
 
   // shared input, a new level at random instants
   integer input_seed = 11;
@@ -42,15 +54,18 @@ module logic_reset;
     localparam int SEED = 7919 * (n + 1) + 104729 * n * n;
     localparam int FIRST_RELEASE = n % 4;
     localparam bit HIGH_AT_POWER_UP = (n / 4) % 2;
+    localparam bit PD_AT_POWER_UP = (n / 8) % 2;
 
     logic       clock;
     logic       reset_n;
+    logic       pd;
     logic [4:0] d;
     logic       valid;
     integer     seed = SEED;
     real        first_edge;
+    int         loads = 0;
 
-    risa_model dut (.vin(vin), .clk(clock), .rst_n(reset_n), .d(d), .valid(valid));
+    risa_model dut (.vin(vin), .clk(clock), .rst_n(reset_n), .pd(pd), .d(d), .valid(valid));
 
     // time of the first edge of the given sense at or after a time
     function automatic real next_edge(input real after, input bit falling);
@@ -83,18 +98,32 @@ module logic_reset;
       #(moment - $realtime);
     endtask
 
+    // assert or release pd or rst_n at a random instant of a random kind
+    task automatic change(input bit on_pd, input bit asserted, input real after);
+      int kind = $dist_uniform(seed, NEAR_FALL, ANY_TIME);
+      wait_until(instant(kind, after));
+      if (on_pd) pd = asserted;
+      else reset_n = !asserted;
+      if (!asserted) begin
+        releases++;
+        near_edge += kind != ANY_TIME;
+      end
+    endtask
+
     // Power-up levels are given with nonblocking assignments, so that every process of the
     // model is already waiting when they change.
     initial begin
       first_edge = $dist_uniform(seed, 500, 499500) / 1000.0;
       clock <= HIGH_AT_POWER_UP;
       reset_n <= 1'b0;
+      pd <= PD_AT_POWER_UP;
       #(first_edge) clock = ~clock;
       forever #(PERIOD / 2) clock = ~clock;
     end
 
     initial begin
-      int kind;
+      int  form;
+      bit  first_pd;
 
       // once first_edge is drawn
       #0.001;
@@ -102,15 +131,24 @@ module logic_reset;
       reset_n = 1'b1;
       releases++;
       near_edge += FIRST_RELEASE == NEAR_FALL || FIRST_RELEASE == NEAR_RISE;
+      if (PD_AT_POWER_UP) change(1'b1, 1'b0, $realtime + 1.0);
+
+      // rst_n alone, pd alone, or both in a random order with either released last
       repeat (PULSES) begin
-        kind = $dist_uniform(seed, NEAR_FALL, ANY_TIME);
-        wait_until(instant(kind, $realtime + 1000.0));
-        reset_n = 1'b0;
-        kind = $dist_uniform(seed, NEAR_FALL, ANY_TIME);
-        wait_until(instant(kind, $realtime + 10.0));
-        reset_n = 1'b1;
-        releases++;
-        near_edge += kind != ANY_TIME;
+        form = $dist_uniform(seed, 0, 3);
+        first_pd = $dist_uniform(seed, 0, 1);
+        case (form)
+          0, 1: begin
+            change(form == 1, 1'b1, $realtime + 1000.0);
+            change(form == 1, 1'b0, $realtime + 10.0);
+          end
+          default: begin
+            change(first_pd, 1'b1, $realtime + 1000.0);
+            change(!first_pd, 1'b1, $realtime + 10.0);
+            change(form == 2, 1'b0, $realtime + 10.0);
+            change(form != 2, 1'b0, $realtime + 10.0);
+          end
+        endcase
       end
       done[n] = 1'b1;
     end
@@ -121,6 +159,23 @@ module logic_reset;
         samples++;
         unknown_bits += count_unknown({d, valid});
       end
+
+    // Loads are counted on the register's own clock, since the clock gate's latch comes up in
+    // an unknown state when clk is high at power-up. Each load and each clear is checked
+    // right after it.
+    always @(negedge dut.clock)
+      if (reset_n === 1'b1 && pd === 1'b0) begin
+        loads++;
+        #0.001;
+        check(n, "valid after a load", valid === (loads >= LOADS_TO_VALID));
+        if (loads < LOADS_TO_VALID) check(n, "d after an early load", d === 5'd0);
+      end
+
+    always @(negedge reset_n or posedge pd) begin
+      loads = 0;
+      #0.001;
+      check(n, "d and valid after a clear", {d, valid} === 6'd0);
+    end
   end
 
   initial begin
@@ -130,6 +185,8 @@ module logic_reset;
     $display("reset_releases = %0d", releases);
     $display("near_edge_releases = %0d", near_edge);
     $display("unknown_outputs = %0d", unknown_bits);
+    $display("reset_checks = %0d", checks);
+    $display("reset_failures = %0d", failures);
     $finish;
   end
 

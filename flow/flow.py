@@ -2,6 +2,8 @@
 """Take risa_logic through the stock OpenROAD flow and print its routing and timing figures."""
 
 import argparse
+import collections
+import importlib.util
 import json
 import math
 import os
@@ -13,6 +15,7 @@ from pathlib import Path
 
 REPO = Path(__file__).resolve().parent.parent
 DESIGN = "risa_logic"
+NETLIST = REPO / "build" / "risa_logic.spice"
 PLATFORM = "sky130hd"
 INPUTS = [REPO / "rtl" / "risa_logic.sv", REPO / "flow" / "config.mk", REPO / "flow" / "risa_logic.sdc"]
 TOOLS = ["make", "yosys", "openroad", "klayout"]
@@ -132,6 +135,54 @@ def figures(reports, logs):
     return {"route_violations": violations, "setup_slack_ns": setup, "hold_slack_ns": hold}
 
 
+def load_converter():
+    spec = importlib.util.spec_from_file_location("risa_synth_logic", Path(__file__).resolve().parent / "synth_logic.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def cell_counts(spice_text):
+    """{cell: instances} in the risa_logic subckt of a converted netlist."""
+    counts = collections.Counter()
+    inside = False
+    for line in spice_text.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            inside = words[1] == DESIGN
+        elif words[0].lower().startswith(".ends"):
+            inside = False
+        elif inside and words[0].lower().startswith("x"):
+            counts[words[-1]] += 1
+    return counts
+
+
+def compare_netlists(placed_text, simulated_text, simulated):
+    """The converter must simulate exactly the gates and wiring that this run placed."""
+    if placed_text == simulated_text:
+        return
+    placed, used = cell_counts(placed_text), cell_counts(simulated_text)
+    differences = [f"{cell} {used[cell]} against {placed[cell]}" for cell in sorted(set(placed) | set(used))
+                   if placed[cell] != used[cell]]
+    detail = ", ".join(differences) if differences else "the same cells, wired differently"
+    raise FlowError(f"{simulated} is not the netlist that this run placed ({detail}); rebuild it with make logic")
+
+
+def check_netlist(run, simulated):
+    if not simulated.is_file():
+        raise FlowError(f"{simulated}: no such netlist, so the converter's logic cannot be compared")
+    converter = load_converter()
+    placed = run / f"{DESIGN}.spice"
+    try:
+        converter.write_spice(run / "results" / PLATFORM / DESIGN / "base" / "6_final.v", placed,
+                              converter.SOURCE)
+    except converter.SynthError as error:
+        raise FlowError(str(error)) from None
+    compare_netlists(placed.read_text(), simulated.read_text(), simulated)
+
+
 def prepare(folder):
     flow_home = Path(os.environ.get("FLOW_HOME", ""))
     if not os.environ.get("FLOW_HOME") or not (flow_home / "Makefile").is_file():
@@ -174,6 +225,8 @@ def main():
     parser.add_argument("--out", type=Path, default=None,
                         help="folder of the run (default: $SIGNOFF_DIR, else build/flow)")
     parser.add_argument("--cores", type=int, default=2)
+    parser.add_argument("--netlist", type=Path, default=NETLIST,
+                        help="the converter's netlist of the logic, which must be this run's final netlist")
     args = parser.parse_args()
     folder = args.out or Path(os.environ.get("SIGNOFF_DIR") or REPO / "build" / "flow")
 
@@ -181,6 +234,7 @@ def main():
         flow_home, run = prepare(folder)
         run_flow(flow_home, run, args.cores)
         result = figures(run / "reports" / PLATFORM / DESIGN / "base", run / "logs" / PLATFORM / DESIGN / "base")
+        check_netlist(run, args.netlist.resolve())
     except (FlowError, OSError) as error:
         print(f"flow: {error}", file=sys.stderr)
         return 1

@@ -12,9 +12,9 @@ set_output_delay -clock clk -min 0 [get_ports {d[*] valid}]
 set_driving_cell -lib_cell sky130_fd_sc_hd__inv_2 -pin Y [all_inputs]
 set_load 0.01 [all_outputs]
 
-# rst_n is asynchronous. Only armed can see its release close to an edge, and armed is not
-# used before the next edge.
-set_false_path -from [get_ports rst_n]
+# rst_n and pd are asynchronous. At the first edge after their release only bit 0 of the count
+# can change, so a release close to that edge at most delays valid by one load.
+set_false_path -from [get_ports {rst_n pd}]
 
 # 5% derate
 set_timing_derate -early 0.95

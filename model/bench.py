@@ -26,6 +26,7 @@ def build(run):
     # instant, an aperture later.
     parameters = {
         "vdd": run.vdd,
+        "vrefl": run.vrefl,
         "tau_s": settling["tau_s"],
         "aperture_s": aperture,
         "t0_p_s": t0_p - aperture,

@@ -328,6 +328,11 @@ def slices_circuit(run, bypass, shared):
             raise MeasureError(f"slice {k} of the array does not read vin as its first port")
         lines.append(" ".join([words[0], inputs[k], *words[2:]]))
     lines += converter_lines(r"^xtop\s", ARRAY)
+    # the power-down switch above the top segment, held on
+    switch = converter_lines(r"^xpd_switch\s", ARRAY)[0].split()
+    if switch[2] != "pd":
+        raise MeasureError("the array's power-down switch does not have pd as its gate")
+    lines.append(" ".join([*switch[:2], "0", *switch[3:]]))
     lines += [re.sub(r"\bvss\b", "0", line) for line in converter_lines(r"^cw_(track|track_b|clk_n|clk_p|clocks)\s")]
     # the array's ground is the bench's
     return [re.sub(r"\bvss\b", "0", line) if re.match(r"(?i)x(s\d+|top)\s", line) else line for line in lines]

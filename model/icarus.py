@@ -13,8 +13,8 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SOURCES = [os.path.join(ROOT, "model", "risa_model_tb.sv"), os.path.join(ROOT, "model", "risa_model.sv"),
            os.path.join(ROOT, "rtl", "risa_logic.sv")]
 
-# The register only arms at its first load after reset, so the first conversion is never
-# valid. Three are dropped, and every conversion after them must be valid.
+# valid rises on the fourth load after pd falls, which the testbench checks, so the first three
+# conversions are dropped and every one after them must be valid.
 WARMUP = 3
 STEPS_PER_CODE = 64
 SINE_CONVERSIONS = 4096

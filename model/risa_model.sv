@@ -4,18 +4,24 @@
 // RC, decides against its own trip point (tap plus offset) a decision time after the sampling
 // instant, and holds the result in its NAND latch. The multiplexers turn the thermometer code
 // into a 1-of-N code as the circuit does, the fat tree ORs it into code, and risa_logic
-// registers it. The numbers come from a parameter file that the model bench writes from its
-// own block simulations (+risa_params=FILE); noise is drawn per decision from +seed=N.
+// registers it. pd stops the internal clock through a latch that is transparent while clk is
+// low, as the clock cell does, and cuts the ladder, so the tap hold nodes track vrefl until pd
+// falls and then recover in track time with ladder_tau_s (at once when the file gives none).
+// The numbers come from a parameter file that the model bench writes from its own block
+// simulations (+risa_params=FILE); noise is drawn per decision from +seed=N.
 
-// hold node of one sampler
-// track (clk low):  dv/dt = (vin - v) / tau
-// hold:             v frozen from t_s = rising edge of clk + aperture
+// hold nodes of one slice, on vin and on its tap
+// track (clk low):  dv/dt = (vin - v) / tau, and the tap's likewise with the ladder's tau
+// hold:             both frozen from t_s = rising edge of clk + aperture
 module risa_sampler_model (
   input  real  vin,
+  input  real  ladder,
   input  logic clk,
   input  real  tau_ns,
+  input  real  ladder_tau_ns,
   input  real  aperture_ns,
   output real  held,
+  output real  tap_held,
   output logic sampled,
   output logic holding
 );
@@ -23,6 +29,9 @@ module risa_sampler_model (
   real  v = 0.0;
   real  vin_last = 0.0;
   real  t_last = 0.0;
+  real  tap_v = 0.0;
+  real  ladder_last = 0.0;
+  real  tap_t_last = 0.0;
   logic tracking = 1'b0;
   logic tracked = 1'b0;
 
@@ -34,10 +43,22 @@ module risa_sampler_model (
     vin_last = vin;
   endtask
 
+  // The tap side keeps its own time, so that the vin side's arithmetic does not depend on it.
+  task automatic advance_tap();
+    if (tracking)
+      tap_v = ladder_tau_ns > 0.0
+        ? ladder_last + (tap_v - ladder_last) * $exp(-($realtime - tap_t_last) / ladder_tau_ns)
+        : ladder_last;
+    tap_t_last = $realtime;
+    ladder_last = ladder;
+  endtask
+
   always @(vin) advance();
+  always @(ladder) advance_tap();
 
   always @(negedge clk) begin
     advance();
+    advance_tap();
     tracking = 1'b1;
     tracked = 1'b1;
     holding = 1'b0;
@@ -46,8 +67,10 @@ module risa_sampler_model (
   always @(posedge clk) begin
     #(aperture_ns);
     advance();
+    advance_tap();
     tracking = 1'b0;
     held = v;
+    tap_held = tap_v;
     sampled = tracked;
     holding = 1'b1;
   end
@@ -67,7 +90,7 @@ endmodule
 
 
 // one comparator
-// t = vin_s + noise > trip, valid after t0 + tau ln(vdd / |overdrive|)
+// t = vin_s + noise > trip + (tap_s - tap), valid after t0 + tau ln(vdd / |overdrive|)
 // Both outputs of a StrongARM sit high while it resets, so the latch only ever sees a set or a
 // reset pulse; a hold node that was never sampled decides to X.
 module risa_comparator_model #(
@@ -75,9 +98,11 @@ module risa_comparator_model #(
 ) (
   input  logic clk,
   input  real  held,
+  input  real  tap_held,
   input  logic sampled,
   input  logic holding,
   input  real  trip,
+  input  real  tap,
   input  real  t0_ns,
   input  real  tau_ns,
   input  real  noise_v,
@@ -109,7 +134,8 @@ module risa_comparator_model #(
       draw = seed * 100 + INDEX;
       seeded = 1'b1;
     end
-    overdrive = held + noise_v * $dist_normal(draw, 0, 1000000) / 1.0e6 - trip;
+    // a settled tap subtracts exactly 0.0, so a running converter decides as before
+    overdrive = held + noise_v * $dist_normal(draw, 0, 1000000) / 1.0e6 - trip - (tap_held - tap);
     delay_ns = t0_ns + tau_ns * $ln(vdd / ((overdrive < 0 ? -overdrive : overdrive) + 1.0e-9));
     // A fitted t0 below zero makes the delay negative at large overdrive, and Icarus takes a
     // negative delay as a huge unsigned one, so the decision never reached the latch.
@@ -186,12 +212,15 @@ module risa_model (
   input  real        vin,
   input  logic       clk,
   input  logic       rst_n,
+  input  logic       pd,
   output logic [4:0] d,
   output logic       valid
 );
 
   // parameters from the bench's block simulations
   real    vdd = 1.8;
+  real    vrefl = -1.0;
+  real    ladder_tau_ns = 0.0;
   real    tau_ns = 1.0;
   real    aperture_ns = 1.0;
   real    t0_p_ns = 5.0;
@@ -224,6 +253,8 @@ module risa_model (
         if (found != 1) $fatal(1, "risa_model: no value for %0s in %0s", key, path);
         case (key)
           "vdd":         vdd = value;
+          "vrefl":       vrefl = value;
+          "ladder_tau_s": ladder_tau_ns = value * 1.0e9;
           "tau_s":       tau_ns = value * 1.0e9;
           "aperture_s":  aperture_ns = value * 1.0e9;
           "t0_p_s":      t0_p_ns = value * 1.0e9;
@@ -239,6 +270,7 @@ module risa_model (
   endtask
 
   reg [8*256:1] path;
+  logic         ready = 1'b0;
 
   initial begin
     for (int k = 1; k <= 31; k++) begin
@@ -249,8 +281,20 @@ module risa_model (
     read_parameters(path);
     for (int k = 1; k <= 31; k++)
       if (trip[k] < 0.0) $fatal(1, "risa_model: no trip point for slice %0d in %0s", k, path);
+    if (vrefl < 0.0) $fatal(1, "risa_model: no vrefl in %0s", path);
+    if (ladder_tau_ns < 0.0) $fatal(1, "risa_model: negative ladder_tau_s in %0s", path);
     void'($value$plusargs("seed=%d", seed));
+    ready = 1'b1;
   end
+
+  // clock gate
+  logic enable;
+  logic clock;
+
+  always_latch
+    if (clk == 1'b0) enable = !pd;
+
+  assign clock = clk & enable;
 
   // slices
   wire [31:1] t;
@@ -264,19 +308,26 @@ module risa_model (
 
   for (genvar n = 1; n <= 31; n++) begin : slice
     localparam bit PMOS_INPUT = n <= 15;
+    real  ladder;
     real  held;
+    real  tap_held;
     logic sampled;
     logic holding;
     logic set_b;
     logic reset_b;
 
+    // with the top switch open the ladder carries no current and every tap sits at vrefl
+    always @(pd or ready) ladder = pd === 1'b1 ? vrefl : tap[n];
+
     risa_sampler_model sampler (
-      .vin(vin), .clk(clk), .tau_ns(tau_ns), .aperture_ns(aperture_ns),
-      .held(held), .sampled(sampled), .holding(holding)
+      .vin(vin), .ladder(ladder), .clk(clock), .tau_ns(tau_ns), .ladder_tau_ns(ladder_tau_ns),
+      .aperture_ns(aperture_ns), .held(held), .tap_held(tap_held), .sampled(sampled),
+      .holding(holding)
     );
 
     risa_comparator_model #(.INDEX(n)) comparator (
-      .clk(clk), .held(held), .sampled(sampled), .holding(holding), .trip(trip[n]),
+      .clk(clock), .held(held), .tap_held(tap_held), .sampled(sampled), .holding(holding),
+      .trip(trip[n]), .tap(tap[n]),
       .t0_ns(PMOS_INPUT ? t0_p_ns : t0_n_ns), .tau_ns(PMOS_INPUT ? tau_p_ns : tau_n_ns),
       .noise_v(noise_v), .vdd(vdd), .seed(seed),
       .set_b(set_b), .reset_b(reset_b)
@@ -289,6 +340,8 @@ module risa_model (
 
   risa_encoder_model encoder (.onehot(onehot), .code(code));
 
-  risa_logic logic_register (.clk(clk), .rst_n(rst_n), .code(code), .d(d), .valid(valid));
+  risa_logic logic_register (
+    .clk(clock), .rst_n(rst_n), .pd(pd), .code(code), .d(d), .valid(valid)
+  );
 
 endmodule

@@ -4,10 +4,12 @@
 module risa_model_tb;
 
   localparam real PERIOD_NS = 1000.0;
+  localparam int  LOADS_TO_VALID = 4;
 
   real    vin = 0.0;
   logic   clk = 1'b0;
-  logic   rst_n = 1'b0;
+  logic   rst_n;
+  logic   pd;
   logic [4:0] d;
   logic   valid;
 
@@ -21,7 +23,7 @@ module risa_model_tb;
   real    aperture_ns, fine_ns, window_ns;
   integer out;
 
-  risa_model dut (.vin(vin), .clk(clk), .rst_n(rst_n), .d(d), .valid(valid));
+  risa_model dut (.vin(vin), .clk(clk), .rst_n(rst_n), .pd(pd), .d(d), .valid(valid));
 
   // clock: rising 50% point on every whole microsecond, high for half the period
   initial begin
@@ -34,7 +36,15 @@ module risa_model_tb;
     end
   end
 
-  initial #250 rst_n = 1'b1;
+  // Power-down from power-up, released after reset and before the first sampling edge, so
+  // conversion n is the nth load after pd falls. Both start with nonblocking assignments, so
+  // that the register sees their edges at time zero.
+  initial begin
+    rst_n <= 1'b0;
+    pd <= 1'b1;
+    #250 rst_n = 1'b1;
+    #250 pd = 1'b0;
+  end
 
   // sampling edge n (n = 1, 2, ...) is at n microseconds
   function automatic real ramp_level(input real time_ns);
@@ -97,6 +107,7 @@ module risa_model_tb;
   end
 
   // The code of sampling edge n is loaded at the falling edge after it and read 100 ns later.
+  // The loads before the fourth must leave valid low and d at 0, and the fourth must raise valid.
   initial begin : record
     real held;
     $fwrite(out, "conversion vin_v code valid\n");
@@ -105,6 +116,10 @@ module risa_model_tb;
       held = vin;
       @(negedge clk);
       #100;
+      if (n < LOADS_TO_VALID && (valid !== 1'b0 || d !== 5'd0))
+        $fatal(1, "risa_model_tb: load %0d after pd fell has valid %b and d %b", n, valid, d);
+      if (n == LOADS_TO_VALID && valid !== 1'b1)
+        $fatal(1, "risa_model_tb: load %0d after pd fell has valid %b", n, valid);
       if (known(d)) $fwrite(out, "%0d %.9f %0d %0d\n", n, held, d, valid === 1'b1);
       else $fwrite(out, "%0d %.9f -1 %0d\n", n, held, valid === 1'b1);
     end

@@ -9,7 +9,7 @@ LSB = 0.025
 
 
 def parameters(path, trips):
-    lines = ["vdd 1.8", "tau_s 10e-9", "aperture_s 0.6e-9", "t0_p_s 5e-9", "tau_p_s 1e-9",
+    lines = ["vdd 1.8", "vrefl 0.5", "tau_s 10e-9", "aperture_s 0.6e-9", "t0_p_s 5e-9", "tau_p_s 1e-9",
              "t0_n_s 3e-9", "tau_n_s 0.5e-9", "noise_v 0"]
     for k in range(1, 32):
         lines += [f"tap {k} {0.5 + k * LSB}", f"trip {k} {trips[k]}"]

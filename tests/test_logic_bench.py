@@ -9,11 +9,13 @@ spec = importlib.util.spec_from_file_location("logic_bench_script", SCRIPT)
 logic_bench = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(logic_bench)
 
-BENCH_LOG = """logic_bench: d is 01000, expected 00111, at 2500.0 ns (vin 0.6812 V)
-checks = 1722
+BENCH_LOG = """logic_bench: d is 8, expected 7, at 2500.000 ns (vin 0.6812 V, load 5)
+checks = 10558
 codes_covered = 32
 failures = 1
-benches/logic_bench.sv:176: $finish called at 861500000 (1ps)
+power_downs = 122
+near_edge_power_downs = 76
+benches/logic_bench.sv:285: $finish called at 2700500000 (1ps)
 """
 
 NAMES = logic_bench.BENCHES["logic_bench"]
@@ -38,7 +40,8 @@ def test_parameter_file_has_every_key_the_model_reads():
 
 # figures
 def test_figures_of_a_bench_log():
-    assert logic_bench.read_figures(BENCH_LOG, NAMES) == {"checks": 1722, "codes_covered": 32, "failures": 1}
+    assert logic_bench.read_figures(BENCH_LOG, NAMES) == {"checks": 10558, "codes_covered": 32, "failures": 1,
+                                                          "power_downs": 122, "near_edge_power_downs": 76}
 
 
 def test_a_log_that_stopped_early_raises():
@@ -57,10 +60,36 @@ def test_a_figure_that_is_no_integer_raises():
         logic_bench.read_figures(BENCH_LOG.replace("failures = 1", "failures = x"), NAMES)
 
 
+FIGURES = {"checks": 10558, "codes_covered": 32, "failures": 0, "power_downs": 122, "near_edge_power_downs": 76,
+           "reset_samples": 2758, "reset_releases": 424, "near_edge_releases": 272, "unknown_outputs": 0,
+           "reset_checks": 1701, "reset_failures": 0}
+
+
 def test_a_bench_that_missed_a_code_has_not_run():
-    figures = {"checks": 1722, "codes_covered": 31, "failures": 0, "reset_samples": 1632,
-               "reset_releases": 224, "near_edge_releases": 140, "unknown_outputs": 0}
+    figures = dict(FIGURES, codes_covered=31)
     with pytest.raises(logic_bench.BenchError, match="31 of the 32 codes"):
         logic_bench.judge(figures)
-    figures["codes_covered"] = 32
-    logic_bench.judge(figures)
+    logic_bench.judge(FIGURES)
+
+
+def test_a_bench_without_pd_near_an_edge_has_not_run():
+    with pytest.raises(logic_bench.BenchError, match="pd was never released"):
+        logic_bench.judge(dict(FIGURES, near_edge_power_downs=0))
+
+
+def test_a_reset_test_that_checked_no_load_has_not_run():
+    with pytest.raises(logic_bench.BenchError, match="no check"):
+        logic_bench.judge(dict(FIGURES, reset_checks=0))
+
+
+def test_failures_count_both_testbenches():
+    printed = logic_bench.combine(dict(FIGURES, failures=2, reset_failures=3))
+    assert printed["failures"] == 5
+    assert printed["bench_failures"] == 2
+    assert printed["reset_failures"] == 3
+
+
+def test_parameter_file_gives_the_ladder_a_recovery():
+    words = dict(line.split() for line in logic_bench.parameters().splitlines() if len(line.split()) == 2)
+    assert float(words["ladder_tau_s"]) > 0
+    assert float(words["vrefl"]) == logic_bench.VREFL

@@ -283,3 +283,47 @@ signoff/risa.toml BENCH --corner CORNER` unless a note says otherwise.
   MAKEOVERRIDES, and the Makefile starts signoff without them. With the same MAKEFLAGS set, the
   flow bench then met its rows (349.39 ns setup slack, 0.22 ns hold slack; `signoff sim
   signoff/risa.toml flow`).
+
+## A flip-flop of the output logic loaded early at a 100 ns time step
+
+- Seen: in the first power-up run (`signoff sim signoff/risa.toml powerup --corner slow_cold`,
+  working tree of commit d509e83) valid rose on the third load instead of the fourth, and
+  converter 2's first valid code read 16 against a settled 15. A debug run showed bit 0 of the
+  count of loads going high at the falling edge of the clk pin, about 4 ns before clk_n, the
+  register's own clock, fell. The same logic alone, clocked by a source, counted correctly.
+- Cause: the deck ran at a 100 ns maximum step, as the ramp does. After a long quiet step the
+  first Newton iterations at the clk pin's edge started so far from the solution that the slave
+  latch of a flip-flop settled in its other state. Device bypass was not the cause (same result
+  with bypass off). At a 25 or 10 ns maximum step the clock cell and the logic counted four loads
+  (a deck of risa_clock and the synthesised logic at ss, 0 C).
+- Fix: the power-down and power-up decks run at a 25 ns maximum step, as the kick bench does. The
+  ramp keeps 100 ns: each of its codes is loaded anew every cycle, so a flip-flop that loads a
+  few nanoseconds early reads the same code when it is taken, and at 25 ns it gave the same 160
+  codes.
+
+## The model bench lost the top of the ladder
+
+- Seen: after the power-down switch was added, the model bench's decision fit failed with a time
+  constant of -7 ns.
+- Cause: the array's top segment now ends at ladder_top, above the switch, and the model's block
+  deck copied only the segment, so the top of its ladder was left open.
+- Fix: model/blocks.py copies the switch line too, with its gate tied low so that it conducts.
+
+## The bubble test and the model's testbench never reset the register
+
+- Seen: with the two-bit count of loads, tests/test_bubble.py read no valid code at all.
+- Cause: pd was left unconnected and reset was only an initial value with no edge, so the count
+  stayed unknown. The old register's arming flag went to 1 at the first load anyway and hid it.
+- Fix: both testbenches connect pd and give rst_n and pd as edges at time zero.
+
+## The converter simulated other gates than the flow placed
+
+- Seen: Yosys alone gave 17 cells for the new register, two of them lpflow cells that the stock
+  flow does not use, while the flow placed 34 with its port and clock buffers (design review,
+  finding 19).
+- Cause: synthesis ran outside the flow, without its don't-use list, and the flow buffered every
+  port and built a clock tree.
+- Fix: build/risa_logic.spice is now the flow's final netlist converted to SPICE, ports are not
+  buffered (DONT_BUFFER_PORTS), and the flow bench fails unless its own final netlist converts to
+  the same file. Names of the flow's wires that are digits alone get a net_ prefix, so none reads
+  as ground.

@@ -12,6 +12,8 @@ against the drawn core in the loaded fixture.
 | Key | Meaning | Where it comes from |
 |---|---|---|
 | `vdd` | supply | the corner |
+| `vrefl` | where every tap rests while pd is high | the corner |
+| `ladder_tau_s` | time constant of the taps' recovery after pd falls, in track time (optional) | not written by the model bench |
 | `tap k`, `trip k` | tap of slice k, and the input at which it flips | trip-point search of all 31 slices |
 | `t0_p_s`, `tau_p_s` | PMOS decision delay t0 + tau ln(vdd / \|overdrive\|) | the same run |
 | `t0_n_s`, `tau_n_s` | the same for the NMOS slices | the same run |
@@ -21,11 +23,12 @@ against the drawn core in the loaded fixture.
 
 ## Trip points and decision times
 
-One deck holds the 31 slices, the ladder, the clock cell and the converter's top segment and
-clock wire loads. Each slice is the cell that the array places there (cells/risa_array.spice),
-and all three kinds are drawn, so every slice is its extraction. Each slice's vin sampler has its
-own source, so all 31 trip points are searched at once: two warm-up conversions, then seven steps
-of successive approximation over +-20 mV about each slice's tap (0.31 mV at the end).
+One deck holds the 31 slices, the ladder, the clock cell, the converter's top segment with its
+power-down switch (held on) and its clock wire loads. Each slice is the cell that the array
+places there (cells/risa_array.spice), and all three kinds are drawn, so every slice is its
+extraction. Each slice's vin sampler has its own source, so all 31 trip points are searched at
+once: two warm-up conversions, then seven steps of successive approximation over +-20 mV about
+each slice's tap (0.31 mV at the end).
 
 In the converter the 31 samplers share vin, its 1 kohm and its wiring. Each source is therefore
 one slice's share of that net, 31 kohm and a 31st of the vin wiring estimate, so that its sampler
@@ -90,6 +93,55 @@ instant, so the held value is the sampler's response to a moving input. Half-con
 over eight constants gave 31.555 against 31.561 dB (typical, seed 1, model bench of commit
 fccdb37's block runs) in twice the Icarus time.
 
+Both records start in power-down. The testbench releases rst_n at 250 ns and pd at 500 ns, before
+the first sampling edge, so conversion n is the nth load after pd falls. It stops with an error
+unless loads 1 to 3 leave valid low and d at 0 and load 4 raises valid, and the first three
+conversions of each record are dropped.
+
+## Power-down and the output register
+
+The model gates its clock as the clock cell does. A latch that is transparent while clk is low
+holds the inverse of pd as an enable, and the internal clock is clk AND that enable, so internal
+edges stop and restart only while clk is low. The samplers, comparators and risa_logic all run on the internal
+clock, and pd also goes to risa_logic, which it clears as rst_n does.
+
+With pd high the ladder carries no current, and each slice's tap hold node tracks vrefl. When pd
+falls it recovers toward its tap with `ladder_tau_s`, in track time only, and the comparator
+decides against its trip point moved by the tap's remaining error. Without `ladder_tau_s` the hold
+node follows the ladder at once. The model bench writes no `ladder_tau_s`, so its taps are
+settled at every sample and a settled tap moves no trip point.
+
+The output logic's testbench and reset test (`benches/logic_bench.py`, the `logic` bench) run
+risa_logic inside this model with fixed numbers, among them `ladder_tau_s` of 200 ns, the
+ladder's slowest mode at slow_cold in the architecture plan. With pd released 1 ns before a
+rising edge, the top tap's hold node is then 63, 5.2 and 0.43 mV off at the samples of loads 2,
+3 and 4. The testbench asserts and releases pd and rst_n at random instants (seeded), within a
+nanosecond before or after either clock edge or anywhere, alone or overlapping in either order.
+Its reference counts a load at each falling edge of clk whose rising edge saw pd low, while
+neither holds the register, and it checks d and valid right after every load and every clear and
+before every rising edge. After each release the input stays at code centres, at least 8 mV from
+every trip point, until two loads after valid, because the taps are still recovering. The reset
+test does the same on 32 copies of the model, each powered up with clk high or low and pd high or
+low, and counts the loads on the register's own clock, since the clock gate's latch comes up
+unknown with clk high. The bench's `failures` adds the failed checks of both.
+
+| Figure | Commit a4264e3 | Working tree of commit d509e83 |
+|---|---|---|
+| checks (testbench) | 1722 | 10558 |
+| codes_covered | 32 | 32 |
+| failures | 0 | 0 |
+| power_downs, near_edge_power_downs | | 122, 76 |
+| reset_samples | 1632 | 2758 |
+| reset_releases, near_edge_releases | 224, 140 | 424, 272 |
+| reset_checks, reset_failures | | 1701, 0 |
+| unknown_outputs | 0 | 0 |
+
+The figures of commit a4264e3 are from `python3 benches/logic_bench.py` on that commit's
+benches, model and RTL, and the others from `signoff sim signoff/risa.toml logic`. On copies of
+the same working tree the bench gave 2861 failures with the register planted to load on the
+rising edge (`tests/cases/register_rising_edge.patch`), and 763 with valid on the third load
+instead of the fourth, edited by hand.
+
 ## Agreement with the drawn core
 
 The agreement bench runs the sequential search of `benches/fixture_search.sp` on the extracted
@@ -134,6 +186,14 @@ aims at the own row `inl_nominal`, the model's INL at the nominal sample at ever
 runs; on a patched copy the model read 4.96 LSB at typical.
 
 ## Figures
+
+At typical without mismatch (`signoff sim signoff/risa.toml model --corner typical --samples 0
+-j 1`, working tree of commit d509e83), the model gave a worst |DNL| and |INL| of 0.044 LSB and
+an SNDR of 32.07 dB, with a sampler time constant of 10.23 ns, an aperture of 0.87 ns and a noise
+estimate of 376 uV. Its block runs were read back from a first attempt in the same tree, which
+stopped at the missing `vrefl` key. The model and testbench as committed in d509e83, with the
+register of commit a4264e3 (valid on the second load), gave the same figures and the same ramp and
+sine records after the warm-up on the same parameter file.
 
 Two mismatch samples at each corner (`signoff sim signoff/risa.toml model --corner
 typical,slow_cold,fast_hot --samples 2 -j 2`), and the agreement bench at each corner without
