@@ -51,7 +51,7 @@ xload11 vin tap10 tap11 track track_b clk_p vdd vss slice_load_p
 xload12 vin tap11 tap12 track track_b clk_p vdd vss slice_load_p
 xload13 vin tap12 tap13 track track_b clk_p vdd vss slice_load_p
 
-* slices 18 to 31, slice 31 whole, and the top ladder segment
+* slices 18 to 31, slice 31 whole, the top ladder segment and the power-down switch, on
 xload18 vin tap17 tap18 track track_b clk_n vdd vss slice_load_n
 xload19 vin tap18 tap19 track track_b clk_n vdd vss slice_load_n
 xload20 vin tap19 tap20 track track_b clk_n vdd vss slice_load_n
@@ -66,7 +66,8 @@ xload28 vin tap27 tap28 track track_b clk_n vdd vss slice_load_n
 xload29 vin tap28 tap29 track track_b clk_n vdd vss slice_load_n
 xload30 vin tap29 tap30 track track_b clk_n vdd vss slice_load_n
 xend31 vin tap30 tap31 track track_b clk_n vss vdd t31 tb31 onehot31 vdd vss risa_slice_n
-xtop tap31 vrefh vss sky130_fd_pr__res_high_po w=1.41 l=21.5
+xtop tap31 ladder_top vss sky130_fd_pr__res_high_po w=1.41 l=21.5
+xpd_switch ladder_top vss vrefh vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 as=13.92 ad=13.92 ps=96.58 pd=96.58
 
 * Line 13 is the fixture's own check of the core's t14 and tb14: a stand-in for slice 13's
 * multiplexer, with t13 high over the whole input range. The core's own lines are 14 to 17.

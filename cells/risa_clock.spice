@@ -34,11 +34,11 @@ xp_input_enable clk_buffered_b enable vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0
 * Both must be at their rails before the comparator clocks move, so the drivers are sized
 * for edges under 2.5 ns at slow_cold on those loads.
 xn_clk_buffered clk_buffered clk_buffered_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ taper to the track_b pre-driver
-xp_clk_buffered clk_buffered clk_buffered_b vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 as=0.725 ad=0.725 ps=5.58 pd=5.58 $ taper to the track_b pre-driver
+xp_clk_buffered clk_buffered clk_buffered_b vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.18 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ taper to the track_b pre-driver; off in power-down, so l=0.18
 xn_track_b_pre track_b_pre clk_buffered vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ drives the 14 um track_b gate
 xp_track_b_pre track_b_pre clk_buffered vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 as=1.45 ad=1.45 ps=10.58 pd=10.58 $ drives the 14 um track_b gate
 xn_track_b track_b track_b_pre vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 1 pF of sampler pfets
-xp_track_b track_b track_b_pre vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 as=2.9 ad=2.9 ps=20.58 pd=20.58 $ rises on 1 pF in about 2 ns at slow_cold
+xp_track_b track_b track_b_pre vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.18 as=3.48 ad=3.48 ps=24.58 pd=24.58 $ rises on 1 pF in about 2 ns at slow_cold; off in power-down, so l=0.18
 xn_track track clk_buffered vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ falls on 0.25 pF in about 1 ns at slow_cold
 xp_track track clk_buffered vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ twice n for equal edges
 
@@ -50,11 +50,11 @@ xp_track track clk_buffered vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 a
 xn_n_delay n_delay track_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ L=10 sets the gap after track_b reaches its rail
 xp_n_delay n_delay track_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.4 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ L=1.4 loads like the clk_p chain
 xn_n_sharp n_sharp n_delay vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ min, squares up the slow edge
-xp_n_sharp n_sharp n_delay vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ min, squares up the slow edge
+xp_n_sharp n_sharp n_delay vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.18 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ squares up the slow edge; off in power-down, so l=0.18
 xn_n_pre n_pre n_sharp vss vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 as=0.1827 ad=0.1827 ps=1.84 pd=1.84 $ taper to the clk_n driver
 xp_n_pre n_pre n_sharp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58 $ taper to the clk_n driver
 xn_clk_n clk_n n_pre vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58 $ the drawn array's 300 fF and the other clock's 45 fF
-xp_clk_n clk_n n_pre vdd vdd sky130_fd_pr__pfet_01v8 w=3.75 l=0.15 as=1.0875 ad=1.0875 ps=8.08 pd=8.08 $ 2.5 times n for equal edges
+xp_clk_n clk_n n_pre vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.18 as=1.305 ad=1.305 ps=9.58 pd=9.58 $ 2.5 times n for equal edges; off in power-down, so l=0.18
 
 * clk_p chain
 xn_p_delay p_delay track vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=3.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ L=3.5 mirrors the clk_n chain
@@ -62,7 +62,7 @@ xp_p_delay p_delay track vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2.5 as=0.1218 
 xn_p_sharp p_sharp p_delay vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ min, squares up the slow edge
 xp_p_sharp p_sharp p_delay vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ min, squares up the slow edge
 xn_p_pre p_pre p_sharp vss vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 as=0.1827 ad=0.1827 ps=1.84 pd=1.84 $ taper to the clk_p driver
-xp_p_pre p_pre p_sharp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58 $ taper to the clk_p driver
+xp_p_pre p_pre p_sharp vdd vdd sky130_fd_pr__pfet_01v8 w=1.8 l=0.18 as=0.522 ad=0.522 ps=4.38 pd=4.38 $ taper to the clk_p driver; off in power-down, so l=0.18
 xn_clk_p clk_p p_pre vss vss sky130_fd_pr__nfet_01v8 w=2.25 l=0.15 as=0.6525 ad=0.6525 ps=5.08 pd=5.08 $ the drawn array's 370 fF and the other clock's 45 fF
 xp_clk_p clk_p p_pre vdd vdd sky130_fd_pr__pfet_01v8 w=5.25 l=0.15 as=1.5225 ad=1.5225 ps=11.08 pd=11.08 $ about 2.3 times n
 

@@ -73,6 +73,9 @@ def draw_latch(layout, name="risa_latch"):
         via2(cell, jumper, track_y(high))
         block.edge_track(low, jumper, "left", text)
         block.edge_track(high, jumper, "right", text)
+        # The right-hand pieces stay short of met3's minimum area when the latch is checked
+        # alone, so each reaches back past its jumper.
+        row.track(cell, high, jumper - JUMPER_PITCH / 2, jumper)
     return cell
 
 

@@ -14,6 +14,9 @@ cells = [
     "check_nfet_01v8_w8_l1",
     "check_pfet_01v8_w0p42_l0p15",
     "check_pfet_01v8_w0p84_l0p15",
+    "check_nfet_01v8_w0p42_l0p18",
+    "check_nfet_01v8_w0p84_l0p18",
+    "check_pfet_01v8_w0p84_l0p18",
     "check_pfet_01v8_w2_l0p5",
     "check_pfet_01v8_w2_l1",
     "check_nfet_01v8_lvt_w2_l0p15",

@@ -327,3 +327,21 @@ signoff/risa.toml BENCH --corner CORNER` unless a note says otherwise.
   buffered (DONT_BUFFER_PORTS), and the flow bench fails unless its own final netlist converts to
   the same file. Names of the flow's wires that are digits alone get a net_ prefix, so none reads
   as ground.
+
+## Power-down current at fast_hot
+
+- Seen: with pd high and clk running, risa drew 34 nA at typical but 2,558 nA at fast_hot
+  against the plan's 1 uA (`signoff sim signoff/risa.toml powerdown`, working tree of commit
+  ce34150). Split by supply: 2,079 nA in the array (67 nA in every slice), 464 nA in the clock
+  cell, 40 nA in the encoder and 1.4 nA in the logic.
+- Cause: pfet_01v8 at the minimum length of 0.15 um leaks 32 nA a micron with the full supply
+  across it at fast_hot, against 0.67 nA at 0.18 um, 0.03 nA at 0.15 um in pfet_01v8_hvt and
+  0.03 nA for nfet_01v8 at 0.15 um (one device at 1.98 V, 70 C). In power-down one NAND of every
+  SR latch holds both its pull-ups off, a multiplexer gate is off across the supply, and five
+  drivers of the clock cell hold their pfets off (track_b alone 10 um).
+- Fix: every device of the latch and the multiplexer is 0.18 um long (nfets too, so that each
+  drawn column keeps one gate length; the drawn slices stay DRC and LVS clean at the same size),
+  and the five clock-cell pfets that are off in power-down are 0.18 um long and 1.2 times wider,
+  so they drive as before. The same bench on a copy with these cells gave 278 nA at fast_hot,
+  and the kick bench at slow_cold and fast_hot gave a decision time of 29.24 and 8.60 ns (29.2
+  and 8.6 before) and a clock gap of 2.65 and 1.30 ns.
