@@ -14,21 +14,21 @@ rclk clk_src clk 50
 vrst rst_src 0 pwl(0 0 0.25u 0 0.251u {vdd})
 rrst rst_src rst_n 1k
 
-* Two conversions set every latch, then pd rises 200 ns into a high phase. With its top end
-* open the ladder discharges the hold capacitors into vrefl with a slowest mode of about
-* 0.7 us, so each power-down lasts 6.5 us after the internal clocks stop, and the current is
-* taken over its last three periods. Each wake-up releases pd 5 ns before a rising edge, the
-* worst phase for the ladder's recovery, and six loads follow: valid on the fourth, two more
-* for the settled code. pd rises again in the high phase after the sixth load, and the input
-* moves to the next level while pd is high.
-vpd pd 0 pwl(0 0 2.2u 0 2.201u {vdd} 12.994u {vdd} 12.995u 0
-+ 19.2u 0 19.201u {vdd} 25.994u {vdd} 25.995u 0
-+ 32.2u 0 32.201u {vdd} 38.994u {vdd} 38.995u 0)
+* One conversion sets every latch, then pd rises in the low phase after its load, and after each
+* wake-up once the fifth load has been read. With its top
+* end open the ladder discharges the hold capacitors into vrefl with a slowest mode of about
+* 0.7 us, so the first power-down lasts 8.5 us and the current is taken over its last two
+* periods, and the others 5.5 us. Each wake-up releases pd 5 ns before a rising edge, the worst
+* phase for the ladder's recovery, and five loads follow: valid on the fourth and one more for
+* the settled code. The input moves to the next level while pd is high.
+vpd pd 0 pwl(0 0 1.7u 0 1.701u {vdd} 9.994u {vdd} 9.995u 0
++ 14.95u 0 14.951u {vdd} 19.994u {vdd} 19.995u 0
++ 24.95u 0 24.951u {vdd} 29.994u {vdd} 29.995u 0)
 
 * 0.1 LSB below the code edges at taps 1, 16 and 31, where a tap still low from power-down
 * reads a code too high
-vin vin_src 0 pwl(0 {vrefl+0.9*lsb} 19.3u {vrefl+0.9*lsb} 19.301u {vrefl+15.9*lsb}
-+ 32.3u {vrefl+15.9*lsb} 32.301u {vrefl+30.9*lsb})
+vin vin_src 0 pwl(0 {vrefl+0.9*lsb} 15.05u {vrefl+0.9*lsb} 15.051u {vrefl+15.9*lsb}
++ 25.05u {vrefl+15.9*lsb} 25.051u {vrefl+30.9*lsb})
 rin vin_src vin 1k
 
 xadc vin vrefh vrefl clk rst_n pd d0 d1 d2 d3 d4 valid vdd 0 risa_adc
@@ -41,15 +41,15 @@ cd4 d4 0 2f
 cvalid valid 0 2f
 
 .option bypass=1
-.tran 10n 45u 0 25n
-.save v(clk) v(pd) v(vin_src) v(d0) v(d1) v(d2) v(d3) v(d4) v(valid) v(vdd) v(vrefh_src) v(vrefl_src)
+.tran 10n 35u 0 25n
+.save v(clk) v(xadc.clk_n) v(pd) v(vin_src) v(d0) v(d1) v(d2) v(d3) v(d4) v(valid) v(vdd) v(vrefh_src) v(vrefl_src)
 + i(vsupply) i(vrh) i(vrl)
 .control
 run
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-wrdata powerdown.txt v(clk) v(pd) v(vin_src) v(d0) v(d1) v(d2) v(d3) v(d4) v(valid) v(vdd) v(vrefh_src) v(vrefl_src) i(vsupply) i(vrh) i(vrl)
+wrdata powerdown.txt v(clk) v(xadc.clk_n) v(pd) v(vin_src) v(d0) v(d1) v(d2) v(d3) v(d4) v(valid) v(vdd) v(vrefh_src) v(vrefl_src) i(vsupply) i(vrh) i(vrl)
 rusage all
 .endc
 .end

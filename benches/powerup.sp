@@ -36,7 +36,7 @@ xadc3 vin3 vrefh3 vrefl3 clk rst_n 0 d0_3 d1_3 d2_3 d3_3 d4_3 valid_3 vdd 0 risa
 
 .option bypass=1
 .tran 10n 6u 0 25n
-.save v(clk) v(rst_n) v(vdd) v(vrefh_src) v(vrefl_src) v(vin_src_1) v(vin_src_2) v(vin_src_3)
+.save v(clk) v(xadc1.clk_n) v(xadc2.clk_n) v(xadc3.clk_n) v(rst_n) v(vdd) v(vrefh_src) v(vrefl_src) v(vin_src_1) v(vin_src_2) v(vin_src_3)
 + v(d0_1) v(d1_1) v(d2_1) v(d3_1) v(d4_1) v(valid_1) v(d0_2) v(d1_2) v(d2_2) v(d3_2) v(d4_2) v(valid_2)
 + v(d0_3) v(d1_3) v(d2_3) v(d3_3) v(d4_3) v(valid_3)
 .control
@@ -44,7 +44,7 @@ run
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-wrdata powerup.txt v(clk) v(rst_n) v(vdd) v(vrefh_src) v(vrefl_src) v(vin_src_1) v(vin_src_2) v(vin_src_3) v(d0_1) v(d1_1) v(d2_1) v(d3_1) v(d4_1) v(valid_1) v(d0_2) v(d1_2) v(d2_2) v(d3_2) v(d4_2) v(valid_2) v(d0_3) v(d1_3) v(d2_3) v(d3_3) v(d4_3) v(valid_3)
+wrdata powerup.txt v(clk) v(xadc1.clk_n) v(xadc2.clk_n) v(xadc3.clk_n) v(rst_n) v(vdd) v(vrefh_src) v(vrefl_src) v(vin_src_1) v(vin_src_2) v(vin_src_3) v(d0_1) v(d1_1) v(d2_1) v(d3_1) v(d4_1) v(valid_1) v(d0_2) v(d1_2) v(d2_2) v(d3_2) v(d4_2) v(valid_2) v(d0_3) v(d1_3) v(d2_3) v(d3_3) v(d4_3) v(valid_3)
 rusage all
 .endc
 .end

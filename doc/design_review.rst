@@ -95,7 +95,8 @@ done about it and the test or run that now covers it. The runs named here are be
      - ``offset`` bench on the extracted core, rows ``offset_mean_slice14`` to ``_slice17``.
    * - valid can vouch for a load that was never sampled.
      - low
-     - valid rises on the second load after reset, and d stays 0 until then.
+     - valid rises on the fourth load after reset (the second until power-down was added, see
+       the row on wake-up below), and d stays 0 until then.
      - ``logic`` bench, rows ``logic_bench`` and ``logic_reset``, and the reset test on the
        earlier register (doc/failures.md).
    * - One bubble gives a half-scale sparkle.
@@ -164,3 +165,35 @@ done about it and the test or run that now covers it. The runs named here are be
        CPU-minutes slower, so the item stays on the pending list.
      - ``doc/cpu_time.md``, from the two-core clean-clone runs of commits f2ef028 and 44bf731;
        ``tests/test_model.py`` for the block runs read back.
+   * - valid after wake-up or power-up can vouch for an unsettled ladder: in power-down the taps
+       rest at vrefl (after power-up the hold capacitors are at 0 V), and the ladder recharges
+       the 31 hold capacitors in track time only, so with the release just before a rising edge
+       the second load's sample is tens of millivolts off at slow_cold.
+     - high
+     - A two-bit count of loads that rst_n and pd clear asynchronously. valid rises on the fourth
+       load after either is released, and d reads 0 until then. With pd open at the top, the
+       ladder discharges the hold capacitors into vrefl with a slowest mode of about 0.7 us, so
+       the bench's power-downs last 6.5 us before each wake-up.
+     - ``powerdown`` bench, rows ``pd_loads_to_valid`` and ``pd_wake_code`` (input 0.1 LSB below
+       the code edges at taps 1, 16 and 31, pd released 5 ns before a rising edge, every corner);
+       ``powerup`` bench, rows ``powerup_loads_to_valid`` and ``powerup_code`` (hold capacitors
+       at 0 V, rst_n released just before the first falling edge, slow_cold); the ``logic``
+       bench with pd at random instants and within 1 ns of both edges. The same power-down bench
+       with valid on the second load gave first valid codes 1, 17 and 31 against settled codes 0,
+       15 and 30 at slow_cold (a patched copy, working tree of commit d509e83).
+   * - The macro's LVS would fail on the flow's port buffers, and the transistor runs did not
+       simulate the placed gates.
+     - medium
+     - The converter's netlist of the logic is the flow's final netlist converted to SPICE, with
+       no port buffers (DONT_BUFFER_PORTS), so that the clock tree is the only addition to the
+       synthesised cells.
+     - ``flow`` bench: it converts its own final netlist and fails unless it equals the one that
+       the transistor runs simulate; ``tests/test_flow.py``.
+   * - The rate sweep's rule could pass a rate with missing codes, since one conversion a code
+       judged within one code of ideal still reads a missing code as its neighbour.
+     - medium
+     - Each rate is judged as the sign-off judges 1 MHz: the ramp with five conversions a code
+       and no missing code and no conversion more than one code off, and the kick and step errors
+       under 2.5 mV at that rate.
+     - ``make rate-sweep`` (outside CI), its record in doc/rate.md and the rate table of the
+       datasheet.

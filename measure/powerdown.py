@@ -1,8 +1,9 @@
 """Power-down current, loads from a release to valid, and the first valid code against the settled one.
 
 A release is pd falling (power-down bench) or rst_n rising (power-up bench). From it, every
-falling edge of clk is a load. The code of a load is read from d and valid 400 ns after its
-edge. The first valid code must equal the code of the loads after it, which sample the same
+falling edge of the converter's internal clk_n, which clocks the output register, is a load.
+After power-up with clk high the clock gate may come up disabled, and then the first falling
+edge of clk loads nothing. The code of a load is read from d and valid 400 ns after its edge. The first valid code must equal the code of the loads after it, which sample the same
 input with the ladder settled.
 """
 import argparse
@@ -21,19 +22,20 @@ SUPPLIES = [("v(vdd)", "i(vsupply)"), ("v(vrefh_src)", "i(vrh)"), ("v(vrefl_src)
 
 
 def names(suffix):
-    """The output vectors of one converter."""
+    """The vectors of one converter: xadc with outputs d0, or xadc1 with outputs d0_1."""
+    instance = "xadc" + suffix.lstrip("_")
     return {"bits": [f"v(d{bit}{suffix})" for bit in range(5)], "valid": f"v(valid{suffix})",
-            "vin": f"v(vin_src{suffix})"}
+            "vin": f"v(vin_src{suffix})", "clock": f"v({instance}.clk_n)"}
 
 
 def release(data, start, stop, outputs, settled, vdd, vrefl, vrefh):
     """Loads from a release at start to valid, the first valid code and the settled codes.
 
-    Loads are the falling edges of clk in (start, stop). Returns a dict, or raises MeasureError
-    when the record ends before the settled loads.
+    Loads are the falling edges of the internal clock in (start, stop). Returns a dict, or raises
+    MeasureError when the record ends before the settled loads.
     """
     time = data["time"]
-    falls = crossings(time, data["v(clk)"], vdd / 2, -1)
+    falls = crossings(time, data[outputs["clock"]], vdd / 2, -1)
     falls = falls[(falls > start) & (falls < stop)]
     reads = falls + READ_AFTER
     if reads.size == 0 or reads[-1] > time[-1]:
@@ -54,7 +56,8 @@ def release(data, start, stop, outputs, settled, vdd, vrefl, vrefh):
     if after[-1] >= codes.size:
         raise MeasureError(f"only {codes.size - first - 1} loads follow the first valid one, "
                            f"{settled} needed for the settled code")
-    vin = sample(time, data[outputs["vin"]], np.array([falls[first] - 500e-9]))
+    rises = crossings(time, data[outputs["clock"]], vdd / 2, +1)
+    vin = sample(time, data[outputs["vin"]], rises[rises < falls[first]][-1:])
     return {
         "loads": first + 1,
         "first": int(codes[first]),
@@ -137,12 +140,14 @@ def main():
     parser.add_argument("--settled", type=int, default=2, help="loads after the first valid one")
     parser.add_argument("--file", default="powerdown.txt")
     args = parser.parse_args()
+    if args.settled < 1:
+        raise MeasureError("--settled must be at least 1")
 
     if args.power_up:
         suffixes = args.power_up.split(",")
-        required = ["v(clk)", "v(rst_n)", "v(vdd)", "v(vrefl_src)", "v(vrefh_src)"]
-        required += [name for suffix in suffixes
-                     for name in names(suffix)["bits"] + [names(suffix)["valid"], names(suffix)["vin"]]]
+        required = ["v(rst_n)", "v(vdd)", "v(vrefl_src)", "v(vrefh_src)"]
+        required += [name for suffix in suffixes for name in
+                     names(suffix)["bits"] + [names(suffix)["valid"], names(suffix)["vin"], names(suffix)["clock"]]]
         data = read(os.path.join(run_folder(), args.file), required)
         report(analyse_powerup(data, suffixes, args.settled), "converter")
         return
@@ -150,7 +155,8 @@ def main():
     if not args.window:
         raise MeasureError("--window is needed for a power-down record")
     window = tuple(float(value) * 1e-6 for value in args.window.split(","))
-    required = ["v(clk)", "v(pd)", "v(vin_src)", "v(valid)"] + names("")["bits"] + [name for pair in SUPPLIES for name in pair]
+    required = ["v(pd)", "v(vin_src)", "v(valid)", "v(xadc.clk_n)"] + names("")["bits"]
+    required += [name for pair in SUPPLIES for name in pair]
     data = read(os.path.join(run_folder(), args.file), required)
     currents, wakes = analyse_powerdown(data, window, args.settled)
     for (source, _), label in zip(SUPPLIES, ["vdd", "vrefh", "vrefl"]):

@@ -42,7 +42,8 @@ def powerdown_record(codes, valid_from=4, stop=20e-6):
     time = np.arange(0, stop, STEP)
     pd = levels(time, [(2.2e-6, VDD), (9.995e-6, 0.0)])
     bits, valid = converter(time, 9.995e-6, codes, valid_from)
-    data = {"time": time, "v(clk)": square(time), "v(pd)": pd, "v(vin_src)": np.full(time.shape, 0.5225),
+    data = {"time": time, "v(clk)": square(time), "v(xadc.clk_n)": square(time), "v(pd)": pd,
+            "v(vin_src)": np.full(time.shape, 0.5225),
             "v(valid)": valid, "v(vdd)": np.full(time.shape, VDD), "v(vrefh_src)": np.full(time.shape, 1.3),
             "v(vrefl_src)": np.full(time.shape, 0.5), "i(vsupply)": np.where(pd > 0, -30e-9, -10e-6),
             "i(vrh)": np.where(pd > 0, 0.0, -5e-6), "i(vrl)": np.where(pd > 0, 2e-9, 5e-6)}
