@@ -3,12 +3,17 @@
 
 .param lsb={(vrefh-vrefl)/32}
 
-* The supply comes up in 20 ns with clk high. The references and inputs come up just before
-* the first falling edge of clk, so every hold capacitor is at 0 V when the first track phase
-* starts, whatever state the clock gate's latch took at power-up.
+* With clk high while the supply comes up, the clock gate's latch can come up in either state.
+* Disabled, it keeps the samplers tracking until the first falling edge of clk, which then loads
+* nothing. Enabled, the converter holds from power-up, the first falling edge loads hold nodes
+* that were never sampled, and the fourth load's sample has had only 1.5 us of track. The
+* simulated latch comes up disabled, so clk stays low for the supply's 20 ns ramp and rises at
+* 0.1 us, which enables the gate, and stays high until the first falling edge. The references
+* and inputs come up just before that edge, so every hold capacitor is at 0 V when the first
+* track phase starts.
 vsupply vdd 0 pwl(0 0 20n {vdd})
-vclk clk_src 0 pwl(0 0 20n {vdd} 0.4995u {vdd} 0.5005u 0 0.9995u 0 1.0005u {vdd} 1.4995u {vdd}
-+ r=0.4995u)
+vclk clk_src 0 pwl(0 0 0.0995u 0 0.1005u {vdd} 0.4995u {vdd} 0.5005u 0 0.9995u 0 1.0005u {vdd}
++ 1.4995u {vdd} r=0.4995u)
 rclk clk_src clk 50
 vrst rst_src 0 pwl(0 0 0.494u 0 0.495u {vdd})
 rrst rst_src rst_n 1k
@@ -35,7 +40,7 @@ xadc2 vin2 vrefh2 vrefl2 clk rst_n 0 d0_2 d1_2 d2_2 d3_2 d4_2 valid_2 vdd 0 risa
 xadc3 vin3 vrefh3 vrefl3 clk rst_n 0 d0_3 d1_3 d2_3 d3_3 d4_3 valid_3 vdd 0 risa_adc
 
 .option bypass=1
-.tran 10n 6u 0 25n
+.tran 10n 5u 0 25n
 .save v(clk) v(xadc1.clk_n) v(xadc2.clk_n) v(xadc3.clk_n) v(rst_n) v(vdd) v(vrefh_src) v(vrefl_src) v(vin_src_1) v(vin_src_2) v(vin_src_3)
 + v(d0_1) v(d1_1) v(d2_1) v(d3_1) v(d4_1) v(valid_1) v(d0_2) v(d1_2) v(d2_2) v(d3_2) v(d4_2) v(valid_2)
 + v(d0_3) v(d1_3) v(d2_3) v(d3_3) v(d4_3) v(valid_3)
