@@ -26,7 +26,7 @@ $(VENV)/.done: requirements.txt
 
 logic: $(LOGIC)
 
-$(LOGIC): rtl/risa_logic.sv flow/synth_logic.py
+$(LOGIC): rtl/risa_logic.sv flow/synth_logic.py flow/flow.py flow/config.mk flow/risa_logic.sdc
 	$(PYTHON) flow/synth_logic.py
 
 pytest: setup
@@ -58,10 +58,11 @@ $(ARRAY_LVS): cells/*.spice layout/lvs_netlist.py
 $(ARRAY): layout/*.py $(SLICE_LVS) $(ARRAY_LVS) $(SLICE_GDS)
 	$(LAYOUT_PYTHON) layout/risa_array.py
 
-# the committed pictures of the drawn core and of the array's vrefl end
+# the committed pictures of the drawn core and of the array's two ends
 layout-plot: layout
 	$(LAYOUT_PYTHON) layout/plot_layout.py $(MIDSCALE) doc/risa_midscale_layout.png
 	$(LAYOUT_PYTHON) layout/plot_layout.py $(ARRAY) doc/risa_array_end.png -2 -1 160 71
+	$(LAYOUT_PYTHON) layout/plot_layout.py $(ARRAY) doc/risa_array_vrefh_end.png 827 -1 887 17
 
 # The model, agreement and shared-input benches share their twin block runs through
 # build/block_runs (model/blocks.py); it starts empty, so every block run is simulated once.
@@ -101,6 +102,20 @@ overrange: setup logic layout
 offset-ends: setup logic layout
 	signoff sim records/risa_offset_ends.toml offset_ends --corner typical,slow_cold,fast_hot \
 		--samples 30 -j $(JOBS) --out build/records/offset_ends
+
+# The conversion-rate sweep, figures in doc/rate.md. A rate that misses a row makes signoff sim
+# fail, so its status is printed and the table's script judges every run, a run without
+# figures included. RATE_TREE names what ran in a copy of the tree that has no git history.
+.PHONY: rate-sweep
+
+RATE_CORNERS := slow_cold_1mhz,slow_cold_2mhz,slow_cold_3mhz,slow_cold_4mhz,slow_cold_5mhz,fast_hot_1mhz,fast_hot_2mhz,fast_hot_3mhz,fast_hot_4mhz,fast_hot_5mhz
+
+rate-sweep: setup logic layout
+	rm -rf build/records/rate
+	signoff sim records/risa_rate.toml ramp kick --corner $(RATE_CORNERS) -j $(JOBS) \
+		--out build/records/rate || echo "signoff sim ended with status $$?"
+	$(BIN)/python -m measure.rate build/records/rate --config records/risa_rate.toml \
+		--command "make rate-sweep JOBS=$(JOBS)" $(if $(RATE_TREE),--tree "$(RATE_TREE)") --into doc/rate.md
 
 # The shared-input agreement row on a copy whose model has no comparator offsets, which must
 # miss it (doc/model.md)

@@ -2,7 +2,9 @@
 .include ../cells/risa_adc.spice
 
 .param lsb={(vrefh-vrefl)/32}
-.param tfirst=4u
+* clock period, 1 us at the specified 1 MS/s; a corner's params can set another rate
+.param tclk=1u
+.param tfirst={4*tclk}
 
 * supply and references behind 100 ohm
 vsupply vdd 0 {vdd}
@@ -11,17 +13,17 @@ rrh vrefh_src vrefh 100
 vrl vrefl_src 0 {vrefl}
 rrl vrefl_src vrefl 100
 
-* clock with 1 ns edges, 50% points on whole microseconds
-vclk clk_src 0 pulse(0 {vdd} 0.9995u 1n 1n 499n 1u)
+* clock with 1 ns edges, 50% points on whole periods
+vclk clk_src 0 pulse(0 {vdd} {tclk-0.5n} 1n 1n {tclk/2-1n} {tclk})
 rclk clk_src clk 50
-vrst rst_src 0 pwl(0 0 0.25u 0 0.251u {vdd})
+vrst rst_src 0 pwl(0 0 {tclk/4} 0 {tclk/4+1n} {vdd})
 rrst rst_src rst_n 1k
 
 * input through 1 kohm. Three warm-up conversions at the start value, since valid rises on the
-* fourth load after reset (the falling edges at 1.5 to 4.5 us), then sample n (n = 0 to 159)
+* fourth load after reset (the falling edges at 1.5 to 4.5 periods), then sample n (n = 0 to 159)
 * sees vrefl + lsb/10 + n*lsb/5, which keeps every sample lsb/10 away from the code edges.
-vin vin_src 0 pwl(0 {vrefl+lsb/10} {tfirst} {vrefl+lsb/10} {tfirst+159u} {vrefl+lsb/10+159*lsb/5}
-+ {tfirst+161u} {vrefl+lsb/10+161*lsb/5})
+vin vin_src 0 pwl(0 {vrefl+lsb/10} {tfirst} {vrefl+lsb/10} {tfirst+159*tclk} {vrefl+lsb/10+159*lsb/5}
++ {tfirst+161*tclk} {vrefl+lsb/10+161*lsb/5})
 rin vin_src vin 1k
 
 xadc vin vrefh vrefl clk rst_n 0 d0 d1 d2 d3 d4 valid vdd 0 risa_adc
@@ -42,7 +44,7 @@ cvalid valid 0 2f
 * and 3 to 8% less run time (one run of each at every corner, commit 6b52bbb's deck against
 * this one, doc/cpu_time.md); the clock edges set the step everywhere else.
 .option bypass=1
-.tran 10n 164.2u 0 100n
+.tran 10n {164.2*tclk} 0 100n
 .save v(vin_src) v(clk) v(d0) v(d1) v(d2) v(d3) v(d4) v(valid) v(vdd) v(vrefh_src) v(vrefl_src)
 + i(vsupply) i(vrh) i(vrl)
 .control

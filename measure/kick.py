@@ -11,7 +11,7 @@ import os
 
 import numpy as np
 
-from .signals import sampling_edges, first_time_above, first_time_below, sample
+from .signals import crossings, sampling_edges, first_time_above, first_time_below, sample
 from .wrdata import MeasureError, main_guard, read, run_folder
 
 # slice number, probe prefix, input pair
@@ -25,7 +25,6 @@ NODES = ["vin_s)", "tap_s)", "outp)", "outm)"]
 CLOCKS = ["v(xadc.track)", "v(xadc.track_b)", "v(xadc.clk_n)", "v(xadc.clk_p)"]
 REQUIRED = ["v(clk)", "v(vdd)"] + CLOCKS + [prefix + node for _, prefix, _ in SLICES for node in NODES]
 
-WINDOW = 500e-9
 SETTLED_BEFORE = 5e-9
 PENALTY_NS = 1000.0
 PENALTY_MV = 1000.0
@@ -36,10 +35,19 @@ def decides_plus(pair, outp, outm):
     return outp < outm if pair == "n" else outp > outm
 
 
-def clock_instants(data, vdd, edge):
+def evaluation_ends(data, vdd, edges):
+    """The falling 50% crossing of v(clk) after each sampling edge."""
+    falling = crossings(data["time"], data["v(clk)"], vdd / 2, -1)
+    index = np.searchsorted(falling, edges)
+    if np.any(index >= falling.size):
+        late = edges[index >= falling.size][0]
+        raise MeasureError(f"the run ends before clk falls after the edge at {late:.4g} s")
+    return falling[index]
+
+
+def clock_instants(data, vdd, edge, stop):
     """Switches open (the later of track_b at 90% and track at 10%) and the two comparator clocks at half the supply."""
     time = data["time"]
-    stop = edge + WINDOW
     track_b = first_time_above(time, data["v(xadc.track_b)"], 0.9 * vdd, edge, stop)
     track = first_time_below(time, data["v(xadc.track)"], 0.1 * vdd, edge, stop)
     clk_n = first_time_above(time, data["v(xadc.clk_n)"], vdd / 2, edge, stop)
@@ -55,9 +63,13 @@ def analyse(data, levels, warmup, per_level):
     if edges.size < needed:
         raise MeasureError(f"{edges.size} sampling edges, {needed} needed")
 
+    # Every search after an edge stops where clk falls and the comparators reset. A fixed window
+    # would reach into the next conversion at a faster clock and take its decision for this one.
+    ends = dict(zip(edges[warmup:needed], evaluation_ends(data, vdd, edges[warmup:needed])))
+
     gap_ns, skew_ns, starts = [], [], {}
     for edge in edges[warmup:needed]:
-        opened, clocks = clock_instants(data, vdd, edge)
+        opened, clocks = clock_instants(data, vdd, edge, ends[edge])
         starts[edge] = clocks
         if opened is None or None in clocks.values():
             gap_ns.append(-PENALTY_NS)
@@ -84,7 +96,7 @@ def analyse(data, levels, warmup, per_level):
                 held = PENALTY_MV if start is None else abs(float(np.interp(start, time, gates)) - settled) * 1e3
                 (step_mv if index == first else steady_mv).append(held)
 
-                instant = first_time_above(time, split, vdd / 2, edge, edge + WINDOW)
+                instant = first_time_above(time, split, vdd / 2, edge, ends[edge])
                 if instant is None:
                     delay, late = PENALTY_NS, PENALTY_MV
                 else:

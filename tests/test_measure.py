@@ -2,7 +2,7 @@ import os
 
 import pytest
 
-from measure import decode, kick, offset, overrange, ramp
+from measure import decode, kick, offset, overrange, ramp, rate
 from measure.wrdata import MeasureError, read
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
@@ -10,6 +10,11 @@ CASES = os.path.join(os.path.dirname(__file__), "cases")
 
 def load(name, required):
     return read(os.path.join(CASES, name), required)
+
+
+def faster(data, factor):
+    """The record with its time axis shrunk, as if every source ran factor times faster."""
+    return {name: values / factor if name == "time" else values.copy() for name, values in data.items()}
 
 
 # ramp
@@ -54,6 +59,15 @@ def test_ramp_counts_every_conversion_while_valid_is_low():
     result = ramp.analyse(load("ramp_valid_low.txt", ramp.REQUIRED), warmup=2)
     assert result["code_errors"] == 64
     assert result["missing_codes"] == 32
+
+
+def test_ramp_at_five_times_the_clock():
+    # 200 ns periods; the edge spikes keep their charge per period in the shrunk record
+    result = ramp.analyse(faster(load("ramp_clean.txt", ramp.REQUIRED), 5), warmup=2)
+    assert result["conversions"] == 64
+    assert result["missing_codes"] == 0
+    assert result["code_errors"] == 0
+    assert result["power_uw"] == pytest.approx(26.3, abs=0.01)
 
 
 def test_ideal_code_edges_and_clipping():
@@ -132,6 +146,37 @@ def test_kick_comparator_clock_that_never_moves_is_a_penalty():
 def test_kick_wrong_decision_is_a_penalty():
     result = kick.analyse(load("kick_wrong_sign.txt", kick.REQUIRED), **KICK_ARGS)
     assert result["decision_ns"] == kick.PENALTY_NS
+
+
+def test_kick_at_four_times_the_clock():
+    result = kick.analyse(faster(load("kick_first.txt", kick.REQUIRED), 4), **KICK_ARGS)
+    assert result["decision_ns"] == pytest.approx(25.0 / 4, abs=0.02)
+    assert result["kick_mv"] == pytest.approx(2.0, abs=0.01)
+    assert result["step_mv"] == pytest.approx(4.0, abs=0.01)
+    assert result["regen_kick_mv"] == pytest.approx(9.0, abs=0.01)
+    assert result["gap_ns"] == pytest.approx(1.2 / 4, abs=0.01)
+    assert result["skew_ns"] == pytest.approx(0.8 / 4, abs=0.01)
+
+
+def test_kick_no_decision_before_clk_falls_is_a_penalty_at_four_times_the_clock():
+    # Slice 1 stays undecided through the high phase of conversion 2. The next conversion's
+    # decision, one 250 ns period later, must not be taken for it.
+    data = faster(load("kick_first.txt", kick.REQUIRED), 4)
+    _, edges = kick.sampling_edges(data)
+    undecided = (data["time"] >= edges[2]) & (data["time"] < edges[3])
+    data["v(xadc.xarray.xs1.outp)"][undecided] = 0.0
+    data["v(xadc.xarray.xs1.outm)"][undecided] = 0.0
+    result = kick.analyse(data, **KICK_ARGS)
+    assert result["decision_ns"] == kick.PENALTY_NS
+    assert result["regen_kick_mv"] == kick.PENALTY_MV
+
+
+def test_kick_needs_clk_to_fall_after_every_judged_edge():
+    data = load("kick_first.txt", kick.REQUIRED)
+    _, edges = kick.sampling_edges(data)
+    cut = data["time"] < edges[-1] + 100e-9
+    with pytest.raises(MeasureError):
+        kick.analyse({name: values[cut] for name, values in data.items()}, **KICK_ARGS)
 
 
 def test_kick_needs_a_level_near_a_probed_tap():
@@ -218,3 +263,55 @@ def test_empty_file_fails(tmp_path):
     path.write_text("")
     with pytest.raises(MeasureError):
         read(str(path))
+
+
+# rate sweep table
+RAMP_FIGURES = "conversions = 160\nmissing_codes = 0\ncode_errors = 0\npower_uw = 20.0\n"
+KICK_FIGURES = "decision_ns = 20.0\nkick_mv = 1.0\nstep_mv = 1.0\ngap_ns = 2.0\n"
+RATE_CORNERS = {"slow_cold": 'process = "ss"\nvdd = 1.62\ntemp = 0\nres = "high"\ncap = "high"',
+                "fast_hot": 'process = "ff"\nvdd = 1.98\ntemp = 70\nres = "low"\ncap = "low"'}
+
+
+def rate_sweep(tmp_path, changed):
+    """Three rates at both corners, each run's figures as above unless changed[(bench, corner)] says otherwise."""
+    text = ['include = "signoff/risa.toml"']
+    for mhz in (1, 2, 3):
+        for base, settings in RATE_CORNERS.items():
+            corner = f"{base}_{mhz}mhz"
+            text.append(f'[[corner]]\nname = "{corner}"\n{settings}\n'
+                        f'params = {{vrefh = 1.3, vrefl = 0.5, tclk = {1e-6 / mhz}}}')
+            for bench, figures in (("ramp", RAMP_FIGURES), ("kick", KICK_FIGURES)):
+                figures = changed.get((bench, corner), figures)
+                if figures is not None:
+                    folder = tmp_path / "runs" / "spec" / bench / corner
+                    folder.mkdir(parents=True)
+                    (folder / "post.log").write_text(figures)
+    configuration = tmp_path / "rate.toml"
+    configuration.write_text("\n".join(text) + "\n")
+    return rate.table(str(tmp_path / "runs"), str(configuration), "make rate-sweep", "commit 0000000")
+
+
+def test_rate_highest_rate_needs_every_slower_rate(tmp_path):
+    # 2 MHz misses the step row at fast_hot and 3 MHz passes, which does not count
+    text, failed_runs = rate_sweep(tmp_path, {("kick", "fast_hot_2mhz"): KICK_FIGURES.replace("step_mv = 1.0", "step_mv = 2.6")})
+    assert failed_runs == 0
+    assert "| 2 | fast_hot | 160 | 0 | 0 | 20.00 | 1.00 | 2.60 | 20.0 | 2.00 | no: step 2.6 mV |" in text
+    assert "| 3 | fast_hot | 160 | 0 | 0 | 20.00 | 1.00 | 1.00 | 20.0 | 2.00 | yes |" in text
+    assert "with every slower rate: 1 MHz" in text
+
+
+def test_rate_missing_code_and_too_few_conversions_fail(tmp_path):
+    text, _ = rate_sweep(tmp_path, {("ramp", "slow_cold_1mhz"): RAMP_FIGURES.replace("missing_codes = 0", "missing_codes = 1"),
+                                    ("ramp", "fast_hot_1mhz"): RAMP_FIGURES.replace("conversions = 160", "conversions = 95")})
+    assert "no: no_missing_codes 1" in text
+    assert "no: conversions 95" in text
+    assert "The slowest rate already fails" in text
+
+
+def test_rate_run_without_figures_fails(tmp_path):
+    text, failed_runs = rate_sweep(tmp_path, {("kick", "slow_cold_3mhz"): None,
+                                              ("ramp", "fast_hot_3mhz"): "measurement failed\n"})
+    assert failed_runs == 2
+    assert "| 3 | slow_cold | 160 | 0 | 0 | 20.00 | none | none | none | none | no: no kick figures |" in text
+    assert "no: no ramp figures" in text
+    assert "with every slower rate: 2 MHz" in text

@@ -7,7 +7,8 @@ current, PMOS-input below mid-scale and NMOS-input from mid-scale up, so every i
 gate drive at 1.62 V in the slow corner at 0 C. Each comparator sets a NAND SR latch, a 2:1
 transmission-gate multiplexer in every slice turns the thermometer code into a 1-of-N code, a
 fat tree of static OR gates encodes it, and a small register loads the code on the falling
-edge of clk.
+edge of clk. A power-down pin, pd, stops the internal clocks and opens the ladder between bursts
+of conversions.
 
 ```
  vrefh --[seg]--+
@@ -76,6 +77,11 @@ the power dissipated in risa (26.9 uW at typical) is printed beside it.
 | Same, first conversion after a step (own row) | 2.5 mV | 0.83 mV | 0.65 mV | 1.00 mV | kick |
 | Switches open to the first comparator clock (own row) | at least 0.5 ns | 1.46 ns | 2.29 ns | 1.16 ns | kick |
 | Area of the drawn core (own row) | 11,700 um2 | 10,852 um2 | | | layout |
+| Current with pd high and clk running (own rows) | 100 nA at typical, 1 uA at fast_hot | 10.4 nA | 10.0 nA | 279.7 nA | powerdown |
+| Loads from pd falling to valid, three wake-ups (own row) | exactly 4 | 4 | 4 | 4 | powerdown |
+| First valid codes after wake-up unlike the settled code, taps 1, 16, 31 (own row) | 0 | 0 | 0 | 0 | powerdown |
+| Loads from rst_n to valid after power-up, and codes unlike the settled code (own rows) | exactly 4, and 0 | | 4, 0 | | powerup |
+| Shortest internal clock phase while pd moves in every phase of clk (own row) | at least 490 ns | 499.3 ns | 498.7 ns | 499.5 ns | clock_gate |
 
 Our 2.5 mV offset design target is missed by the drawn PMOS slices (slices 14 and 15 at
 fast_hot, and slice 1, doc/offset.md), although the specification's 5 mV rows are met. It is
@@ -97,8 +103,9 @@ The drawn core, 157 x 69 um, and the vrefl end of the array (doc/layout.md):
 | vrefh, vrefl | in | ladder ends, 1.3 V and 0.5 V, from references of up to 100 ohm |
 | clk | in | 1 MHz, 50% duty; the rising edge samples vin |
 | rst_n | in | asynchronous reset of the output register, active low |
+| pd | in | power-down, active high: stops the internal clocks in the next low phase of clk, opens the ladder and clears the output register |
 | d0 to d4 | out | output code, loaded on the falling edge of clk |
-| valid | out | high from the second load after reset, while d stays 0 until then |
+| valid | out | high from the fourth load after rst_n rises or pd falls, while d stays 0 until then |
 | vdd, vss | supply | 1.62 to 1.98 V, 0 to 70 C |
 
 The code of the sample taken at a rising edge appears on d at the next falling edge and is
@@ -128,12 +135,12 @@ on the pending list.
 | Path | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit per block, the slice array risa_array and the top level risa_adc |
-| rtl/risa_logic.sv | output register, synthesised by `flow/synth_logic.py` into kit standard cells (build/risa_logic.spice), which the transistor runs simulate |
-| flow/ | settings and constraints of the output register in the stock OpenROAD flow, which `flow/flow.py` runs |
-| benches/ | ngspice decks: ramp, kick, decode, the array's staircase, the sequential fixture search of the mid-scale agreement (and offset_ends and overrange outside CI), and the mid-scale fixture; the Icarus testbench and reset test of the output logic, which `benches/logic_bench.py` runs |
+| rtl/risa_logic.sv | output register with its count of loads, placed and routed by the stock OpenROAD flow |
+| flow/ | the output register's flow settings and constraints, `flow/flow.py`, which runs the flow and prints its figures, and `flow/synth_logic.py`, which converts the flow's final netlist into the SPICE netlist that the transistor runs simulate (build/risa_logic.spice) |
+| benches/ | ngspice decks: ramp, kick, decode, power-down, power-up, the clock gate, the array's staircase, the sequential fixture search of the mid-scale agreement (and offset_ends and overrange outside CI), and the mid-scale fixture; the Icarus testbench and reset test of the output logic, which `benches/logic_bench.py` runs |
 | measure/ | Python that reads what the decks write and prints the figures, and the offset bench, which writes its own deck |
 | tests/ | pytest tests of the measurements and of the flow's report reader, on records in tests/cases/ with known answers |
-| layout/ | klayout.db scripts that draw the blocks, the three slice kinds, the core and the array, one block a file, on devices that Magic's generators draw |
+| layout/ | klayout.db scripts that draw the blocks, the three slice kinds, the core and the array, one block a file, on devices that Magic's generators draw; `layout/lvs_netlist.py`, which flattens a cell for LVS, and `layout/plot_layout.py` for the pictures |
 | signoff/ | sign-off configurations (risa, risa_midscale for the drawn core and risa_array for the array), the locked limits and the pending list |
-| records/ | configurations of runs too long for CI (`make crossings`, `make offset-ends`, and `make agreement-zeroed` on a patched copy), recorded in doc/ |
-| doc/ | design review, design failures, layout, offset, crossings, CPU times and plots |
+| records/ | configurations of runs too long for CI (`make crossings`, `make offset-ends`, `make rate-sweep`, and `make agreement-zeroed` on a patched copy), recorded in doc/ |
+| doc/ | datasheet, design review, design failures, layout, offset, crossings, conversion rate, CPU times and plots, and the scripts that draw the plots and the datasheet's tables |

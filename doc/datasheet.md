@@ -5,11 +5,12 @@ wearable biopotential chips. It converts 0.5 to 1.3 V (25 mV a code) and takes 2
 supply and references at 1.8 V and 27 C. Its 31 clocked StrongARM comparators sample vin and their
 own ladder tap on equal hold capacitors, set NAND latches, and a 2:1 multiplexer in every slice
 turns the thermometer code into a 1-of-N code, which a fat tree of OR gates encodes. A
-falling-edge register drives the outputs.
+falling-edge register drives the outputs. Between bursts of conversions a power-down pin, pd,
+stops the internal clocks and opens the ladder, and risa then draws 10 nA at typical.
 
 ```
             +--------------------- risa_adc --------------------------------------+
- vrefh -----+-[seg]-+ tap31                                                       |
+ vrefh -----+sw[seg]+ tap31                                                       |
             |       |       31 slices, each:                                      |
             |      ...      sampler pair (3 kohm, switch, 200 fF) on vin and tap  |
             |       |       -> StrongARM (PMOS input 1-15, NMOS input 16-31)      |
@@ -18,6 +19,7 @@ falling-edge register drives the outputs.
  vin -------+---> every slice                      v                              |
             |                          fat-tree OR encoder -> code[4:0]           |
  clk -------+---> risa_clock -> track, track_b, clk_n, clk_p    |                 |
+ pd --------+---> clock gate in risa_clock, sw, risa_logic      v                 |
  rst_n -----+-------------------------------> risa_logic (falling edge of clk_n)  |---> d0..d4, valid
  vdd, vss --+                                                                     |
             +---------------------------------------------------------------------+
@@ -25,9 +27,9 @@ falling-edge register drives the outputs.
 
 Slice k trips at tap k, vrefl + k x 25 mV, so the ideal code is floor((vin - vrefl) / 25 mV),
 clipped to 0 and 31. Every slice is drawn, in one array with the whole ladder (885 x 69 um), and
-every transistor bench simulates the slices' extractions. The clock buffer, the encoder and the
-output register are still schematics, with the array's wiring as estimated loads
-(doc/layout.md).
+every transistor bench simulates the slices' extractions. The clock buffer and the encoder are
+still schematics, with the array's wiring as estimated loads (doc/layout.md), and the output
+register is the stock flow's final netlist of standard cells.
 
 ## Pins
 
@@ -38,8 +40,9 @@ output register are still schematics, with the array's wiring as estimated loads
 | vrefl | analog in | Bottom of the ladder, 0.5 V. It sinks the same current, so its reference must be able to sink. |
 | clk | in | 1 MHz, 50% duty. The rising edge samples vin and the falling edge loads the code. |
 | rst_n | in | Asynchronous reset of the output register, active low. |
+| pd | in | Power-down, active high. It stops the internal clocks at the next low phase of clk, opens the switch at the top of the ladder and clears the output register at once, as rst_n does. Its gate is a 48 um pfet at the ladder's vrefh end and two small gates in the clock buffer and the register. |
 | d0 to d4 | out | Output code, d0 the LSB, from flip-flops of the kit's standard cells (sky130_fd_sc_hd__dfrtn_1). |
-| valid | out | High from the second load after reset. d reads 0 until then. |
+| valid | out | High from the fourth load after rst_n rises or pd falls. d reads 0 until then. |
 | vdd, vss | supply | 1.62 to 1.98 V. |
 
 The ladder current is from the ramp run named with the power plot under Curves (i(vrh) = -4.775 uA at
@@ -75,6 +78,29 @@ fast_hot 44.7 uW (eight-core clean-clone run of commit ee24b8e, ramp bench at a 
 step; the two-core run of commit f2ef028 at 25 ns gave 29.20, 21.8 and 44.6 uW, and its run
 draws the power plot below).
 
+### Power-down
+
+With pd high and clk running, the samplers track, both comparator kinds rest in reset with their
+tails off, the latches hold, and the switch at the top of the ladder is open, so every tap rests
+at vrefl. What remains is leakage and the clock gate's own input stage, which still follows clk.
+The table gives the current from each source, averaged over two clock periods that start 5.5 us
+after the internal clocks stopped (power-down bench, `signoff sim signoff/risa.toml powerdown
+--corner typical,slow_cold,fast_hot` on commit 9394c0c). A negative current is one that the
+source sinks.
+
+| Source | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| vdd | 10.19 nA | 7.99 nA | 279.4 nA |
+| vrefh | -0.0005 nA | -0.0003 nA | -0.0013 nA |
+| vrefl | -0.19 nA | -2.01 nA | 0.31 nA |
+| sum of magnitudes (own rows: at most 100 nA at typical, 1 uA at fast_hot) | 10.4 nA | 10.0 nA | 279.7 nA |
+
+Almost all of it is subthreshold leakage of pfets that hold the supply across them. A pfet_01v8
+0.15 um long leaks about 32 nA a micron at fast_hot, so the latch and multiplexer devices and the
+clock buffer's pfets that are off in power-down are 0.18 um long (doc/failures.md). The ladder
+needs about 5 us after pd rises to discharge its hold capacitors into vrefl (a slowest mode of
+about 0.7 us with the top end open), and vrefl takes that charge back.
+
 ## Timing
 
 The rising edge of clk opens the sampling switches, and that instant is the sampling instant.
@@ -98,17 +124,43 @@ The code moves (X~~X) while the comparators decide and the 1-of-N lines and the 
 settle. The 1-of-N lines of the drawn core settle within 29.9 ns at slow_cold and those of the whole array within 30.4 ns (table below), and
 the encoder adds two gate delays.
 
-After reset the first falling edge only arms the register, so the sample of the first rising
-edge after rst_n rises is never shown. In the benches rst_n is released at 0.25 us:
+After rst_n rises or pd falls, valid rises on the fourth load, and d reads 0 until then. The
+ladder recharges the hold capacitors only while clk is low, so with the release just before a
+rising edge the samples of the second and third loads have had 0.5 and 1.0 us of track and can
+be a code off at slow_cold; the fourth has had 1.5 us (design review, finding 18). In the ramp
+bench rst_n is released at 0.25 us, while clk is low:
 
 ```
- time (us)      0.25       1.0        1.5        2.0        2.5        3.0        3.5
- rst_n      ____/""""""""""""""""""""""""""""""""""""""""""""""""""""""""""""""""""""
- clk        _______________/""""""""""\__________/""""""""""\__________/""""""""""\__
-                           ^ sample   ^ arms     ^ sample A ^ load A   ^ sample B ^ load B
- d[4:0]     ================== 0 ===========================X======= A ===========X= B
- valid      ________________________________________________/"""""""""""""""""""""""""
+ time (us)  0.25  1.0   1.5   2.0   2.5   3.0   3.5   4.0   4.5   5.0   5.5
+ rst_n      _/""""""""""""""""""""""""""""""""""""""""""""""""""""""""""""""
+ clk        ________/"""""\_____/"""""\_____/"""""\_____/"""""\_____/"""""\__
+                    ^ s1  ^ L1  ^ s2  ^ L2  ^ s3  ^ L3  ^ s4  ^ L4  ^ s5  ^ L5
+ d[4:0]     ========================= 0 =====================X== s4 ===X== s5
+ valid      _________________________________________________/"""""""""""""""
 ```
+
+s is a sample and L a load. pd is taken by a latch that is transparent while clk is low, as in
+an integrated clock gate. The internal clocks stop and restart only in the low phase: a pd edge
+during a high phase waits for the falling edge, so no sampling pulse is cut short or started late
+(the clock-gate bench moves pd in every phase of clk and within 1 ns of both edges, and the
+shortest internal phase is 498.7 ns at slow_cold against the 500 ns of clk). pd falling is taken at a rising
+edge if it settles at least 2 ns before it. At slow_cold 1 ns was enough and 0.5 ns was not, and
+that edge was then skipped whole (a deck of risa_clock alone at the converter's clock loads,
+working tree of commit d509e83). Entry with pd rising in a high phase, and wake-up with pd falling
+5 ns before a rising edge:
+
+```
+ clk    ___/"""\___/"""\___/"""\___/"""\___/"""\___/"""\___/"""\___/"""\___/"""\________
+ pd     _____/""""""""""""""""""""""""""""\_____________________________________________
+ clk_n  ___/"""\___________________________/"""\___/"""\___/"""\___/"""\___/"""\________
+                                              L1      L2      L3      L4      L5
+ d      = c =X============== 0 ========================================X= c4 ==X= c5 ===
+ valid  """""\_________________________________________________________/""""""""""""""""
+ taps   =====\____ at vrefl ______________/~~ recharging while clk is low ~~= settled ==
+```
+
+pd rising clears d and valid at once; the high phase under way finishes. The wake-up time, from
+pd falling to valid, is 3.5 clock periods and the register's delay (3.512 us at slow_cold, 3.509 us at typical, power-down bench), and the first valid code is of the sample taken 3 us after the release.
 
 | Interval, from clk crossing half the supply | typical | slow_cold | fast_hot | Run |
 |---|---|---|---|---|
@@ -229,12 +281,14 @@ takes 2.39 uW back, since the ladder's current flows into it; the power row coun
 
 ![Power by source](power_split.png)
 
-The drawn core, 157 x 69 um, and the vrefl end of the 885 x 69 um array (`make layout-plot` on the
-same commit):
+The drawn core, 157 x 69 um, and both ends of the 885 x 69 um array, the vrefh end with the
+power-down switch above the ladder (`make layout-plot` on commit febc96a):
 
 ![risa_midscale](risa_midscale_layout.png)
 
 ![risa_array, vrefl end](risa_array_end.png)
+
+![risa_array, vrefh end](risa_array_vrefh_end.png)
 
 ## Outside normal use
 
@@ -309,14 +363,23 @@ offsets. The bubble chances above count kT/C alone. With 0.47 mV of comparator n
 
 ### Reset and power-up
 
-While rst_n is low, d is 0 and valid low. If clk is high while the supply comes up and rst_n is
-released before the first falling edge, the first load would encode hold nodes that were never
-sampled, which is why that load only arms the register. The logic bench and its reset test
-check this in Icarus (doc/failures.md), and in the overrange runs valid rose at the second
-falling edge after the release (2.50 us) at every corner.
+While rst_n is low, d is 0 and valid low. If clk is high while the supply comes up, the clock
+gate's latch can come up in either state. Enabled, the converter holds from power-up, and with
+rst_n released just before the first falling edge that edge loads hold nodes that were never
+sampled; the ladder then charges the hold capacitors from 0 V in track time only, and the fourth
+load is the first whose sample is within the error budget. Disabled, the samplers track until
+the first falling edge of clk, which loads nothing, so valid rises on the fifth falling edge of
+clk, still the fourth load. The power-up bench takes the enabled case, the worse one (clk rises
+0.1 us after the supply, references and inputs come up just before the first falling edge, three
+converters with inputs 0.1 LSB below the code edges at taps 1, 16 and 31). It gave four loads to
+valid and a first valid code equal to the settled one at every corner (`signoff sim signoff/risa.toml powerup --corner typical,slow_cold,fast_hot` on the power-up deck
+of commit 78024b5 run to 6 us instead of 5). The logic
+bench and its reset test check the count in Icarus with pd and rst_n released at random instants
+and within 1 ns of both edges.
 
 ### Not characterised
 
-No run covers a clock other than 1 MHz at 50% duty, a supply or temperature outside the ranges
+Outside the rate sweep (Conversion rate above), no run covers a clock other than 1 MHz at 50%
+duty. No run covers a supply or temperature outside the ranges
 above, references other than 1.3 V and 0.5 V, a source above 1 kohm, or an input below 0.3 V or
 above 1.8 V.
