@@ -58,7 +58,8 @@ array's extraction (doc/layout.md).
 | vrefh | | 1.3 | | V | from a source of at most 100 ohm |
 | vrefl | | 0.5 | | V | from a source of at most 100 ohm |
 | vin | 0.5 | | 1.3 | V | from a source of at most 1 kohm |
-| clk frequency | | 1 | | MHz | 50% duty; the benches drive 1 ns edges through 50 ohm |
+| clk frequency | | 1 | 2 | MHz | 50% duty; the benches drive 1 ns edges through 50 ohm; the specification holds at 1 MHz, 2 MHz is the rate sweep's (Conversion rate) |
+| pd setup before a rising edge of clk | 2 | | | ns | for pd falling to be taken at that edge; otherwise it is taken a period later, never as a shorter pulse |
 | Load on d0 to d4 and valid | | 2 | | fF | as in the benches, one register input |
 
 The sign-off corners are typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.62 V, 0 C, resistors and
@@ -178,6 +179,31 @@ clock cell and samplers are those of this release. The register is clocked by cl
 in-phase comparator clock, so d moves a few nanoseconds after the falling edge of clk and stays
 put for the rest of the period. The latches hold the code through the whole low phase of clk,
 so the code never moves near the loading edge.
+
+## Conversion rate
+
+risa is specified at 1 MS/s, and it converts at up to 2 MS/s at both slow_cold and fast_hot.
+Each rate was judged as the sign-off judges 1 MHz: the ramp with five conversions a code, no
+missing code and no conversion more than one code off, and the kick bench's held and step errors
+under 2.5 mV, with its decision time and clock gap rows (`make rate-sweep`, doc/rate.md):
+
+| clk (MHz, 50% duty) | 1 | 2 | 3 | 4 | 5 |
+|---|---|---|---|---|---|
+| step error, slow_cold (mV) | 0.67 | 2.14 | 2.62 | 1.85 | 4.86 |
+| step error, fast_hot (mV) | 1.02 | 1.51 | 2.92 | 3.48 | 2.82 |
+| missing codes, both corners | 0 | 0 | 0 | 0 | 0 |
+| power, slow_cold (uW) | 22.0 | 38.4 | 54.7 | 70.9 | 87.1 |
+| power, fast_hot (uW) | 45.2 | 77.9 | 110.2 | 142.8 | 175.1 |
+| passes at both corners, with every slower rate | yes | yes | no | no | no |
+
+The limit is the track phase: the residue that the comparators' decisions leave on the ladder
+taps decays with the ladder's slowest mode, and after a step of many codes it is still above the
+budget at the next sample from 3 MHz up. The sweep ran on the working tree of commit d509e83; on
+commit 2630a62 the kick bench gave the same verdicts at 2 and 3 MHz, with step errors within
+0.01 mV. At 2 MHz and typical the sources deliver 52.9 uW (ramp at 2 MHz, commit 2630a62), above the
+specification's 35 uW, which holds at 1 MS/s. The output register's flow timing is closed at
+1 MHz only; at 2 MHz the register is covered by the transistor ramps, which simulate its
+standard cells.
 
 ## Figures
 

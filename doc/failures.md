@@ -345,3 +345,20 @@ signoff/risa.toml BENCH --corner CORNER` unless a note says otherwise.
   so they drive as before. The same bench on a copy with these cells gave 278 nA at fast_hot,
   and the kick bench at slow_cold and fast_hot gave a decision time of 29.24 and 8.60 ns (29.2
   and 8.6 before) and a clock gap of 2.65 and 1.30 ns.
+
+## The kick measure took the next conversion's decision at a fast clock
+
+- Seen: in a trial of the rate sweep at 4 MHz, a comparator that did not decide was read as
+  deciding in 251 ns instead of getting the penalty.
+- Cause: measure/kick.py searched 500 ns after each sampling edge, the high phase at 1 MHz. At
+  4 MHz that window reached into the next conversion.
+- Fix: each search ends where clk falls, and a run that ends before clk falls is an error. Tests
+  on records compressed in time give the same figures.
+
+## A rate passed after a slower one failed
+
+- Seen: in the rate sweep at slow_cold, 4 MHz met the step row (1.85 mV) while 3 MHz missed it
+  (2.62 mV).
+- Cause: at 4 MHz slice 15's sampled input no longer settles either, and its error takes back
+  about half of its tap's, so the two cancel by chance.
+- Fix: the sweep's table counts a rate as passing only if every slower rate passes too.
