@@ -162,8 +162,11 @@ done about it and the test or run that now covers it. The runs named here are be
        block runs with the agreement benches, narrows the shared-input search, runs the ramp at a
        100 ns step and the three configurations side by side; its two-core run (commit 44bf731)
        took 110.9 minutes on a machine where the same ramp and offset decks ran about 30
-       CPU-minutes slower, so the item stays on the pending list.
-     - ``doc/cpu_time.md``, from the two-core clean-clone runs of commits f2ef028 and 44bf731;
+       CPU-minutes slower. Power-down added about 12.5 CPU-minutes of benches, kept short, and
+       the two-core run of commit 2630a62 took 114.7 minutes, so the item stays on the pending
+       list.
+     - ``doc/cpu_time.md``, from the two-core clean-clone runs of commits f2ef028, 44bf731 and
+       2630a62;
        ``tests/test_model.py`` for the block runs read back.
    * - valid after wake-up or power-up can vouch for an unsettled ladder: in power-down the taps
        rest at vrefl (after power-up the hold capacitors are at 0 V), and the ladder recharges

@@ -2,7 +2,7 @@
 
 risa is a 5-bit, 1 MS/s flash ADC on SKY130 for the pacing-pulse and artifact detector of
 wearable biopotential chips. It converts 0.5 to 1.3 V (25 mV a code) from a 1 kohm source and
-takes 29.3 uW from its supply and references at 1.8 V (ramp bench, typical). Its 31 comparators are clocked StrongARM latches with no static
+takes 29.5 uW from its supply and references at 1.8 V (ramp bench, typical). Its 31 comparators are clocked StrongARM latches with no static
 current, PMOS-input below mid-scale and NMOS-input from mid-scale up, so every input pair keeps
 gate drive at 1.62 V in the slow corner at 0 C. Each comparator sets a NAND SR latch, a 2:1
 transmission-gate multiplexer in every slice turns the thermometer code into a 1-of-N code, a
@@ -43,49 +43,56 @@ Every slice is drawn: the three slice kinds are leaf cells, tiled into one array
 ladder (885 x 69 um), and the mid-scale core is drawn from four of them. Every transistor bench
 simulates the slices' extractions (the ramp, kick and model runs all 31 of them, the offset and
 decode fixture the core and slices 1 and 31); the clock buffer, the encoder and the logic are
-schematics with the array's extracted wiring as their loads. The figures below are from the
-two-core clean-clone run of commit f2ef028 (`make test`, which runs `signoff run` on
-signoff/risa.toml, signoff/risa_midscale.toml and signoff/risa_array.toml), one run per bench,
-corner and sample. The core's 1-of-N figures at typical and fast_hot come from its own configuration, the slow_cold one from the converter's. All three configurations ended SIGNOFF PASS, and the four planted faults (multiplexer, ladder, register, layout) were caught. The power row is from the eight-core clean-clone run of commit ee24b8e, whose ramp
-runs at a 100 ns maximum step (all three configurations SIGNOFF PASS); that run gave every
-other figure of this table as the earlier run did. doc/datasheet.md has every row with its source.
+schematics with the array's extracted wiring as their loads, and the logic is the stock flow's
+final netlist of standard cells. The figures below are from the two-core clean-clone run of
+commit 2630a62 (`make test`, which runs `signoff run` on signoff/risa.toml,
+signoff/risa_midscale.toml and signoff/risa_array.toml), one run per bench, corner and sample.
+The core's 1-of-N figures at typical and fast_hot come from its own configuration, the slow_cold
+one from the converter's. All three configurations ended SIGNOFF PASS, and the five planted
+faults (multiplexer, ladder, register, clock gate, layout) were caught. doc/datasheet.md has
+every row with its source.
 
 Power is the power that the sources deliver: vdd and vrefh, each averaged over the ramp. vrefl
 sinks the ladder's current, and a reference that sinks gives nothing back, so it counts as zero;
-the power dissipated in risa (26.9 uW at typical) is printed beside it.
+the power dissipated in risa (27.1 uW at typical) is printed beside it.
 
 | Row | Limit | typical | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
 | Missing codes, full-scale ramp, every slice extracted | 0 | 0 | 0 | 0 | ramp |
 | Conversions more than one code from ideal | 0 | 0 | 0 | 0 | ramp |
-| Power delivered at 1.8 V, 27 C, 1 MS/s | 35 uW (stretch 20 uW, missed) | 29.3 uW | | | ramp |
-| PMOS comparator offset sigma (slice 15), 30 samples, extracted | 5 mV | 2.11 mV | 1.94 mV | 2.96 mV | offset |
-| NMOS comparator offset sigma (slice 16), 30 samples, extracted | 5 mV | 1.46 mV | 1.46 mV | 1.50 mV | offset |
-| Largest mean offset of slices 14 to 17, extracted (own rows) | 2.5 mV | 0.33 mV | 0.28 mV | 0.71 mV | offset |
-| 1-of-N outputs of the core valid after the sampling edge, extracted | 100 ns | 12.9 ns | 30.4 ns | 9.3 ns | decode |
-| All 31 1-of-N outputs valid, staircase over every code, extracted array (own row) | 100 ns | 13.0 ns | 30.4 ns | 9.3 ns | staircase |
-| Worst DNL, 10 seeds a corner | 0.8 LSB | 0.37 LSB | 0.36 LSB | 0.45 LSB | model |
-| Worst INL (endpoint), 10 seeds a corner | 0.7 LSB | 0.35 LSB | 0.34 LSB | 0.48 LSB | model |
-| INL at the nominal sample (own row) | 0.7 LSB | 0.04 LSB | 0.03 LSB | 0.06 LSB | model |
-| SNDR near Nyquist, worst of 10 seeds (stretch) | 28 dB | 31.6 dB | 31.6 dB | 31.3 dB | model |
-| Model against transistors, mid-scale transitions | 0.3 LSB | 0.014 LSB | 0.031 LSB | 0.019 LSB | agreement |
-| Same with mismatch, slices 1, 14 to 17 and 31 on the shared vin, seeds 1 to 3 (own row) | 0.1 LSB | | | 0.052 LSB | agreement_shared |
+| Power delivered at 1.8 V, 27 C, 1 MS/s | 35 uW (stretch 20 uW, missed) | 29.5 uW | | | ramp |
+| PMOS comparator offset sigma (slice 15), 30 samples, extracted | 5 mV | 1.82 mV | 1.54 mV | 2.73 mV | offset |
+| NMOS comparator offset sigma (slice 16), 30 samples, extracted | 5 mV | 2.03 mV | 2.16 mV | 2.15 mV | offset |
+| Largest mean offset of slices 14 to 17, extracted (own rows) | 2.5 mV | 0.78 mV | 0.43 mV | 1.09 mV | offset |
+| 1-of-N outputs of the core valid after the sampling edge, extracted | 100 ns | 13.1 ns | 30.6 ns | 9.3 ns | decode |
+| All 31 1-of-N outputs valid, staircase over every code, extracted array (own row) | 100 ns | 13.1 ns | 30.8 ns | 9.4 ns | staircase |
+| Worst DNL, 10 seeds a corner | 0.8 LSB | 0.34 LSB | 0.30 LSB | 0.44 LSB | model |
+| Worst INL (endpoint), 10 seeds a corner | 0.7 LSB | 0.42 LSB | 0.34 LSB | 0.48 LSB | model |
+| INL at the nominal sample (own row) | 0.7 LSB | 0.05 LSB | 0.04 LSB | 0.04 LSB | model |
+| SNDR near Nyquist, worst of 10 seeds (stretch) | 28 dB | 31.6 dB | 31.6 dB | 31.5 dB | model |
+| Model against transistors, mid-scale transitions | 0.3 LSB | 0.03 LSB | 0.03 LSB | 0.03 LSB | agreement |
+| Same with mismatch, slices 1, 14 to 17 and 31 on the shared vin, seeds 1 to 3 (own row) | 0.1 LSB | | | 0.03 LSB | agreement_shared |
 | Self-checking bench and reset test, failures and unknown bits | 0 | 0, 0 | | | logic |
-| Stock OpenROAD flow: route violations, setup and hold slack | 0, 0 ns, 0 ns | 0, 349 ns, 0.22 ns | | | flow |
+| Stock OpenROAD flow: route violations, setup and hold slack | 0, 0 ns, 0 ns | 0, 350 ns, 0.24 ns | | | flow |
 | Decision time at 0.5 LSB, slices 1, 15, 16, 31 (own row) | 30 ns | 12.0 ns | 29.2 ns | 8.6 ns | kick |
-| Gate error when evaluation starts (own row) | 2.5 mV | 0.90 mV | 0.75 mV | 1.03 mV | kick |
-| Same, first conversion after a step (own row) | 2.5 mV | 0.83 mV | 0.65 mV | 1.00 mV | kick |
-| Switches open to the first comparator clock (own row) | at least 0.5 ns | 1.46 ns | 2.29 ns | 1.16 ns | kick |
+| Gate error when evaluation starts (own row) | 2.5 mV | 0.91 mV | 0.78 mV | 1.03 mV | kick |
+| Same, first conversion after a step (own row) | 2.5 mV | 0.83 mV | 0.66 mV | 0.99 mV | kick |
+| Switches open to the first comparator clock (own row) | at least 0.5 ns | 1.65 ns | 2.69 ns | 1.30 ns | kick |
 | Area of the drawn core (own row) | 11,700 um2 | 10,852 um2 | | | layout |
-| Current with pd high and clk running (own rows) | 100 nA at typical, 1 uA at fast_hot | 10.4 nA | 10.0 nA | 279.7 nA | powerdown |
+| Current with pd high and clk running (own rows) | 100 nA at typical, 1 uA at fast_hot | 10.4 nA | 10.0 nA | 280 nA | powerdown |
 | Loads from pd falling to valid, three wake-ups (own row) | exactly 4 | 4 | 4 | 4 | powerdown |
 | First valid codes after wake-up unlike the settled code, taps 1, 16, 31 (own row) | 0 | 0 | 0 | 0 | powerdown |
 | Loads from rst_n to valid after power-up, and codes unlike the settled code (own rows) | exactly 4, and 0 | | 4, 0 | | powerup |
-| Shortest internal clock phase while pd moves in every phase of clk (own row) | at least 490 ns | 499.3 ns | 498.7 ns | 499.5 ns | clock_gate |
+| Shortest internal clock phase while pd moves in every phase of clk (own row) | at least 490 ns | 499 ns | 499 ns | 500 ns | clock_gate |
 
-Our 2.5 mV offset design target is missed by the drawn PMOS slices (slices 14 and 15 at
-fast_hot, and slice 1, doc/offset.md), although the specification's 5 mV rows are met. It is
-listed in `signoff/pending`, which CI prints after each run, with the two-core run's time: 110.9 minutes and about 213 CPU-minutes against the plan's 100 minutes and 190, after three recorded attempts to cut it (two-core clean-clone run of commit 44bf731, doc/cpu_time.md).
+Our 2.5 mV offset design target is missed by the drawn PMOS slices (slice 14 at typical and
+fast_hot, slice 15 at fast_hot, and slice 1, doc/offset.md), although the specification's 5 mV
+rows are met. It is listed in `signoff/pending`, which CI prints after each run, with the
+two-core run's time: 114.7 minutes against the plan's 100 (doc/cpu_time.md). risa converts at
+up to 2 MS/s at slow_cold and fast_hot (`make rate-sweep`, doc/rate.md).
+
+The power-down rows are measured with the converter's clock running at 1 MHz and pd high; the
+datasheet gives the entry and wake-up timing and the current from each source.
 
 ![Code against input, ramp bench at typical](doc/ramp_typical.png)
 

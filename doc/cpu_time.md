@@ -246,6 +246,39 @@ With the flow's make fixed (commit ee24b8e), `../shared/bin/ci-clean-clone` on a
 took 29.5 minutes (02:41:48 to 03:11:15), and all three configurations ended SIGNOFF PASS, the
 converter's three faults caught in 140 s. No two-core run of that commit was made.
 
+### The two-core run with power-down
+
+`taskset -c 0,1 ../shared/bin/ci-clean-clone` on commit 2630a62 took 114.7 minutes from clone to
+the last verdict (06:21:06 to 08:15:46), and all three configurations ended SIGNOFF PASS with
+their five faults caught. For its first 35 minutes four kick runs and one ramp of the rate check
+(doc/rate.md) ran on cores 2 to 6, and a process sampler on core 7; cores 0 and 1 held the
+sign-off alone. CPU time a bench, from each process's own CPU time (`ps` every 5 s):
+
+| Bench | Runs | CPU-minutes | Against the run of commit 44bf731 |
+|---|---|---|---|
+| ramp (a third warm-up conversion) | 3 | 75.2 | 73.9 |
+| model | 33 | 36.3 | 49.0 |
+| offset | 90 | 20.6 | 34.1 |
+| risa_array staircase | 3 | 17.6 | 15.8 |
+| kick | 3 | 13.7 | 13.3 |
+| agreement_shared | 3 | 8.9 | 9.4 |
+| powerdown (new) | 3 | 8.8 (about 2.9 a run) | |
+| risa_midscale decode | 3 | 6.6 | |
+| agreement | 3 | 4.9 | 5.8 |
+| powerup (new, slow_cold) | 1 | 3.7 | |
+| decode, logic, flow, clock_gate (new) | 6 | 1.5 | |
+
+The model and offset benches ran faster than on the 44bf731 machine with the same decks, so most
+of the 3.8 minutes more than that run is the new benches: about 12.5 CPU-minutes for the
+power-down, power-up and clock-gate benches, and two more runs of the stock flow (about 1 minute
+each), since `make logic` and the register fault's build now take the flow's final netlist. The
+power-down and power-up decks were cut before the run: five loads a wake-up instead of six, one
+conversion before the first power-down instead of two, power-downs of 5.5 us after the internal
+clocks stop instead of 6.5 us, and the power-up deck run to 5 us; a power-down run took about
+250 s against 350 s before (`signoff sim`, six runs side by side). They keep a 25 ns maximum step,
+since at 100 ns a flip-flop of the register loaded early (doc/failures.md). The run is over the
+plan's 100 minutes, and the item stays on the pending list.
+
 ## Whole sign-off
 
 The last clean-clone run of this release (`../shared/bin/ci-clean-clone` on commit fbecb85 of
