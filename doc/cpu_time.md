@@ -276,8 +276,11 @@ power-down and power-up decks were cut before the run: five loads a wake-up inst
 conversion before the first power-down instead of two, power-downs of 5.5 us after the internal
 clocks stop instead of 6.5 us, and the power-up deck run to 5 us; a power-down run took about
 250 s against 350 s before (`signoff sim`, six runs side by side). They keep a 25 ns maximum step,
-since at 100 ns a flip-flop of the register loaded early (doc/failures.md). The run is over the
-plan's 100 minutes, and the item stays on the pending list.
+since at 100 ns a flip-flop of the register loaded early (doc/failures.md). The benches above
+sum to about 198 CPU-minutes; the five faults took 4.6 minutes on the two cores (at most about 9
+CPU-minutes) and the builds about 3, so the whole sign-off is about 210 CPU-minutes against the
+plan's 190. The run is over the plan's 100 minutes and within CI's 120 by 5.3 minutes, and the
+item stays on the pending list.
 
 ## Whole sign-off
 

@@ -146,7 +146,8 @@ s is a sample and L a load. pd is taken by a latch that is transparent while clk
 an integrated clock gate. The internal clocks stop and restart only in the low phase: a pd edge
 during a high phase waits for the falling edge, so no sampling pulse is cut short or started late
 (the clock-gate bench moves pd in every phase of clk and within 1 ns of both edges, and the
-shortest internal phase is 498.7 ns at slow_cold against the 500 ns of clk). pd falling is taken at a rising
+shortest internal phase is 498.7 ns at slow_cold against the 500 ns of clk in the two-core
+clean-clone run of commit 2630a62). pd falling is taken at a rising
 edge if it settles at least 2 ns before it. At slow_cold 1 ns was enough and 0.5 ns was not, and
 that edge was then skipped whole (a deck of risa_clock alone at the converter's clock loads,
 working tree of commit d509e83). Entry with pd rising in a high phase, and wake-up with pd falling

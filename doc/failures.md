@@ -362,3 +362,32 @@ signoff/risa.toml BENCH --corner CORNER` unless a note says otherwise.
 - Cause: at 4 MHz slice 15's sampled input no longer settles either, and its error takes back
   about half of its tap's, so the two cancel by chance.
 - Fix: the sweep's table counts a rate as passing only if every slower rate passes too.
+
+## The power-up bench counted a fifth load
+
+- Seen: the first power-up runs counted valid on the fifth falling edge of clk at every corner
+  (`signoff sim signoff/risa.toml powerup`, cells of commit febc96a).
+- Cause: with clk high while the supply comes up, the clock gate's latch came up disabled, so
+  the first falling edge of clk loaded nothing; the bench counted edges of the clk pin, not loads.
+- Fix: the benches count falling edges of clk_n, which clocks the register, and the power-up deck
+  raises clk 0.1 us after the supply so that the gate is enabled, the worse case with the fewest
+  track phases before the fourth load. The datasheet states both power-up states.
+
+## Planted faults and a drawn block after the 0.18 um change
+
+- Seen: the multiplexer fault's patch no longer applied to cells/risa_mux.spice, and the latch
+  checked alone (`make layout-blocks`) failed met3's minimum area at its tb jumper.
+- Cause: the patch carried the old gate length in its context lines, and the latch's wider
+  columns left the jumper's right-hand met3 piece shorter than 0.24 um2 when no multiplexer abuts.
+- Fix: the patch was regenerated against the new cell (a patched copy then read 1000 ns at
+  slow_cold on onehot_valid), and each jumper's met3 reaches back past its via. The slices, the
+  core and the array stayed DRC and LVS clean.
+
+## The array's end columns alone failed LVS on the switch's body
+
+- Seen: the drawing of the array's end columns alone (`layout/risa_array.py --ends`) failed LVS
+  with "port vdd lacks 1 pfet_01v8_lvt body".
+- Cause: the switch's body goes to the right vdd strap, which that drawing, without slices,
+  never joins to the labelled left one.
+- Fix: in that drawing alone vdd is labelled on the right strap, and the drawing is tall enough
+  for the straps to reach the switch.
