@@ -67,6 +67,10 @@ capacitors high) and fast_hot (ff, 1.98 V, 70 C, resistors and capacitors low). 
 stay at 1.3 V and 0.5 V at every corner. Six crossings of these ranges were run once on the
 shortest benches (doc/crossings.md), and none was worse than the corner on its side.
 
+Apply vdd before vrefh and vin, and remove it after them, because while vdd is more than a diode
+drop below vrefh the source-well junction of the ladder's power-down switch, a pfet with its
+source on vrefh and its n-well on vdd, conducts from vrefh into vdd.
+
 ## Power
 
 Power is the power that the sources deliver, each source's average over the ramp bench (160
@@ -177,8 +181,7 @@ pd falling to valid, is 3.5 clock periods and the register's delay (3.512 us at 
 | falling edge to d0 to d4 and valid at half the supply | 2.84 to 2.93 ns | 4.62 to 4.79 ns | 1.96 to 2.06 ns | overrange runs below |
 
 `doc/timing.py` reads these intervals from a kick record (kick.txt) and from any converter
-record with d and valid (ramp.txt, overrange.txt). The kick records are of commit 192f948, whose
-clock cell and samplers are those of this release. The register is clocked by clk_n, the
+record with d and valid (ramp.txt, overrange.txt). The register is clocked by clk_n, the
 in-phase comparator clock, so d moves a few nanoseconds after the falling edge of clk and stays
 put for the rest of the period. The latches hold the code through the whole low phase of clk,
 so the code never moves near the loading edge.
