@@ -37,18 +37,29 @@ def clock_times(data, warmup):
 
 
 def output_delays(data):
-    """ns from each falling clk edge to every d and valid transition that follows it."""
+    """ns from each falling clk edge to every d and valid transition that follows it.
+
+    A transition belongs to the falling edge before it if it comes before the middle of the low
+    phase that follows that edge. Any other transition is not a load, and is returned apart as
+    its distance in ns from the nearest rising edge of clk.
+    """
     time = data["time"]
     vdd = float(np.median(data["v(vdd)"]))
     falls = crossings(time, data["v(clk)"], vdd / 2, -1)
-    delays = []
+    rises = crossings(time, data["v(clk)"], vdd / 2, +1)
+    delays, away = [], []
     for name in OUTPUTS:
         for direction in (+1, -1):
             for moment in crossings(time, data[name], vdd / 2, direction):
                 before = falls[falls < moment]
-                if before.size:
+                if not before.size:
+                    continue
+                next_rise = rises[rises > before[-1]]
+                if next_rise.size and moment > (before[-1] + next_rise[0]) / 2:
+                    away.append(np.min(np.abs(rises - moment)) * 1e9)
+                else:
                     delays.append((moment - before[-1]) * 1e9)
-    return np.array(delays)
+    return np.array(delays), np.array(away)
 
 
 def main():
@@ -66,10 +77,13 @@ def main():
             for name, values in clock_times(read(args.kick, required), args.warmup).items():
                 print(f"{name}_ns = {values.min():.2f} to {values.max():.2f} ({values.size} edges)")
         if args.outputs:
-            delays = output_delays(read(args.outputs, ["v(clk)", "v(vdd)"] + OUTPUTS))
+            delays, away = output_delays(read(args.outputs, ["v(clk)", "v(vdd)"] + OUTPUTS))
             if delays.size == 0:
-                raise MeasureError(f"{args.outputs}: no output moved")
+                raise MeasureError(f"{args.outputs}: no output moved after a falling edge")
             print(f"clk_fall_to_output_ns = {delays.min():.2f} to {delays.max():.2f} ({delays.size} transitions)")
+            if away.size:
+                print(f"transitions_away_from_falling_edges = {away.size}, "
+                      f"{away.min():.2f} to {away.max():.2f} ns from a rising edge")
     except MeasureError as error:
         sys.exit(f"timing: {error}")
 

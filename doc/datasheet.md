@@ -111,9 +111,10 @@ about 0.7 us with the top end open), and vrefl takes that charge back.
 ## Timing
 
 The rising edge of clk opens the sampling switches, and that instant is the sampling instant.
-The comparator clocks start 1 to 2 ns later, so evaluation never begins while a switch still
-conducts. The comparators, latches, multiplexers and encoder settle while clk is high, and
-the falling edge loads the code into d. The code of the sample taken at rising edge n is on d
+The comparator clocks start later: clk_n and clk_p cross half the supply 2.14 to 4.61 ns
+after the rising edge, and at least 1.2 ns after both switches are open at every corner (table
+below), so evaluation never begins while a switch still conducts. The comparators, latches,
+multiplexers and encoder settle while clk is high, and the falling edge loads the code into d. The code of the sample taken at rising edge n is on d
 from falling edge n and stays there for one period, so a receiving block takes it at rising
 edge n+1, one clock after the sample.
 
@@ -172,16 +173,24 @@ pd falling to valid, is 3.5 clock periods and the register's delay (3.512 us at 
 
 | Interval, from clk crossing half the supply | typical | slow_cold | fast_hot | Run |
 |---|---|---|---|---|
-| rising edge to both sampling switches open (track_b at 90%, track at 10%) | 0.42 to 0.64 ns | 0.57 to 0.86 ns | 0.51 to 0.54 ns | kick records of the clean-clone run of commit 192f948 |
-| rising edge to clk_n at half the supply (NMOS comparators evaluate) | 1.72 to 1.97 ns | 2.54 to 2.89 ns | 1.59 to 1.66 ns | same |
-| rising edge to clk_p at half the supply (PMOS comparators evaluate) | 2.41 to 2.63 ns | 3.78 to 4.11 ns | 1.91 to 1.95 ns | same |
+| rising edge to both sampling switches open (track_b at 90%, track at 10%) | 0.91 to 1.00 ns | 1.25 to 1.30 ns | 0.75 to 0.86 ns | kick records of the eight-core clean-clone run of commit 82fc16c |
+| rising edge to clk_n at half the supply (NMOS comparators evaluate) | 2.57 to 2.70 ns | 3.95 to 4.07 ns | 2.14 to 2.19 ns | same |
+| rising edge to clk_p at half the supply (PMOS comparators evaluate) | 3.08 to 3.17 ns | 4.57 to 4.61 ns | 2.31 to 2.42 ns | same |
 | rising edge to a decision at 0.5 LSB overdrive, slices 1, 15, 16 and 31 | 12.0 ns | 29.2 ns | 8.6 ns | kick row, the two-core clean-clone run of commit f2ef028 |
 | rising edge to every 1-of-N line of the drawn core settled | 12.9 ns | 29.9 ns | 9.3 ns | decode, risa_midscale configuration, the same run |
 | rising edge to all 31 1-of-N lines of the drawn array settled, every code | 13.0 ns | 30.4 ns | 9.3 ns | staircase, risa_array configuration, the same run |
-| falling edge to d0 to d4 and valid at half the supply | 2.84 to 2.93 ns | 4.62 to 4.79 ns | 1.96 to 2.06 ns | overrange runs below |
+| falling edge to d0 to d4 and valid at half the supply | 3.48 to 3.74 ns | 5.78 to 6.01 ns | 2.45 to 2.73 ns | ramp records of the eight-core clean-clone run of commit 82fc16c |
 
 `doc/timing.py` reads these intervals from a kick record (kick.txt) and from any converter
-record with d and valid (ramp.txt, overrange.txt). The register is clocked by clk_n, the
+record with d and valid (ramp.txt, overrange.txt). The kick records have 20 rising edges a
+corner, and the ramp records 86, 66 and 77 transitions of d and valid after a falling edge
+(typical, slow_cold, fast_hot). The ramp runs at a 100 ns maximum step, and its records also
+hold 34, 8 and 37 transitions of d within 0.35 ns of a rising edge of clk, which `doc/timing.py`
+lists apart: pulses under 0.5 ns, or a bit that stays wrong until the next load. They are the
+solver's, since after a long quiet step flip-flops of the register settle in their other state
+(doc/failures.md). A copy of that run's typical ramp deck at a 25 ns maximum step had none and
+gave 3.48 to 3.73 ns from its 58 transitions, with the same 160 codes. The ramp reads d 20 ns
+before each rising edge, so its code rows do not see them. The register is clocked by clk_n, the
 in-phase comparator clock, so d moves a few nanoseconds after the falling edge of clk and stays
 put for the rest of the period. The latches hold the code through the whole low phase of clk,
 so the code never moves near the loading edge.

@@ -300,6 +300,12 @@ signoff/risa.toml BENCH --corner CORNER` unless a note says otherwise.
   ramp keeps 100 ns: each of its codes is loaded anew every cycle, so a flip-flop that loads a
   few nanoseconds early reads the same code when it is taken, and at 25 ns it gave the same 160
   codes.
+- Seen again: reading the timing rows from the ramp records of the eight-core clean-clone run of
+  commit 82fc16c, 34, 8 and 37 transitions of d (typical, slow_cold, fast_hot) came within
+  0.35 ns of a rising edge of clk, where nothing loads: pulses under 0.5 ns, or a bit that stays
+  wrong until the next load. The ramp's code rows read d 20 ns before each rising edge and do not
+  see them. A copy of that run's typical ramp deck at a 25 ns maximum step had none, with the same
+  160 codes. `doc/timing.py` lists such transitions apart from the falling-edge delays.
 
 ## The model bench lost the top of the ladder
 
