@@ -305,7 +305,8 @@ signoff/risa.toml BENCH --corner CORNER` unless a note says otherwise.
   0.35 ns of a rising edge of clk, where nothing loads: pulses under 0.5 ns, or a bit that stays
   wrong until the next load. The ramp's code rows read d 20 ns before each rising edge and do not
   see them. A copy of that run's typical ramp deck at a 25 ns maximum step had none, with the same
-  160 codes. `doc/timing.py` lists such transitions apart from the falling-edge delays.
+  160 codes. Fix: none in the ramp, whose rows hold; `doc/timing.py` lists such transitions
+  apart from the falling-edge delays, which had read 500 ns as the largest.
 
 ## The model bench lost the top of the ladder
 
